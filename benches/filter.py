@@ -1,0 +1,140 @@
+"""filter bench (command, two passes): DC gain, THD and noise at the calibrated code.
+
+Pass 1 runs the calibration circuit of benches/cal.sp (whole circuit, logic acting) to done
+and reads the code. Pass 2 ties that code and done to the rails (through the IP's own sg13g2
+buffer cells), en high, en_cal and strobe low, clk low, and runs .op, .ac, .noise and a
+20 kHz, 200 mVpp differential transient. .ac and .noise after the calibration transient would
+linearise at t = 0 (code 64, or the IP powered down), hence the second pass.
+Prints dc_gain_db, thd_db, noise_uvrms, code (the code pass 2 used, read back from its
+circuit) and code_cal (pass 1's); exits non-zero if the two differ or a run fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas import rawfile, thd  # noqa: E402
+from meas.fc import MeasureError  # noqa: E402
+
+RUN = os.environ.get("SIGNOFF_DIR", ".")
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+F_SIG = 20e3
+
+
+def ngspice(name: str, text: str) -> str:
+    path = os.path.join(RUN, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    res = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True,
+                         timeout=3600)
+    with open(os.path.join(RUN, name + ".log"), "w") as fh:
+        fh.write(res.stdout + res.stderr)
+    if res.returncode != 0 or re.search(r"^Error|fatal|simulation\(s\) aborted|Timestep too small",
+                                        res.stdout + res.stderr, re.M | re.I):
+        raise RuntimeError(f"ngspice run {name} failed: see {name}.log")
+    return res.stdout
+
+
+def head() -> str:
+    return (f"* thetasf filter bench\n.include {HEADER}\n.include {NETLIST}\n"
+            f".include {ROOT}/benches/fixture.spice\n.include {ROOT}/ip/thetasf.spice\n")
+
+
+def pass1_code() -> int:
+    """The calibration circuit of cal.sp, run to done; returns the final code."""
+    with open(os.path.join(ROOT, "benches", "cal.sp")) as fh:
+        deck = fh.read()
+    body = deck.split("\n", 1)[1]                       # drop the title line
+    body = re.sub(r"^\.include .*$", "", body, flags=re.M)
+    body = body.replace("$ROOT", ROOT)
+    body = re.sub(r"^\.control.*?^\.endc", "", body, flags=re.M | re.S)
+    body = body.replace(".end\n", "")
+    control = (".control\nset num_threads=1\ntran 100n 290u\n"
+                              "write pass1.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
+               ".endc\n.end\n")
+    ngspice("pass1", head() + body + control)
+    plot = rawfile.read(os.path.join(RUN, "pass1.raw"))[0]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if plot["v(done)"][-1] < vdd / 2:
+        raise MeasureError("pass 1: done never rose")
+    return sum(int(plot[f"v(code{i})"][-1] > vdd / 2) << i for i in range(7))
+
+
+def pass2(code: int) -> dict:
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bits = "\n".join(f"Vc{i} code{i} 0 {vdd if code >> i & 1 else 0}" for i in range(7))
+    deck = head() + f"""
+.param vicm=0.40
+Vdd vdd 0 {{vdd}}
+Vddb vddb 0 {{vdd}}
+Xib vddb ibias tb_ibias iset={{ibias}}
+Vens ens 0 {{vdd}}
+Xben en ens vddb 0 sg13g2_buf_1
+Vclk clk 0 0
+{bits}
+Vdone done 0 {{vdd}}
+Vencal en_cal 0 0
+Vstrobe strobe 0 0
+Vcm cm 0 {{vicm}}
+Vdiff srcp cm DC 0 AC 1 SIN(0 50m {F_SIG:g} 0 0 0)
+Ern srcn cm cm srcp 1
+Rsp srcp inp 10k
+Rsn srcn inn 10k
+Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
++ done en_cal strobe cmp thetasf
+Xlp outp 0 tb_load
+Xln outn 0 tb_load
+.options method=gear
+.control
+set num_threads=1
+op
+let codeback = 0
+""" + "".join(f"let codeback = codeback + (v(xip.c{i}) gt {vdd / 2}) * {1 << i}\n" for i in range(7)) + f"""
+echo "codeback = $&codeback"
+ac dec 20 10 1meg
+let gd = vdb(outp, outn)
+let g10 = gd[0]
+echo "gain10 = $&g10"
+noise v(outp, outn) Vdiff dec 50 100 200k
+setplot noise2
+echo "inoise_total = $&inoise_total"
+tran 0.2u 500u
+write pass2.raw v(outp) v(outn)
+.endc
+.end
+"""
+    out = ngspice("pass2", deck)
+    vals = {}
+    for key in ("codeback", "gain10", "inoise_total"):
+        m = re.findall(rf"^{key} = (\S+)$", out, re.M)
+        if len(m) != 1:
+            raise MeasureError(f"pass 2 did not print {key} once")
+        vals[key] = float(m[0])
+    plot = rawfile.read(os.path.join(RUN, "pass2.raw"))[0]
+    vals["thd_db"] = thd.thd_db(plot["time"], plot["v(outp)"] - plot["v(outn)"], F_SIG,
+                                300e-6, 500e-6)
+    return vals
+
+
+def main() -> int:
+    code_cal = pass1_code()
+    vals = pass2(code_cal)
+    code = int(round(vals["codeback"]))
+    print(f"code_cal = {code_cal}")
+    print(f"code = {code}")
+    if code != code_cal:
+        print(f"filter: pass 2 used code {code}, calibration gave {code_cal}", file=sys.stderr)
+        return 1
+    print(f"dc_gain_db = {vals['gain10']:.4f}")
+    print(f"thd_db = {vals['thd_db']:.3f}")
+    print(f"noise_uvrms = {vals['inoise_total'] * 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+* cs_dac7: 7-bit current-steering DAC for the follower bias I_F, output into the nbias diode
+*
+* I_F = I_u*(N0 + code + 0.5*done), N0 = 66. Current steering (first reference, section 3: a
+* 7-bit current-steering DAC), here with PMOS unit sources steered by PMOS switch pairs either
+* into the nbias diode or to vss: every unit's drain sees nearly the same voltage whatever the
+* code, and the shared gate node pr gets no switching kick (a switched-off unit runs into vss).
+* Why PMOS units: at I_u ~ 2 nA this kit's NMOS unit (W=2u L=8u) sits at V_GS = 60 mV (tt) and
+* 14 mV (fast, 70 C), below 4 U_T, so its current would follow its V_DS; the PMOS unit W=1u L=8u
+* sits at V_SG ~ 0.25 V, and PMOS matches better (A_VT 2.2 mV*um against 3.9).
+*
+* Chain: nref (bias: ibias into 2 self-cascoded NMOS fingers) -> XMcp/XMcpc, four such fingers:
+* 2*ibias -> PMOS reference diode XMpr (100 fingers) -> unit sources W=1u L=8u (fingers).
+* I_u = 2*ibias/100 (2.1 nA at tt); at code 48 I_F/ibias = 2.50 at tt (2.47 slow, 2.53 fast).
+* Why 2*ibias in the reference (first cut: ibias/2 into 25 fingers): pr carries the gates of
+* ~300 unit fingers (~10 pF) and starts at vdd (en low holds every unit off); at ibias/2 it
+* slewed ~25 us and nbias settled ~40 us after en, too late for the replica start-up row (40 us,
+* benches/startup.sp). Four times the current slews it four times faster for +0.15 uA.
+* THE ONE SIZE that sets I_F/ibias: XMpr's finger width (now 0.97 um; w = 100 x finger width,
+* ng=100): I_F/ibias is inversely proportional to it, 1 % per 10 nm of finger width.
+* N0 = 66 (not 70): the unit sink that reads nbias at a fixed V_DS (0.4 V in benches/dac.sp)
+* compresses the span by its output conductance (nbias moves 60 mV over the codes); with a copy at
+* the diode's own V_DS the DAC spans (N0..N0+127)/(N0+48) exactly. N0 = 66 gives 0.59..1.67 as read.
+*
+* Matching: unit W*L = 8 um^2, sigma(V_T) = 2.2/sqrt(8) = 0.78 mV, sigma(I_u)/I_u =
+* 0.78 mV/(n*U_T = 34 mV) = 2.3 %; the worst step (63 -> 64) compares 64 units with 63:
+* sigma(DNL) = sqrt(127) x 2.3 % = 0.26 LSB. Kit mismatch (mos_tt_mismatch), 8 fixed seeds:
+* worst |DNL| over 128 codes 0.18..0.57 LSB. Cells are repeated fingers of the unit (ng), and
+* each cell's switches are the same number of unit switch fingers, so all units run at the same
+* current density and drain voltage (systematic DNL 0.015 LSB).
+* Half-unit cell (done): two units in series (one unit of double length), half the current.
+*
+* en low: XMpu pulls pr to vdd (all units off), XMnoff pulls nbias to vss, the always-on block's
+* switch opens; nref is already at vss (bias). Static CMOS inverters make the bits' complements.
+* Supply at tt, code 48: 2*ibias (copy) + 193.5*I_u (units, steered or dumped) = 0.61 uA.
+* Junction areas: ad=as=W*0.34u, pd=ps=2*(W/ng+0.34u).
+.subckt cs_dac7 vdd vss nref en code6 code5 code4 code3 code2 code1 code0 done nbias
+* inverters (static): enb, complements. NMOS W/L 0.15 (this kit's lv NMOS leaks nA at V_GS = 0
+* at ff/70 C) and small W*L (its gate tunnels several nA/um^2 at vdd at ff/70 C)
+XMi_enb_n enb en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_enb_p enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb0_n cb0 code0 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb0_p cb0 code0 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb1_n cb1 code1 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb1_p cb1 code1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb2_n cb2 code2 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb2_p cb2 code2 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb3_n cb3 code3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb3_p cb3 code3 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb4_n cb4 code4 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb4_p cb4 code4 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb5_n cb5 code5 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb5_p cb5 code5 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_cb6_n cb6 code6 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_cb6_p cb6 code6 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi_doneb_n doneb done vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMi_doneb_p doneb done vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* NMOS copy of nref: one finger of bias's self-cascoded diode -> ibias/2. The top device
+* (W/L 10) shields the bottom one, whose V_DS stays ~0.1 V as in the diode: without it the
+* copy's V_DS (0.9 V against the diode's 0.21 V) gave +27 % at tt, -1.9/+2.8 % over corners
+XMcp y_cp nref vss vss sg13_lv_nmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XMcpc pr nref y_cp vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=20.68u ps=20.68u
+* PMOS reference diode: 100 fingers of the unit; THE size that sets I_F/ibias (finger width)
+XMpr pr pr vdd vdd sg13_lv_pmos w=97u l=8u ng=100 ad=32.98p as=32.98p pd=2.62u ps=2.62u
+* en low: pr to vdd, every unit off
+XMpu pr en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* always-on block: N0 = 66 unit fingers, one switch finger per unit (open when en is low)
+XMu_n0 z_n0 pr vdd vdd sg13_lv_pmos w=66u l=8u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
+XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=66u l=0.5u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
+* binary cells: 2^b unit fingers; out switch (gate = complement) and dump switch (gate = bit),
+* each 2^b unit switch fingers W=1u L=0.5u, so the current density and V_SD match in every cell
+XMu_b6 z_b6 pr vdd vdd sg13_lv_pmos w=64u l=8u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
+XMo_b6 nbias cb6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
+XMd_b6 vss code6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
+XMu_b5 z_b5 pr vdd vdd sg13_lv_pmos w=32u l=8u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
+XMo_b5 nbias cb5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
+XMd_b5 vss code5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
+XMu_b4 z_b4 pr vdd vdd sg13_lv_pmos w=16u l=8u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
+XMo_b4 nbias cb4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
+XMd_b4 vss code4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
+XMu_b3 z_b3 pr vdd vdd sg13_lv_pmos w=8u l=8u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
+XMo_b3 nbias cb3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
+XMd_b3 vss code3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
+XMu_b2 z_b2 pr vdd vdd sg13_lv_pmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XMo_b2 nbias cb2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XMd_b2 vss code2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XMu_b1 z_b1 pr vdd vdd sg13_lv_pmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMo_b1 nbias cb1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMd_b1 vss code1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMu_b0 z_b0 pr vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMo_b0 nbias cb0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd_b0 vss code0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* half-unit cell: two units in series (a unit of double length), steered by done
+XMu_h1 z_h1 pr vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMu_h2 z_h pr z_h1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMo_h nbias doneb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMd_h vss done z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* the nbias diode: ONE unit sink (project interface: every block mirrors it 1:1)
+XMnb nbias nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* en low: nbias to vss (all followers off); W/L 0.15: its off-leakage would steal from I_F,
+* small W*L: its gate tunnels when on (gate at vdd)
+XMnoff nbias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* estimated wire loads: pr spans the unit array, nbias runs to every block
+Cw_pr pr vss 10f
+Cw_nbias nbias vss 10f
+.ends cs_dac7

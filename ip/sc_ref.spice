@@ -1,0 +1,205 @@
+* sc_ref: switched-capacitor reference resistor for the calibration (thetasf)
+* Ports: vdd vss clk en_cal nbias vref vx
+*
+* R_sc = 1/(f_clk*C_sc) between vx and vref, f_clk = 1 MHz. A PMOS copy of I_F flows into vx,
+* through the SC resistor into vref (bias's rppd takes it: vref moves, which cancels).
+* C_sc (flying): 12 units of cap_cmim 10u x 10u (151.6 fF each at tt) and a 10u x 7u trim,
+* 1.93 pF, bottom plate (MINUS) on vref, top plate ns switched:
+*   phi1 (clk low):  ns to vx  -> C_sc charges to vx - vref;
+*   phi2 (clk high): ns to vref -> C_sc is shorted; its charge stays inside (vref does not jump).
+* The charge per clock is C_sc*(vx - vref) taken at the end of phi1, i.e. at the rising clk edge,
+* where the strobe samples: there v(vx) - v(vref) = I_F*R_sc exactly in steady state, whatever
+* vref's own ripple. (First cut: bottom plate on vss, charge dumped into vref at phi2: vref's
+* decay through its rppd added ~40 % to R_sc and moved the balance to 174 nA; docs/failures.md.)
+* Centring (design review R3): benches/replica.sp measures G = gm*R_sc at balance with one filter
+* follower; at tt G = 3.60 (0.866*ln 64: inversion level ~3 %, and the PMOS copies of I_F in
+* sf_replica and sc_ref run ~11 % above the bench diode's current, their unit sinks seeing
+* V_DS ~ 0.6 V against the diode's 0.29 V). C_sc = gm_f0/(f_clk*G), gm_f0 the filter follower's
+* gm at the I_F giving 100 kHz (248 nA, sf_biquad), gave 2.07 pF (13 units and a 10u x 6.8u trim).
+* The whole-circuit cal run at tt then settled at code 56 and 104.35 kHz (schematic): the
+* calibrated cut-off scales with C_sc (gm = G*f_clk*C_sc), so C_sc is centred there: 13 units,
+* -5 %. With vref lowered in bias (297 kOhm) the cal runs read 102.0 (tt), 102.8
+* (slow) and 102.4 kHz (fast): the 13th unit is a 10u x 7u trim (-2.3 %).
+* Non-overlap generator: NAND(clk, en_cal), a four-inverter delay (~80 ns at tt) and
+* cross-coupled NORs whose feedback runs through slow (long-L) inverter pairs. Each delayed clk
+* edge opens the conducting switch at once and closes the other one D ~ 40 ns later (tt), so no
+* charge moves while the strobed comparator decides (it is strobed a few ns after the rising
+* clk edge).
+* Hold capacitor: 40 units (~6.1 pF) from vx to vref (not to vss), so vx follows vref's slow
+* level changes (I_F steps move vref by dI_F*R_vref) and only vx - vref settles through R_sc:
+* it settles by (C_vx + C_gK)/(C_vx + C_gK + C_sc) per clock, tau ~ 4.5 clocks; a 1/8 step of
+* I_F is within 0.1 LSB at the strobe phase after 19 clocks (benches/replica.sp, settle_us).
+* Decoupling on vref: 48 units (~7.3 pF) to vss.
+* MIM: 100 units and the trim, ~0.010 mm^2.
+* en_cal low: clock blocked (phi1 = 1, phi2 = 0), the I_F copy cut, vx pulled to vss: 0 current.
+.subckt sc_ref vdd vss clk en_cal nbias vref vx
+* --- enable inverter
+XPI enb en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNI enb en_cal vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* --- NAND(clk, en_cal) -> cb ; c = not cb (logic sizes)
+XPA1 cb0 clk vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPA2 cb0 en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNA1 cb0 clk na vss sg13_lv_nmos W=0.6u L=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* --- switching delay: four long-L inverters (L = 10u, ~40 ns a pair at tt) after the gate, so
+* both switch events come ~80 ns after each clk edge (>= 30 ns at fast/70 C): the comparator,
+* strobed by the logic a few ns after the rising clk edge, decides on the end-of-phi1 state
+* before any charge moves. Behind the en_cal gate: no toggling (and no crowbar current) after
+* calibration.
+XPW1 w1 cb0 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNW1 w1 cb0 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPW2 w2 w1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNW2 w2 w1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPW3 w3 w2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNW3 w3 w2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPW4 cb w3 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNW4 cb w3 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNA2 na en_cal vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPC c cb vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNC c cb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* --- phi1 = NOR(c, d2): on while clk is low: series PMOS, parallel NMOS
+XPN11 n1 c vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPN12 phi1 d2 n1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNN11 phi1 c vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNN12 phi1 d2 vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* --- phi2 = NOR(cb, d1): on while clk is high
+XPN21 n2 cb vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPN22 phi2 d1 n2 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNN21 phi2 cb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNN22 phi2 d1 vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* --- dead-time delays d1 = delay(phi1), d2 = delay(phi2): two long-L inverters each
+* (L = 10u: ~1 uA of drive into ~50 fF of gate: D ~ 40 ns at tt)
+XPD11 e1 phi1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XND11 e1 phi1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPD12 d1 e1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XND12 d1 e1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPD21 e2 phi2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XND21 e2 phi2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPD22 d2 e2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XND22 d2 e2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* --- switches: NMOS at 0.3..0.5 V with the gate at vdd, Ron of a few kOhm: tau ~ 10 ns against
+* ~400 ns of each phase; minimum L, W=0.5u keeps injected charge ~0.1 % of C_sc*(vx - vref)
+XS1 vx phi1 ns vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XS2 ns phi2 vref vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* --- C_sc: 12 equal units and the trim (flying: bottom plates on vref)
+XCSC1 ns vref cap_cmim w=10u l=10u
+XCSC2 ns vref cap_cmim w=10u l=10u
+XCSC3 ns vref cap_cmim w=10u l=10u
+XCSC4 ns vref cap_cmim w=10u l=10u
+XCSC5 ns vref cap_cmim w=10u l=10u
+XCSC6 ns vref cap_cmim w=10u l=10u
+XCSC7 ns vref cap_cmim w=10u l=10u
+XCSC8 ns vref cap_cmim w=10u l=10u
+XCSC9 ns vref cap_cmim w=10u l=10u
+XCSC10 ns vref cap_cmim w=10u l=10u
+XCSC11 ns vref cap_cmim w=10u l=10u
+XCSC12 ns vref cap_cmim w=10u l=10u
+XCSC13 ns vref cap_cmim w=10u l=7u
+* --- hold capacitor from vx to vref (40 units)
+XCVX1 vx vref cap_cmim w=10u l=10u
+XCVX2 vx vref cap_cmim w=10u l=10u
+XCVX3 vx vref cap_cmim w=10u l=10u
+XCVX4 vx vref cap_cmim w=10u l=10u
+XCVX5 vx vref cap_cmim w=10u l=10u
+XCVX6 vx vref cap_cmim w=10u l=10u
+XCVX7 vx vref cap_cmim w=10u l=10u
+XCVX8 vx vref cap_cmim w=10u l=10u
+XCVX9 vx vref cap_cmim w=10u l=10u
+XCVX10 vx vref cap_cmim w=10u l=10u
+XCVX11 vx vref cap_cmim w=10u l=10u
+XCVX12 vx vref cap_cmim w=10u l=10u
+XCVX13 vx vref cap_cmim w=10u l=10u
+XCVX14 vx vref cap_cmim w=10u l=10u
+XCVX15 vx vref cap_cmim w=10u l=10u
+XCVX16 vx vref cap_cmim w=10u l=10u
+XCVX17 vx vref cap_cmim w=10u l=10u
+XCVX18 vx vref cap_cmim w=10u l=10u
+XCVX19 vx vref cap_cmim w=10u l=10u
+XCVX20 vx vref cap_cmim w=10u l=10u
+XCVX21 vx vref cap_cmim w=10u l=10u
+XCVX22 vx vref cap_cmim w=10u l=10u
+XCVX23 vx vref cap_cmim w=10u l=10u
+XCVX24 vx vref cap_cmim w=10u l=10u
+XCVX25 vx vref cap_cmim w=10u l=10u
+XCVX26 vx vref cap_cmim w=10u l=10u
+XCVX27 vx vref cap_cmim w=10u l=10u
+XCVX28 vx vref cap_cmim w=10u l=10u
+XCVX29 vx vref cap_cmim w=10u l=10u
+XCVX30 vx vref cap_cmim w=10u l=10u
+XCVX31 vx vref cap_cmim w=10u l=10u
+XCVX32 vx vref cap_cmim w=10u l=10u
+XCVX33 vx vref cap_cmim w=10u l=10u
+XCVX34 vx vref cap_cmim w=10u l=10u
+XCVX35 vx vref cap_cmim w=10u l=10u
+XCVX36 vx vref cap_cmim w=10u l=10u
+XCVX37 vx vref cap_cmim w=10u l=10u
+XCVX38 vx vref cap_cmim w=10u l=10u
+XCVX39 vx vref cap_cmim w=10u l=10u
+XCVX40 vx vref cap_cmim w=10u l=10u
+* --- decoupling on vref (48 units)
+XCVR1 vref vss cap_cmim w=10u l=10u
+XCVR2 vref vss cap_cmim w=10u l=10u
+XCVR3 vref vss cap_cmim w=10u l=10u
+XCVR4 vref vss cap_cmim w=10u l=10u
+XCVR5 vref vss cap_cmim w=10u l=10u
+XCVR6 vref vss cap_cmim w=10u l=10u
+XCVR7 vref vss cap_cmim w=10u l=10u
+XCVR8 vref vss cap_cmim w=10u l=10u
+XCVR9 vref vss cap_cmim w=10u l=10u
+XCVR10 vref vss cap_cmim w=10u l=10u
+XCVR11 vref vss cap_cmim w=10u l=10u
+XCVR12 vref vss cap_cmim w=10u l=10u
+XCVR13 vref vss cap_cmim w=10u l=10u
+XCVR14 vref vss cap_cmim w=10u l=10u
+XCVR15 vref vss cap_cmim w=10u l=10u
+XCVR16 vref vss cap_cmim w=10u l=10u
+XCVR17 vref vss cap_cmim w=10u l=10u
+XCVR18 vref vss cap_cmim w=10u l=10u
+XCVR19 vref vss cap_cmim w=10u l=10u
+XCVR20 vref vss cap_cmim w=10u l=10u
+XCVR21 vref vss cap_cmim w=10u l=10u
+XCVR22 vref vss cap_cmim w=10u l=10u
+XCVR23 vref vss cap_cmim w=10u l=10u
+XCVR24 vref vss cap_cmim w=10u l=10u
+XCVR25 vref vss cap_cmim w=10u l=10u
+XCVR26 vref vss cap_cmim w=10u l=10u
+XCVR27 vref vss cap_cmim w=10u l=10u
+XCVR28 vref vss cap_cmim w=10u l=10u
+XCVR29 vref vss cap_cmim w=10u l=10u
+XCVR30 vref vss cap_cmim w=10u l=10u
+XCVR31 vref vss cap_cmim w=10u l=10u
+XCVR32 vref vss cap_cmim w=10u l=10u
+XCVR33 vref vss cap_cmim w=10u l=10u
+XCVR34 vref vss cap_cmim w=10u l=10u
+XCVR35 vref vss cap_cmim w=10u l=10u
+XCVR36 vref vss cap_cmim w=10u l=10u
+XCVR37 vref vss cap_cmim w=10u l=10u
+XCVR38 vref vss cap_cmim w=10u l=10u
+XCVR39 vref vss cap_cmim w=10u l=10u
+XCVR40 vref vss cap_cmim w=10u l=10u
+XCVR41 vref vss cap_cmim w=10u l=10u
+XCVR42 vref vss cap_cmim w=10u l=10u
+XCVR43 vref vss cap_cmim w=10u l=10u
+XCVR44 vref vss cap_cmim w=10u l=10u
+XCVR45 vref vss cap_cmim w=10u l=10u
+XCVR46 vref vss cap_cmim w=10u l=10u
+XCVR47 vref vss cap_cmim w=10u l=10u
+XCVR48 vref vss cap_cmim w=10u l=10u
+* --- PMOS copy of I_F into vx (same cell as in sf_replica): two unit sinks, two-unit PMOS diode,
+* one PMOS unit out (W=2u L=10u: ~0.4 % sigma, V_SD ~ 0.6 V at vx ~ 0.5 V)
+XNS1 ds1 nbias vss vss sg13_lv_nmos W=1u L=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNS2 ds2 nbias vss vss sg13_lv_nmos W=1u L=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNE1 pg en_cal ds1 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNE2 pg en_cal ds2 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPD1 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPD2 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPU pg en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPO vx pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* --- vx to vss with en_cal low
+XNPX vx enb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Cw_ns ns vss 5f
+* estimated wire load (C_sc top plate)
+Cw_phi phi1 vss 2f
+* estimated wire load
+Cw_phi2 phi2 vss 2f
+* estimated wire load
+.ends sc_ref

@@ -1,0 +1,43 @@
+* thetasf: the top of the IP, instances only.
+*
+* A self-calibrating, fully differential 2nd-order Butterworth low-pass at 100 kHz.
+* Signal path: sf_biquad, biased by I_F from cs_dac7 (nbias). Calibration path, powered by
+* en_cal: sf_replica + sc_ref compare the replica's gm with a switched-capacitor resistor
+* clocked by clk; strongarm decides the sign at each strobe. The search logic (thetasf_sar,
+* SystemVerilog) sits outside this netlist; its outputs enter through the kit's sg13g2 buffer
+* cells below, and the comparator's decision leaves through one.
+*
+* Ports:
+*   vdd vss        supply 1.14..1.32 V, ground
+*   ibias          bias current input (the chip pushes 100 nA +-20 % into it)
+*   en             enable (high = on; low powers the IP down and resets the logic)
+*   clk            1 MHz reference clock (to sc_ref)
+*   inp inn        differential input, common mode 0.40 V
+*   outp outn      differential output, common mode V_ICM + V_SG (self-biased)
+*   code6..code0   DAC code from the logic       (logic levels, into buffer cells)
+*   done           calibration done, from the logic: switches in the half-LSB cell
+*   en_cal         calibration power, from the logic
+*   strobe         comparator clock, from the logic
+*   cmp            comparator decision to the logic (1 = gm too high)
+.subckt thetasf vdd vss ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
++ done en_cal strobe cmp
+* logic boundary: the kit's smallest buffer on each line
+Xbc6 c6 code6 vdd vss sg13g2_buf_1
+Xbc5 c5 code5 vdd vss sg13g2_buf_1
+Xbc4 c4 code4 vdd vss sg13g2_buf_1
+Xbc3 c3 code3 vdd vss sg13g2_buf_1
+Xbc2 c2 code2 vdd vss sg13g2_buf_1
+Xbc1 c1 code1 vdd vss sg13g2_buf_1
+Xbc0 c0 code0 vdd vss sg13g2_buf_1
+Xbdn dn done vdd vss sg13g2_buf_1
+Xbec ec en_cal vdd vss sg13g2_buf_1
+Xbst st strobe vdd vss sg13g2_buf_1
+Xbcm cmp cmpi vdd vss sg13g2_buf_1
+* blocks
+Xbias vdd vss ibias en ec nref vref bias
+Xdac vdd vss nref en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7
+Xbq vdd vss inp inn outp outn nbias sf_biquad
+Xrep vdd vss nbias ec vx vref vr1 vrk sf_replica
+Xsc vdd vss clk ec nbias vref vx sc_ref
+Xcmp vdd vss vrk vr1 st cmpi strongarm
+.ends thetasf

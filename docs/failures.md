@@ -1,0 +1,106 @@
+# Design failures
+
+Each design failure met while building thetasf: what failed, its cause, its fix, with the
+figure and the run that showed it (schematic runs through `signoff sim`, block benches named).
+Attempts at a limit that is still missed are recorded with their figures under "Open".
+
+## sf_biquad
+
+1. **Input common-mode window of the planned half.** The plan's half (PMOS follower, PMOS
+   feedback device from vdd, one level-shifting follower) puts node A two V_SG below vdd, so
+   both ends of the window move with vdd: about V_ICM <= 0.62 V at slow/0 C/1.14 V against
+   V_ICM >= 0.78 V at fast/70 C/1.32 V (hand analysis, design review case 1). Fix: the
+   flipped-voltage-follower loop closes through an NMOS feedback device M2 (gate on A, source
+   on vss), so the lower limit is set from vss; window 0.23..0.58 V with 50 mV kept at every
+   corner (`biquad_window`, schematic, tt/slow/fast and fast at 1.14 V).
+2. **Q formula inverted in the first sizing.** Caps sized from Q = sqrt(Ca*gm2/(Cb*gm1)) (56
+   units of Ca) gave Q = 1.26, 2.8 dB of peaking and f_-3dB = 141.7 kHz (`biquad_ac`, tt).
+   Cause: for H = 1/(1 + s*Ca/gm1 + s^2*Ca*Cb/(gm1*gm2)), Q = sqrt(Cb*gm1/(Ca*gm2)). Fix:
+   Ca = gm1/(w0*Q), 108 units.
+3. **M2 could not be both in weak inversion and keep the sink at A saturated.** A
+   weak-inversion NMOS at 250 nA has V_GS = 0.13 V at ff/70 C, below the unit sink's V_dsat
+   (0.17 V). Long devices in moderate inversion kept the sink saturated but halved gm2 and gave
+   147 uVrms input noise (1u/8u); 1u/1u and 2u/2u gave 98 and 92 uVrms but -4 and -20 mV of
+   sink margin at ff/70 C/1.14 V. Fix: M2 as eight short (L = 0.2 um) segments in series:
+   their halo threshold lifts V_GS to 0.35/0.43/0.26 V (tt/slow/fast) while the stack stays in
+   weak inversion (n = 1.5); sink margin >= 89 mV, 96 uVrms at tt (`biquad_ac`,
+   `biquad_window`).
+4. **Q drifted over corners and supply.** The top sources carry 2*I_ref, and I2 = 2*I_ref - I1,
+   which doubles a mirror error; the reference sink's drain sat at 0.7 V against 0.35 V at A
+   (0.31 % of current per 10 mV): I2/I1 = 1.15..1.38, Q +3.4 % (slow), -5.4 % (fast), +-1.4 %
+   over vdd. Fix: a cascode holds the reference sink's drain at V_A (biased from a replica of
+   M2): Q = 0.714/0.715/0.700 at tt/slow/fast, +-0.2 % over vdd; cost 0.24 uA and 6 uVrms.
+5. **Cascode headroom at ss/0 C/1.14 V** was 44 mV with W = 2 um mirror PMOS units. Fix:
+   W = 3 um: 74 mV.
+
+## cs_dac7 and bias
+
+1. **NMOS unit current sources unusable at 2 nA.** At I_u ~ 2 nA a W=2u L=8u NMOS sits at
+   V_GS = 60 mV (tt) and 14 mV (fast); its current at V_DS = 0.85 V was 1.65x (tt) and 4.0x
+   (fast) the diode's (low V_T and strong DIBL). Fix: PMOS unit sources (V_SG ~ 0.3 V) with
+   current steering.
+2. **First DAC cut high and spread over corners**: I_F(48) = 329 nA against 247 nA designed,
+   I_F/ibias -4.4 % (slow) and +2.3 % (fast) against tt. Cause: the NMOS copy of nref at
+   V_DS = 0.9 V against the diode's 0.21 V (+27 % alone). Fix: self-cascoded diode and copy;
+   the copy now reads +1.4 %, the corner spread -1.1/+1.4 % (`dac`).
+3. **DAC supply over budget** (0.606 uA against 0.6 uA at tt), from failure 2. Fix:
+   re-centring: 0.463 uA (`dac`, tt).
+4. **DAC span short at N0 = 70**: span_hi = 1.645, below the 1.65 needed, because the reading
+   sink is held at 0.4 V while nbias moves about 60 mV over the codes. Fix: N0 = 66, span
+   0.590..1.668 (`dac`, tt).
+5. **Power-down device leakage.** With en low the IP drew 10..13 nA at fast through the gate
+   tunnelling of the nref pull-down (gate at vdd), which also stole 2.3 % of ibias at 70 C.
+   Fix: W=0.3u L=2u: 7 nA. The DAC's PMOS switch gates still leak 30 nA at fast with en low
+   (2.2 nA at tt); leakage only, left as it is.
+
+## sf_replica, sc_ref, strongarm
+
+1. **First SC resistor topology**: C_sc's bottom plate on vss, its charge dumped into vref at
+   phi2, hold capacitor to vss. vx - vref at the strobe was 181 mV against I_F*R_sc = 137 mV
+   and the balance fell to 174 nA (`replica`, tt). Cause: vref's step at each dump and its decay
+   through the rppd, which is not ratio-set. Fix: C_sc floats with its bottom plate on vref and
+   phi2 shorts it; phi1 (C_sc on vx) opens at the rising clk edge, where the strobe samples; the
+   hold capacitor runs from vx to vref.
+2. **Dead time of the non-overlap generator** was 9 ns with L = 4 um delay inverters; L = 10 um
+   gives about 40 ns.
+3. **Comparator offset** 1.49 mV sigma at first (20 samples, tt); bigger pair and latch devices
+   gave 1.87 mV and a later tail turn-off 2.03 mV. Cause, found by a 5 mV threshold shift on each
+   pair: the NMOS cross pair enters the input at 1.24:1 (it decides before the input pair has
+   gained), the PMOS cross pair at 0.04:1. Fix: NMOS cross pair 200 um^2 each: 0.660 mV sigma.
+4. **Comparator at the slow corner**: the replica's outputs sat at 0.71 V (vref 0.33 V plus
+   V_SG), where the PMOS input pair (V_SG = 1.14 - 0.71 V) no longer decided (`comparator` at
+   slow, vcm = 0.71 V; 432 ns at 0.68 V). Fix: vref's rppd from 495 to 297 kOhm in `bias`, so
+   vref is about 0.19 V with the returned I_F and the comparator's inputs about 0.5..0.57 V.
+
+## The whole circuit (cal, tt)
+
+1. **The calibration settled 27 % high**: code 81..84, f_-3dB = 125..127 kHz (`cal`, tt,
+   schematic), while a static probe of the same circuit put the replica's balance near code 50.
+   Cause: the StrongARM's kickback. When the strobe turns the tail on, the input pair kicks both
+   inputs; vrk carries the 64-unit follower's source capacitance, vr1 almost none, so
+   vrk - vr1 dipped by about 60 mV for 20 ns just as the latch decided: a +34 mV decision offset.
+   (A first guess, that sc_ref's switching at the same clk edge disturbed the decision, was
+   tested by delaying sc_ref's switch events by about 80 ns: code 84, no change; the delay is
+   kept, so that no charge moves while the comparator decides.) Fix: MIM capacitors on both
+   replica outputs (3.0 pF on vr1, 1.5 pF on vrk), which make the kick small and nearly common
+   mode: code 56, 104.35 kHz.
+2. **Cut-off 4.4 % high after the kickback fix** (code 56, 104.35 kHz, `cal`, tt). C_sc was
+   centred on G from the replica bench, which leaves out the comparator and the whole loop's
+   timing. Fix: C_sc 2.07 -> 1.97 pF (the 10u x 6.8u trim removed; 13 units), since the
+   calibrated cut-off scales with C_sc.
+3. **The -3 dB point could not be fitted as a plain biquad**: the multitone gains left 1.8..2.3 %
+   residual against K/(1 + a1 s + a2 s^2), repeatable to 0.02 % between two halves of the window.
+   Cause: the follower filter is not an ideal biquad; a rational fit finds a zero pair near
+   630 kHz (feedforward through the followers' gate capacitances). Fix in meas/fc.py: a rational
+   fit N/D with N of degree 2 and D of degree 3 (0.1 % residual; a biquad fits it exactly), the
+   -3 dB point taken from the fitted magnitude.
+
+## Open (not yet mended)
+
+- **G over corners** is +2.2 % (slow) and -2.3 % (fast) against a +-0.5 % budget (`replica`,
+  slow/fast, schematic). The likely cause, not yet separated from charge injection: the NMOS unit
+  sinks of the PMOS copies of I_F in sf_replica and sc_ref sit at V_DS ~ 0.6 V while the nbias
+  diode sits at 0.29 V (their currents read ~11 % above I_F). Proposed: cascode those sinks, then
+  re-centre C_sc.
+- **Comparator supply while strobed**: after deciding it draws 0.23..0.27 uA at tt and about
+  4 uA at slow (the slow L = 10 um latch pair); only while calibrating.
