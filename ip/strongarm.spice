@@ -51,4 +51,11 @@ XPB1 nb1 x2 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XPB2 qb outp nb1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNB1 qb x2 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNB2 qb outp vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* estimated wire loads: equal on both sides of the latch, so they add no offset
+Cw_tail tail vss 5f
+Cw_p1 p1 vss 3f
+Cw_p2 p2 vss 3f
+Cw_x1 x1 vss 3f
+Cw_x2 x2 vss 3f
+Cw_outp outp vss 5f
 .ends strongarm
