@@ -81,8 +81,11 @@ Vdone done 0 {{vdd}}
 Vencal en_cal 0 0
 Vstrobe strobe 0 0
 Vcm cm 0 {{vicm}}
-Vdiff srcp cm DC 0 AC 1 SIN(0 50m {F_SIG:g} 0 0 0)
-Ern srcn cm cm srcp 1
+* the differential source: v(srcp) - v(srcn) = v(vd), so gain and noise are referred to the
+* differential input; 0.1 V peak is 200 mVpp differential
+Vdiff vd 0 DC 0 AC 1 SIN(0 0.1 {F_SIG:g} 0 0 0)
+Ep srcp cm vd 0 0.5
+En srcn cm vd 0 -0.5
 Rsp srcp inp 10k
 Rsn srcn inn 10k
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0

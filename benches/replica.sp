@@ -8,7 +8,7 @@ replica: sf_replica + sc_ref at balance, sign change (R1), G at balance (R3), se
 * and back: settle_us = clocks until vrk - vr1 at the strobe phase stays within 0.1 LSB of its
 * final value. G = gm*R_sc at balance: gm of one filter follower (unit device, own well, gate
 * 0.40 V, drain 0.25 V, source fed by I_F) from +-2.5 % current steps; R_sc = 1/(f_clk*C_sc),
-* C_sc = nsc units of cap_cmim 10u x 10u plus one 10u x 6.8u trim cap, measured on bench copies
+* C_sc = nsc units of cap_cmim 10u x 10u plus one 10u x 7u trim cap, measured on bench copies
 * at this corner.
 .param if_na=250 iref_na=400
 .param sa=1 sb=0 ic=250n lsb={250n/118} ib=250n
@@ -44,7 +44,7 @@ Ic 0 ct pulse(0 1u 1u 1n 1n 1u 1)
 XCt ct 0 cap_cmim w=10u l=10u
 Rct ct 0 10G
 Ic2 0 ct2 pulse(0 1u 1u 1n 1n 1u 1)
-XCt2 ct2 0 cap_cmim w=10u l=6.8u
+XCt2 ct2 0 cap_cmim w=10u l=7u
 Rct2 ct2 0 10G
 .options method=gear reltol=1e-4
 .save v(vx) v(vref) v(vr1) v(vrk) v(ct) v(ct2) v(sf) i(vddc)
@@ -59,8 +59,8 @@ let cunit = 0.6e-12/(c2-c1)
 meas tran c3 find v(ct2) at=1.2u
 meas tran c4 find v(ct2) at=1.8u
 let ctrim = 0.6e-12/(c4-c3)
-let nsc = 13
-* nsc and the trim cap (10u x 6.8u) must equal C_sc in ip/sc_ref.spice
+let nsc = 12
+* nsc and the trim cap (10u x 7u) must equal C_sc in ip/sc_ref.spice
 let csc_pf = (nsc*cunit + ctrim)*1e12
 set csc_s = "$&csc_pf"
 echo "csc_pf = $&csc_pf"

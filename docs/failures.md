@@ -95,6 +95,16 @@ Attempts at a limit that is still missed are recorded with their figures under "
    fit N/D with N of degree 2 and D of degree 3 (0.1 % residual; a biquad fits it exactly), the
    -3 dB point taken from the fitted magnitude.
 
+4. **Replica start-up too slow** (row replica_startup, 40 us). Attempt 1: 44.8 us at tt (first
+   cut, `startup`, schematic; the logic acting, the nodes read at every time point). Cause: the
+   DAC's PMOS reference node carries the gates of ~300 unit fingers (~10 pF), starts at vdd (en
+   low holds the units off) and slewed ~25 us on ibias/2; nbias settled ~40 us after en. The
+   bench also read vx's SC ripple as unsettled (149.8 us once the run was lengthened). Fix:
+   the bench reads each node once a clock at the strobe's phase, with en_cal 3 us after en and the
+   code at 64, as the logic holds them through its wait; the DAC's reference carries 2*ibias
+   (four copy fingers, 100 reference fingers, same I_u). Attempt 2: 31 us (tt), 18 us (fast),
+   42 us at slow (full run): still missed at slow, listed in signoff/pending.
+
 ## Open (not yet mended)
 
 - **G over corners** is +2.2 % (slow) and -2.3 % (fast) against a +-0.5 % budget (`replica`,
