@@ -19,7 +19,8 @@
 * The whole-circuit cal run at tt then settled at code 56 and 104.35 kHz (schematic): the
 * calibrated cut-off scales with C_sc (gm = G*f_clk*C_sc), so C_sc is centred there: 13 units,
 * -5 %. With vref lowered in bias (297 kOhm) the cal runs read 102.0 (tt), 102.8
-* (slow) and 102.4 kHz (fast): the 13th unit is a 10u x 7u trim (-2.3 %).
+* (slow) and 102.4 kHz (fast): the 13th unit is a 10u x 7u trim (-2.3 %). With it the replica
+* bench reads G = 3.65 (tt), 3.74 (slow), 3.57 (fast).
 * Non-overlap generator: NAND(clk, en_cal), a four-inverter delay (~80 ns at tt) and
 * cross-coupled NORs whose feedback runs through slow (long-L) inverter pairs. Each delayed clk
 * edge opens the conducting switch at once and closes the other one D ~ 40 ns later (tt), so no

@@ -112,7 +112,7 @@ commit (schematics with estimated wire loads, kit models; the same run that CI m
 |---|---|---|---|---|
 | R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench at tt: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`); at tt vrk - vr1 = -1.00 mV and +0.02 mV one LSB apart (1.02 mV/LSB); every `cal` run converges (codes 50/80/35) |
 | R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each (it enters the input at 1.24:1) | rows `cmp_offset_sigma` (the project's) and `offset_sigma` (locked), 20 fixed-seed samples at tt | sigma_os = 0.64 mV (<= 1.2); offset_sigma = 0.51 % (<= 2 %) |
-| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on it, then on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G_RESULT; C_sc = 12 units + a 10u x 7u trim (1.93 pF at tt), written in `sc_ref`'s header; cut-off after calibration 99.69/100.99/99.49 kHz |
+| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on it, then on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = gm R_sc at balance 3.65 (tt, 0.88 ln 64), 3.74 (slow), 3.57 (fast): a +-2.4 % spread against the +-0.5 % budget, listed as open in docs/failures.md (`replica`, full run, schematic); the replica bench alone would centre C_sc at 2.04 pF, the whole loop at tt (comparator and timing included) put it at 12 units + a 10u x 7u trim (1.93 pF), written in `sc_ref`'s header; cut-off after calibration 99.69/100.99/99.49 kHz |
 | R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v (the cell's buffered control just before and 10 us after done); `dac`: i_code48_done_na, done_step_lsb | the half cell's control is 0 V just before done and vdd 10 us after it (tt, slow, fast); in `dac` done adds 0.502 LSB at code 48 (tt) |
 | R5 | the DAC range held only because the corners pair 80 nA with 0 C | N0 = 66 always-on units, typical near code 48: span 0.59..1.67 of code 48 | `dac` bench: i_code0/48/127_na, span_lo, span_hi | span 0.590..1.668 (tt), 0.588..1.671 (slow), 0.590..1.666 (fast) of code 48 (rows `dac_span_low`, `dac_span_high`); the codes used: 50 (tt), 80 (slow), 35 (fast) |
 | R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code (read back from pass 2's circuit) and code_cal (pass 1) | pass 2's code equals pass 1's at every corner: 50 (tt), 80 (slow), 35 (fast); pass 1 is `cal`'s circuit and gives the same codes as `cal` |

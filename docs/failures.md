@@ -107,8 +107,9 @@ Attempts at a limit that is still missed are recorded with their figures under "
 
 ## Open (not yet mended)
 
-- **G over corners** is +2.2 % (slow) and -2.3 % (fast) against a +-0.5 % budget (`replica`,
-  slow/fast, schematic). The likely cause, not yet separated from charge injection: the NMOS unit
+- **G over corners** is 3.65 (tt), 3.74 (slow, +2.4 %) and 3.57 (fast, -2.4 %) against a
+  +-0.5 % budget (`replica`, schematic); the calibrated cut-off still lands at 99.5..101.0 kHz
+  over the corners (`cal`), since other terms move the other way. The likely cause, not yet separated from charge injection: the NMOS unit
   sinks of the PMOS copies of I_F in sf_replica and sc_ref sit at V_DS ~ 0.6 V while the nbias
   diode sits at 0.29 V (their currents read ~11 % above I_F). Proposed: cascode those sinks, then
   re-centre C_sc.
