@@ -1,8 +1,8 @@
 # thetasf
 
 A self-calibrating, fully differential 2nd-order Butterworth anti-alias low-pass at 100 kHz for
-a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing about 2.5 uA from
-1.2 V (1.14..1.32 V, 0..70 C). At every enable it trims its own cut-off against the chip's
+a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.25 uA from 1.2 V
+after calibration (tt, `cal`, schematic, full run; 1.14..1.32 V, 0..70 C). At every enable it trims its own cut-off against the chip's
 1 MHz clock: a successive-approximation search (SystemVerilog) sets the follower bias current
 through a 7-bit DAC until a replica's gm meets a switched-capacitor resistor.
 
@@ -71,7 +71,8 @@ referred to the differential input. Nothing is extracted yet.
 Supply current is the row's figure at tt only; slow and fast are printed for reference. The
 input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends,
 from the headroom equation in `sf_biquad`'s header); the output common mode is self-biased at
-V_ICM + V_SG: 0.685 V (tt), 0.753 V (slow), 0.597 V (fast) (`biquad_ac`, run with `signoff sim`).
+V_ICM + V_SG: 0.685 V (tt), 0.753 V (slow), 0.597 V (fast) (`biquad_ac`, schematic, run with `signoff sim`
+at the I_F that gives 100 kHz at each corner; not part of CI).
 
 ## Departures from the plan
 

@@ -105,6 +105,16 @@ Attempts at a limit that is still missed are recorded with their figures under "
    (four copy fingers, 100 reference fingers, same I_u). Attempt 2: 31 us (tt), 18 us (fast),
    42 us at slow (full run): still missed at slow, listed in signoff/pending.
 
+## Benches
+
+1. **DC gain read +6.0 dB** at every corner in the first full run (`filter`, schematic): the
+   bench's AC source drove each side with the full source voltage, so the differential input was
+   twice the reference and gain and noise were referred to half of it (noise read 42..54 uVrms).
+   Fix: the differential source drives the two sides with +-0.5 of it: -0.010 dB and
+   85..107 uVrms.
+2. **A settling time read from a comparison in a `let` line came out wrong** (`step`, -20 us):
+   in ngspice's control language `>` redirects output to a file. Fix: `gt`.
+
 ## Open (not yet mended)
 
 - **G over corners** is 3.65 (tt), 3.74 (slow, +2.4 %) and 3.57 (fast, -2.4 %) against a
