@@ -1,16 +1,20 @@
 # thetasf: build, demo and the whole check.
-#   make check   the check that CI runs: dependencies, the co-simulation library, pytest,
-#                `signoff run signoff/thetasf.toml` whole, and the pending list
+#   make check   the check that CI runs: dependencies, the co-simulation library, the drawn
+#                core (layout) and the kit's KLayout LVS on it, `signoff run` whole on each
+#                configuration in signoff/, the pending list, pytest
 #   make demo    the calibration at typical: prints the code and the cut-off
 SHELL := /bin/bash
 VENV  := build/venv
 PY    := $(VENV)/bin/python
 COSIM := build/cosim/thetasf_sar_cosim.so
 RTL   := rtl/thetasf_sar.sv rtl/thetasf_sar_cosim.v
+# the machine's Python with the klayout module, and the kits (set on this machine; defaults here)
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT   ?= /opt/pdk
 
-.PHONY: check demo restart-run deps cosim test signoff pending clean
+.PHONY: check demo restart-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean
 
-check: deps cosim signoff pending test
+check: deps cosim layout pex lvs-klayout signoff pending test
 
 # Python for meas/ and the tests, pinned (requirements.txt).
 deps: $(VENV)/.done
@@ -28,11 +32,45 @@ $(COSIM): $(RTL)
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "no $@ was built"; exit 1; }
 
+# The drawn core: sf_biquad and sf_replica by one klayout.db script, into build/layout/.
+LAYOUT_CELLS := sf_biquad sf_replica
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+$(LAYOUT_CELLS:%=build/layout/%.gds) &: layout/thetasf_core.py
+	$(PYTHON_EXE) layout/thetasf_core.py build/layout
+
+# The netlists that every row simulates for the drawn cells (`extracted` in both
+# configurations): signoff's own extraction (Magic, capacitance only, matched against the
+# schematic) with each device's parallel fingers merged into one instance (layout/merge_fingers.py).
+pex: layout
+	signoff extract $(LAYOUT_CELLS:%=-D pex_%=) signoff/thetasf_core.toml $(LAYOUT_CELLS)
+	mkdir -p build/pex
+	for c in $(LAYOUT_CELLS); do python3 layout/merge_fingers.py build/extracted/$$c.spice build/pex/$$c.spice || exit 1; done
+
+# The kit's KLayout LVS deck on each drawn cell, against its schematic written as CDL (the
+# kit's devices as M and C lines, layout/cdl.sed). The deck exits 0 whatever it finds: its own
+# verdict, the summary's Status line, is read, and anything but PASS fails.
+KLVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+lvs-klayout: layout
+	@for c in $(LAYOUT_CELLS); do \
+	  rm -rf build/lvs_klayout/$$c && mkdir -p build/lvs_klayout/$$c && \
+	  sed -E -f layout/cdl.sed ip/$$c.spice > build/lvs_klayout/$$c/$$c.cdl && \
+	  $(PYTHON_EXE) $(KLVS) --layout=build/layout/$$c.gds --netlist=build/lvs_klayout/$$c/$$c.cdl \
+	    --topcell=$$c --run_dir=build/lvs_klayout/$$c > build/lvs_klayout/$$c/run.log 2>&1; \
+	  status=$$(sed -n 's/.*| Status *| \([A-Z]*\) .*/\1/p' build/lvs_klayout/$$c/run.log); \
+	  echo "KLayout LVS (kit deck) $$c: $${status:-no verdict}"; \
+	  [ "$$status" = PASS ] || { tail -20 build/lvs_klayout/$$c/run.log; exit 1; }; \
+	done
+
+# The drawn cells' pictures in docs/ (committed; made from the GDS by layout/plot.py).
+views: layout
+	$(PYTHON_EXE) layout/plot.py build/layout docs
+
 test: deps
 	$(PY) -m pytest -q tests
 
-signoff: deps cosim
-	signoff run signoff/thetasf.toml
+# Every configuration in signoff/, each run whole even when another fails.
+signoff: deps cosim pex
+	@rc=0; for c in thetasf_core thetasf; do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet) =="
@@ -45,6 +83,48 @@ demo: deps cosim
 # 120.7 us (bit 5's settling); the search restarts from the reset state and converges.
 restart-run: deps cosim
 	signoff sim signoff/thetasf.toml cal --corner tt --samples 0 --at tdrop=120.7e-6
+
+# Crossings of the specification's ranges (outside CI): each block's shortest bench and `cal`
+# at corners that cross the locked ones (crossings/thetasf_crossings.toml), ibias at 80 and
+# 120 nA where the bench takes it (dac, bias_op, cal; the others are fed by bench currents);
+# the block benches first, then the cal runs (the DAC's range first). Five runs, each in its
+# own folder; then one table, build/crossings/table.md, from their values.csv. Fails if a run
+# failed; a missed row is shown in the table. 10 cal runs of ~30 minutes and 6 replica runs of
+# ~10 minutes on this tree: ~3 hours on two cores.
+XCFG   := crossings/thetasf_crossings.toml
+XOUT   := build/crossings
+XSIM   := signoff sim $(XCFG) --samples 0 -j 2
+XING   := ss_hv,ff_lv,ss_bcs,ff_wcs
+XIB    := --at ibias=80e-9,120e-9
+XRUNS  := ibias fixed dac_range dac_range-cal cal
+crossings: deps cosim
+	mkdir -p $(XOUT)
+	@echo "== dac bias_op at $(XING), ibias 80 and 120 nA"
+	-$(XSIM) dac bias_op --corner $(XING) $(XIB) --out $(XOUT)/ibias > $(XOUT)/ibias.log 2>&1
+	@echo "== biquad_window biquad_ac replica comparator at $(XING)"
+	-$(XSIM) biquad_window biquad_ac replica comparator --corner $(XING) --out $(XOUT)/fixed > $(XOUT)/fixed.log 2>&1
+	@echo "== every block bench at dac_hi, dac_lo"
+	-$(XSIM) dac bias_op biquad_window biquad_ac replica comparator --corner dac_hi,dac_lo \
+	  --out $(XOUT)/dac_range > $(XOUT)/dac_range.log 2>&1
+	@echo "== cal at dac_hi, dac_lo"
+	-$(XSIM) cal --corner dac_hi,dac_lo --out $(XOUT)/dac_range-cal > $(XOUT)/dac_range-cal.log 2>&1
+	@echo "== cal at $(XING), ibias 80 and 120 nA"
+	-$(XSIM) cal --corner $(XING) $(XIB) --out $(XOUT)/cal > $(XOUT)/cal.log 2>&1
+	$(PY) crossings/table.py $(XOUT) $(XRUNS)
+
+# Mismatch run (outside CI): `cal` at tt, MC_SAMPLES fixed-seed samples of draw MC_SEED (signoff
+# seeds sample i of draw K with K*10000 + i: draw 1 is 10001..10024, CI's draw 0 is 1..8), and
+# the nominal tt run that the rows without samples ask for; then the cut-off's spread and every
+# sample outside the row's 90..110 kHz (crossings/mc.py; fails on a miss or a failed sample).
+# Through the crossings configuration for its longer time-out (patience). 24 samples: 25 cal
+# runs, ~6 hours on two cores at ~30 minutes a run.
+MC_SAMPLES ?= 24
+MC_SEED    ?= 1
+mc: deps cosim
+	mkdir -p $(XOUT)
+	signoff sim $(XCFG) cal --corner tt --samples $(MC_SAMPLES) --seed $(MC_SEED) -j 2 \
+	  --out $(XOUT)/mc_seed$(MC_SEED) > $(XOUT)/mc_seed$(MC_SEED).log 2>&1; \
+	$(PY) crossings/mc.py $(XOUT)/mc_seed$(MC_SEED)
 
 clean:
 	rm -rf build

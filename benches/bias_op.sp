@@ -13,9 +13,9 @@ XPo ib pdb vddb vddb sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 Ven en 0 dc {vdd} pwl(0 {vdd} 110u {vdd} {110u+tr} 0)
 Vencal encal 0 dc {vdd} pwl(0 {vdd} 60u {vdd} {60u+tr} 0)
 Iret 0 vref dc 250n pwl(0 250n 20u 250n {20u+tr} 0 40u 0 {40u+tr} 400n)
-Xbias vdd 0 ib en encal nref vref bias
+Xbias vdd 0 ib en encal vref bias
 .options method=gear reltol=1e-4
-.save i(vdd) v(vref) v(nref)
+.save i(vdd) v(vref) v(ib)
 
 .control
 set num_threads=1
@@ -27,8 +27,8 @@ meas tran idd_off avg idd from=150u to=159.9u
 meas tran vref_cal avg v(vref) from=10u to=19.9u
 meas tran vref_min avg v(vref) from=30u to=39.9u
 meas tran vref_max avg v(vref) from=50u to=59.9u
-meas tran nref_run avg v(nref) from=100u to=109.9u
-meas tran nref_off avg v(nref) from=150u to=159.9u
+meas tran nref_run avg v(ib) from=100u to=109.9u
+meas tran nref_off avg v(ib) from=150u to=159.9u
 let idd_cal_ua = idd_cal*1e6
 let idd_run_ua = idd_run*1e6
 let idd_off_ua = idd_off*1e6

@@ -1,5 +1,5 @@
 * biquad_ac: sf_biquad block bench -- .op, .ac, .noise and a 20 kHz transient
-* nbias from a bench NMOS diode (the unit sink W=1u L=8u) fed by a bench current I_F = if_na;
+* nbias from a bench NMOS diode (the unit sink W=2u L=16u) fed by a bench current I_F = if_na;
 * inputs driven differentially around V_ICM through 10 kOhm per side; each output loaded with
 * 0.5 pF (cap_cmim) plus the gate of a next stage (sg13_lv_nmos W=2u L=1u).
 .param if_na=250
@@ -9,7 +9,7 @@
 Vdd vdd 0 {vdd}
 * bias: bench current into the unit-sink diode
 Iif 0 nb {if_na*1n}
-XMD nb nb 0 0 sg13_lv_nmos W=1u L=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD nb nb 0 0 sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * differential source v(dd) = v(sp) - v(sn): 1 V for .ac and .noise; asig = 0.1 V peak, i.e. 200 mVpp
 * differential (100 mVpp per side) at fsig for the transient
 Vd dd 0 dc 0 ac 1 sin(0 {asig} {fsig})

@@ -12,7 +12,7 @@
 .csparam vsw={vsw}
 Vdd vdd 0 {vdd}
 Iif 0 nb {if_na*1n}
-XMD nb nb 0 0 sg13_lv_nmos W=1u L=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD nb nb 0 0 sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vp sp 0 {vicm}
 Vn sn 0 {vicm}
 Rsp sp inp 10k

@@ -9,7 +9,7 @@ thetasf cal: the whole circuit on transistors with the search logic acting
 * tdrop: an en dropout of 0.5 us at tdrop (design review R7, `make restart-run`); the default
 * lies past the run, so CI's run has none. The run is stretched by the time lost.
 .param tdrop=1
-.param tstop={400u + (tdrop < 300u ? tdrop + 1u : 0)}
+.param tstop={350u + (tdrop < 300u ? tdrop + 1u : 0)}
 .csparam tstop_c={tstop}
 .csparam halfvdd={vdd/2}
 * supplies: the IP's vdd alone is measured; the bench's logic and bias mirror have their own

@@ -15,7 +15,7 @@ from meas import fc, rawfile  # noqa: E402
 
 TONES = fc.CAL_TONES
 SETTLE = 15e-6   # after done, before the window (the filter settles in ~10 us)
-WINDOW = 100e-6  # two periods of the 20 kHz grid
+WINDOW = 50e-6   # one period of the 20 kHz grid (every tone a whole number of cycles)
 
 
 def main() -> int:

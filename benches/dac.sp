@@ -10,7 +10,7 @@ XPb pdb pdb vddb vddb sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XPo ib pdb vddb vddb sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Ven en 0 {vdd}
 Vencal encal 0 0
-Xbias vdd 0 ib en encal nref vref bias
+Xbias vdd 0 ib en encal vref bias
 * code bits and done from bench sources: DC for the .op sweep, PWL for the settling run
 * (47 -> 48 at 30 us, 48 -> 63 at 60 us, 63 -> 64 at 90 us; 2 ns edges)
 .param t1=30u t2=60u t3=90u tr=2n
@@ -22,20 +22,20 @@ Vc2 c2 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {
 Vc1 c1 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vc0 c0 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vdone done 0 dc 0
-Xdac vdd 0 nref en c6 c5 c4 c3 c2 c1 c0 done nbias cs_dac7
+Xdac vdd 0 ib en c6 c5 c4 c3 c2 c1 c0 done nbias cs_dac7
 * measuring unit sink into 0.4 V
-XMm dm nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMm dm nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vm dm 0 0.4
 * 8 bench unit sinks as the load of nbias (the other blocks' mirrors), drains at 0.4 V
 Vld dl 0 0.4
-XL1 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL2 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL3 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL4 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL5 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL6 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL7 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XL8 dl nbias 0 0 sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XL1 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL2 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL3 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL4 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL5 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL6 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL7 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XL8 dl nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .options method=gear reltol=1e-4
 .save i(vm) i(vdd) v(nbias) v(vdd)
 

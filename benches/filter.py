@@ -54,6 +54,10 @@ def pass1_code() -> int:
     body = body.replace("$ROOT", ROOT)
     body = re.sub(r"^\.control.*?^\.endc", "", body, flags=re.M | re.S)
     body = body.replace(".end\n", "")
+    # the code alone is wanted here: the multitone input at 0 (a quiet input, fewer time steps)
+    body, n = re.subn(r"^(\.param vicm=\S+) tone=\S+", r"\1 tone=0", body, flags=re.M)
+    if n != 1:
+        raise MeasureError("pass 1: the tone parameter of benches/cal.sp was not found")
     control = (".control\nset num_threads=1\ntran 100n 290u\n"
                               "write pass1.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
                ".endc\n.end\n")

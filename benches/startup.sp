@@ -5,7 +5,7 @@ thetasf startup: every node at 0 V, vdd ramps with en low, then en rises (self-b
 * start-up wait); clk runs, so the SC resistor works. The nodes are read once a clock, 10 ns
 * before each rising clk edge (the strobe's phase; vx carries the SC resistor's ripple), and a
 * node counts as settled from the last read outside +-1 % of its value at the end of the run
-* (en + 150 us).
+* (en + 110 us; the slowest node settles within about 35 us of en, startup at slow).
 .include benches/fixture.spice
 .include ip/thetasf.spice
 .param vicm=0.40 ten=10u
@@ -39,7 +39,7 @@ Xln outn 0 tb_load
 .save v(outp) v(outn) v(xip.vx) v(xip.vr1) v(xip.vrk)
 .control
 set num_threads=1
-tran 1u 160u 0 50n uic
+tran 1u 120u 0 50n uic
 * one read a clock: the 1 us grid from 0 falls 10 ns before each rising clk edge
 linearize v(outp) v(outn) v(xip.vx) v(xip.vr1) v(xip.vrk)
 let n = length(time)

@@ -1,15 +1,16 @@
-* bias: ibias diode (nref), power-down of the IP, and the vref branch for calibration
+* bias: ibias diode (the pin is the reference that cs_dac7 mirrors), power-down of the IP, and the vref branch for calibration
 *
 * ibias (100 nA tt, 80/120 nA slow/fast) is pushed into the pin by the chip's PMOS mirror and
-* flows into the NMOS diode XMd/XMdc, whose gate is nref (nref = 0.22 V tt, 0.27 slow, 0.16 fast).
+* flows into the NMOS diode XMd/XMdc, whose gate and drain are the pin itself: the port ibias is
+* the reference that cs_dac7 mirrors (its nref port; 0.22 V tt, 0.27 slow, 0.16 fast).
 * The diode is self-cascoded: bottom W=1u L=8u and top W=10u L=1u per finger, common gate. cs_dac7
 * copies one finger of it (ibias/2). The top device holds the bottom one's V_DS at ~0.1 V in the
 * diode and in every copy: a plain copy at V_DS 0.9 V against the diode's 0.21 V read +27 % (this
 * kit's lv NMOS has strong DIBL even at L=8u) and moved -1.9/+2.8 % over corners; self-cascoded
 * the copy reads +1.4 % and I_F/ibias of the DAC stays within -1.1/+1.4 % of tt at slow/fast.
 *
-* en low: XMoff shorts nref to vss (the pin's current then flows there), so every mirror of
-* nref in the IP stops. en_cal low: the vref branch's NMOS copy is opened (XMcs) and its PMOS
+* en low: XMoff shorts ibias to vss (the pin's current then flows there), so every mirror of
+* ibias in the IP stops. en_cal low: the vref branch's NMOS copy is opened (XMcs) and its PMOS
 * gate pulled to vdd (XMpu), so the branch draws 0 and the rppd pulls vref to vss.
 * vref (en_cal high): one-finger copy (ibias/2) into a PMOS diode, mirrored 1:8 = 4*ibias into
 * 6 x 49.5 kOhm rppd = 297 kOhm: 0.12 V at tt with nothing returned, ~0.19 V with the ~I_F
@@ -24,17 +25,17 @@
 * for 49.5 kOhm: the r3_cmc rppd model makes thermal noise; vref's 297 kOhm makes ~70 nV/rtHz.
 *
 * Junction areas: ad=as=W*0.34u, pd=ps=2*(W/ng+0.34u).
-.subckt bias vdd vss ibias en en_cal nref vref
-* en inverter (enb drives the nref pull-down); long L: this kit's lv NMOS leaks nA at V_GS = 0 at
+.subckt bias vdd vss ibias en en_cal vref
+* en inverter (enb drives the ibias pull-down); long L: this kit's lv NMOS leaks nA at V_GS = 0 at
 * ff/70 C when short
 XMi1 enb en vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMi2 enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * ibias diode, self-cascoded: 2 fingers of the DAC's copy device (bottom W=1u L=8u, top W=10u
-* L=1u, common gate = the pin = nref), 50 nA each. The top device (W/L 10) holds the bottom's V_DS
+* L=1u, common gate = the pin), 50 nA each. The top device (W/L 10) holds the bottom's V_DS
 * at ~0.1 V here and in every copy, so a copy's drain voltage barely moves its current
 XMd xd ibias vss vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 XMdc ibias ibias xd vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=20.68u ps=20.68u
-* power-down: en low shorts nref to vss. Small W*L: with en low its gate (at vdd) tunnels several
+* power-down: en low shorts the pin (ibias) to vss. Small W*L: with en low its gate (at vdd) tunnels several
 * nA/um^2 at ff/70 C (13 nA idle at fast with 0.5u x 4u); W/L 0.15 keeps its off-leakage out of ibias at 70 C
 XMoff ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * vref branch: one finger copy (ibias/2), switched by en_cal
@@ -53,8 +54,6 @@ XR3 r2 r3 vss rppd w=0.5u l=96u
 XR4 r3 r4 vss rppd w=0.5u l=96u
 XR5 r4 r5 vss rppd w=0.5u l=96u
 XR6 r5 vss vss rppd w=0.5u l=96u
-* nref and ibias are one net (the diode's gate and drain); the two ports are joined by their wire
-Rw_nref ibias nref 1
 * estimated wire load of vref (to sc_ref and sf_replica)
 Cw_vref vref vss 5f
 .ends bias

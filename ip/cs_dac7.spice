@@ -60,42 +60,45 @@ XMi_doneb_p doneb done vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p p
 XMcp y_cp nref vss vss sg13_lv_nmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
 XMcpc pr nref y_cp vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=20.68u ps=20.68u
 * PMOS reference diode: 100 fingers of the unit; THE size that sets I_F/ibias (finger width)
-XMpr pr pr vdd vdd sg13_lv_pmos w=97u l=8u ng=100 ad=32.98p as=32.98p pd=2.62u ps=2.62u
-* en low: pr to vdd, every unit off
-XMpu pr en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMpr pr pr vdu vdd sg13_lv_pmos w=97u l=8u ng=100 ad=32.98p as=32.98p pd=2.62u ps=2.62u
+* en low: the header opens (every unit and the reference off) and pr is held at vss, so at en's
+* rise pr starts below its operating point, where the reference diode pulls it up with its full
+* strong-inversion current (the replica start-up row: from vdd it slewed on 2*ibias alone)
+XMhd vdu enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ header of the whole array: ~1 uA at a few mV, shared by reference and units (no ratio error)
+XMpd pr enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pr to vss with en low; W/L 0.15: off-leakage out of the 2*ibias reference at 70 C
 * always-on block: N0 = 66 unit fingers, one switch finger per unit (open when en is low)
-XMu_n0 z_n0 pr vdd vdd sg13_lv_pmos w=66u l=8u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
+XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=66u l=8u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
 XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=66u l=0.5u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
 * binary cells: 2^b unit fingers; out switch (gate = complement) and dump switch (gate = bit),
 * each 2^b unit switch fingers W=1u L=0.5u, so the current density and V_SD match in every cell
-XMu_b6 z_b6 pr vdd vdd sg13_lv_pmos w=64u l=8u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
+XMu_b6 z_b6 pr vdu vdd sg13_lv_pmos w=64u l=8u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
 XMo_b6 nbias cb6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
 XMd_b6 vss code6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
-XMu_b5 z_b5 pr vdd vdd sg13_lv_pmos w=32u l=8u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
+XMu_b5 z_b5 pr vdu vdd sg13_lv_pmos w=32u l=8u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
 XMo_b5 nbias cb5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
 XMd_b5 vss code5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
-XMu_b4 z_b4 pr vdd vdd sg13_lv_pmos w=16u l=8u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
+XMu_b4 z_b4 pr vdu vdd sg13_lv_pmos w=16u l=8u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
 XMo_b4 nbias cb4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
 XMd_b4 vss code4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
-XMu_b3 z_b3 pr vdd vdd sg13_lv_pmos w=8u l=8u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
+XMu_b3 z_b3 pr vdu vdd sg13_lv_pmos w=8u l=8u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
 XMo_b3 nbias cb3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
 XMd_b3 vss code3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
-XMu_b2 z_b2 pr vdd vdd sg13_lv_pmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XMu_b2 z_b2 pr vdu vdd sg13_lv_pmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
 XMo_b2 nbias cb2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
 XMd_b2 vss code2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XMu_b1 z_b1 pr vdd vdd sg13_lv_pmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
+XMu_b1 z_b1 pr vdu vdd sg13_lv_pmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 XMo_b1 nbias cb1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
 XMd_b1 vss code1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMu_b0 z_b0 pr vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMu_b0 z_b0 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMo_b0 nbias cb0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd_b0 vss code0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * half-unit cell: two units in series (a unit of double length), steered by done
-XMu_h1 z_h1 pr vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMu_h1 z_h1 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMu_h2 z_h pr z_h1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMo_h nbias doneb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd_h vss done z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * the nbias diode: ONE unit sink (project interface: every block mirrors it 1:1)
-XMnb nbias nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMnb nbias nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * en low: nbias to vss (all followers off); W/L 0.15: its off-leakage would steal from I_F,
 * small W*L: its gate tunnels when on (gate at vdd)
 XMnoff nbias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -3,8 +3,8 @@
 *
 * R_sc = 1/(f_clk*C_sc) between vx and vref, f_clk = 1 MHz. A PMOS copy of I_F flows into vx,
 * through the SC resistor into vref (bias's rppd takes it: vref moves, which cancels).
-* C_sc (flying): 12 units of cap_cmim 10u x 10u (151.6 fF each at tt) and a 10u x 7u trim,
-* 1.93 pF, bottom plate (MINUS) on vref, top plate ns switched:
+* C_sc (flying): 13 units of cap_cmim 10u x 10u (151.6 fF each at tt), 1.97 pF, bottom plate
+* (MINUS) on vref, top plate ns switched:
 *   phi1 (clk low):  ns to vx  -> C_sc charges to vx - vref;
 *   phi2 (clk high): ns to vref -> C_sc is shorted; its charge stays inside (vref does not jump).
 * The charge per clock is C_sc*(vx - vref) taken at the end of phi1, i.e. at the rising clk edge,
@@ -20,7 +20,11 @@
 * calibrated cut-off scales with C_sc (gm = G*f_clk*C_sc), so C_sc is centred there: 13 units,
 * -5 %. With vref lowered in bias (297 kOhm) the cal runs read 102.0 (tt), 102.8
 * (slow) and 102.4 kHz (fast): the 13th unit is a 10u x 7u trim (-2.3 %). With it the replica
-* bench reads G = 3.65 (tt), 3.74 (slow), 3.57 (fast).
+* bench reads G = 3.65 (tt), 3.74 (slow), 3.57 (fast). With the core drawn (sf_biquad and
+* sf_replica extracted), the same C_sc (1.926 pF measured) calibrated to 97.74 kHz at tt (code
+* 50; the schematic 100.73 kHz, code 51): the drawn outputs and A carry more capacitance (the
+* MIM bottom plates to the substrate, the plates' coupling), which C_sc does not see. C_sc is
+* centred on that run: x 1.023, so the trim becomes a whole 13th unit (+45 fF).
 * Non-overlap generator: NAND(clk, en_cal), a four-inverter delay (~80 ns at tt) and
 * cross-coupled NORs whose feedback runs through slow (long-L) inverter pairs. Each delayed clk
 * edge opens the conducting switch at once and closes the other one D ~ 40 ns later (tt), so no
@@ -31,7 +35,7 @@
 * it settles by (C_vx + C_gK)/(C_vx + C_gK + C_sc) per clock, tau ~ 4.5 clocks; a 1/8 step of
 * I_F is within 0.1 LSB at the strobe phase after 19 clocks (benches/replica.sp, settle_us).
 * Decoupling on vref: 48 units (~7.3 pF) to vss.
-* MIM: 100 units and the trim, ~0.010 mm^2.
+* MIM: 101 units, ~0.010 mm^2.
 * en_cal low: clock blocked (phi1 = 1, phi2 = 0), the I_F copy cut, vx pulled to vss: 0 current.
 .subckt sc_ref vdd vss clk en_cal nbias vref vx
 * --- enable inverter
@@ -81,20 +85,8 @@ XND22 d2 e2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u
 * ~400 ns of each phase; minimum L, W=0.5u keeps injected charge ~0.1 % of C_sc*(vx - vref)
 XS1 vx phi1 ns vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XS2 ns phi2 vref vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* --- C_sc: 12 equal units and the trim (flying: bottom plates on vref)
-XCSC1 ns vref cap_cmim w=10u l=10u
-XCSC2 ns vref cap_cmim w=10u l=10u
-XCSC3 ns vref cap_cmim w=10u l=10u
-XCSC4 ns vref cap_cmim w=10u l=10u
-XCSC5 ns vref cap_cmim w=10u l=10u
-XCSC6 ns vref cap_cmim w=10u l=10u
-XCSC7 ns vref cap_cmim w=10u l=10u
-XCSC8 ns vref cap_cmim w=10u l=10u
-XCSC9 ns vref cap_cmim w=10u l=10u
-XCSC10 ns vref cap_cmim w=10u l=10u
-XCSC11 ns vref cap_cmim w=10u l=10u
-XCSC12 ns vref cap_cmim w=10u l=10u
-XCSC13 ns vref cap_cmim w=10u l=7u
+* --- C_sc: 13 equal units (flying: bottom plates on vref)
+XCSC ns vref sc_ref_csc  $ C_sc (below): one subcircuit, so that benches/replica.sp measures this very capacitor
 * --- hold capacitor from vx to vref (40 units)
 XCVX1 vx vref cap_cmim w=10u l=10u
 XCVX2 vx vref cap_cmim w=10u l=10u
@@ -185,14 +177,26 @@ XCVR45 vref vss cap_cmim w=10u l=10u
 XCVR46 vref vss cap_cmim w=10u l=10u
 XCVR47 vref vss cap_cmim w=10u l=10u
 XCVR48 vref vss cap_cmim w=10u l=10u
-* --- PMOS copy of I_F into vx (same cell as in sf_replica): two unit sinks, two-unit PMOS diode,
-* one PMOS unit out (W=2u L=10u: ~0.4 % sigma, V_SD ~ 0.6 V at vx ~ 0.5 V)
-XNS1 ds1 nbias vss vss sg13_lv_nmos W=1u L=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNS2 ds2 nbias vss vss sg13_lv_nmos W=1u L=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* --- PMOS copy of I_F into vx: four unit sinks into a four-unit PMOS diode, one PMOS unit out.
+* The calibrated cut-off goes as the filter's I_F over this copy, so its mismatch enters 1:1:
+* four sinks (W=2u L=16u, sigma(V_T) 0.69 mV each) average to 0.34 mV, and the output unit
+* (W=2u L=10u, ~0.4 % sigma) sees the mean of four diode units (benches/mirrors.sp ranked this
+* copy first among the mirrors with two sinks: 1.3 % of cut-off sigma). Costs 2*I_F more, only
+* while calibrating. V_SD ~ 0.6 V at vx ~ 0.5 V.
+XNS1 ds1 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNS2 ds2 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNS3 ds3 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNS4 ds4 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* enable switches in the sinks' drains: small Ron against the sinks' ~0.3 V headroom
 XNE1 pg en_cal ds1 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNE2 pg en_cal ds2 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNE3 pg en_cal ds3 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNE4 pg en_cal ds4 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* PMOS diode, four units (W=2u L=10u, the replica's mirror unit)
 XPD1 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPD2 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPD3 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPD4 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPU pg en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPO vx pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * --- vx to vss with en_cal low
@@ -204,3 +208,22 @@ Cw_phi phi1 vss 2f
 Cw_phi2 phi2 vss 2f
 * estimated wire load
 .ends sc_ref
+
+* C_sc, the flying capacitor of the SC resistor: 13 units of cap_cmim 10u x 10u (the count
+* centres the calibrated cut-off, see the header). benches/replica.sp measures
+* it by instantiating this subcircuit (design review R9).
+.subckt sc_ref_csc ns vref
+XCSC1 ns vref cap_cmim w=10u l=10u
+XCSC2 ns vref cap_cmim w=10u l=10u
+XCSC3 ns vref cap_cmim w=10u l=10u
+XCSC4 ns vref cap_cmim w=10u l=10u
+XCSC5 ns vref cap_cmim w=10u l=10u
+XCSC6 ns vref cap_cmim w=10u l=10u
+XCSC7 ns vref cap_cmim w=10u l=10u
+XCSC8 ns vref cap_cmim w=10u l=10u
+XCSC9 ns vref cap_cmim w=10u l=10u
+XCSC10 ns vref cap_cmim w=10u l=10u
+XCSC11 ns vref cap_cmim w=10u l=10u
+XCSC12 ns vref cap_cmim w=10u l=10u
+XCSC13 ns vref cap_cmim w=10u l=10u
+.ends sc_ref_csc

@@ -57,11 +57,11 @@
 * 1.004 (fast); a replica of the follower should hold its sink's drain at V_A (0.35/0.43/0.26 V).
 .subckt sf_biquad vdd vss inp inn outp outn nbias
 * --- PMOS copy of I_F for the top sources (reference branch, cascoded) ---
-XMR  xr  nbias vss vss sg13_lv_nmos W=1u L=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ unit sink: I_F from nbias
+XMR  xr  nbias vss vss sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ unit sink: I_F from nbias
 XMC  pm  vcn   xr  vss sg13_lv_nmos W=4u L=1u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ cascode: holds XMR's drain at ~V_A (0.31 %/10 mV of V_DS on the unit sink)
 XMPD pm  pm    vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u    $ PMOS diode, same unit as the top sources; L=10u for matching and r_out
 * --- cascode bias: vcn = V_GS(M2 replica) + V_GS(XMCB), from its own mirror (no zero-current state) ---
-XMB  pmb nbias vss vss sg13_lv_nmos W=1u L=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ unit sink feeding the bias diode
+XMB  pmb nbias vss vss sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ unit sink feeding the bias diode
 XMPB pmb pmb   vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u    $ PMOS diode (unit)
 XMQ  vcn pmb   vdd vdd sg13_lv_pmos W=0.75u L=10u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ ~I_F/4 into the replica stack (quarter width)
 XMCB vcn vcn   yr  vss sg13_lv_nmos W=1u L=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ one finger of XMC: same current density at I_F/4
@@ -73,12 +73,11 @@ XM2Re yr4 yr yr5 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68
 XM2Rf yr5 yr yr6 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM2Rg yr6 yr yr7 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM2Rh yr7 yr vss vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Cw_pm pm vss 5f  $ estimated wire load (pm runs to both halves)
 * --- half p: O = outp, A = ap ---
 XMT1p outp pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 1st unit of 2*I_F
 XMT2p outp pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 2nd unit
 XM1p  ap inp outp outp sg13_lv_pmos W=32u L=2u ng=4 ad=10.88p as=10.88p pd=16.68u ps=16.68u  $ follower unit, own n-well tied to its source
-XMSp  ap nbias vss vss sg13_lv_nmos W=1u L=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ unit sink of I_F at A
+XMSp  ap nbias vss vss sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink of I_F at A
 XM2pa outp ap m2p1 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2: 8 short segments in series (see header)
 XM2pb m2p1 ap m2p2 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
 XM2pc m2p2 ap m2p3 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
@@ -196,13 +195,11 @@ XCAp106 ap outp cap_cmim w=10u l=10u
 XCAp107 ap outp cap_cmim w=10u l=10u
 XCAp108 ap outp cap_cmim w=10u l=10u
 XCGp1 outp vss cap_cmim w=10u l=10u  $ Cb trim to vss: 1 unit
-Cw_ap ap vss 5f  $ estimated wire load
-Cw_outp outp vss 10f  $ estimated wire load
 * --- half n: O = outn, A = an ---
 XMT1n outn pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 1st unit of 2*I_F
 XMT2n outn pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 2nd unit
 XM1n  an inn outn outn sg13_lv_pmos W=32u L=2u ng=4 ad=10.88p as=10.88p pd=16.68u ps=16.68u  $ follower unit, own n-well tied to its source
-XMSn  an nbias vss vss sg13_lv_nmos W=1u L=8u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ unit sink of I_F at A
+XMSn  an nbias vss vss sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink of I_F at A
 XM2na outn an m2n1 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2: 8 short segments in series (see header)
 XM2nb m2n1 an m2n2 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
 XM2nc m2n2 an m2n3 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
@@ -320,8 +317,6 @@ XCAn106 an outn cap_cmim w=10u l=10u
 XCAn107 an outn cap_cmim w=10u l=10u
 XCAn108 an outn cap_cmim w=10u l=10u
 XCGn1 outn vss cap_cmim w=10u l=10u  $ Cb trim to vss: 1 unit
-Cw_an an vss 5f  $ estimated wire load
-Cw_outn outn vss 10f  $ estimated wire load
 * --- Cb, differential part: counts twice per side ---
 XCD1 outp outn cap_cmim w=10u l=10u  $ Cd: 23 units
 XCD2 outp outn cap_cmim w=10u l=10u

@@ -25,8 +25,8 @@ XPI enb en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XNI enb en_cal vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * --- PMOS copy of I_F: two unit sinks (the project's mirror unit, averages two draws) into a
 * two-unit PMOS diode; each output is one PMOS unit, so each follower gets I_F.
-XNS1 ds1 nbias vss vss sg13_lv_nmos W=1u L=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNS2 ds2 nbias vss vss sg13_lv_nmos W=1u L=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNS1 ds1 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNS2 ds2 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * enable switches in the sinks' drains: small Ron against the sinks' ~0.3 V headroom
 XNE1 pg en_cal ds1 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XNE2 pg en_cal ds2 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -36,8 +36,6 @@ XPD1 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XPD2 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * pull the PMOS gate to vdd when en_cal is low
 XPU pg en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-Cw_pg pg vss 5f
-* estimated wire load (pg runs to both outputs)
 XPO1 vr1 pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPOK vrk pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * --- 1-unit follower (own well tied to its source)
@@ -110,10 +108,6 @@ XMK64 vss vx vrk vrk sg13_lv_pmos W=32u L=2u ng=4 ad=10.88p as=10.88p pd=16.68u 
 * --- outputs defined with en_cal low (off while calibrating)
 XNP1 vr1 enb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNPK vrk enb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Cw_vrk vrk vss 10f
-* estimated wire load (vrk spans the 64-unit array)
-Cw_vx vx vss 10f
-* estimated wire load (vx spans the 64-unit gates)
 * --- output caps against the comparator's kickback: when the strobe turns the StrongARM's tail
 * on, its input pair kicks both inputs; vrk carries the K-unit follower's large source and well
 * capacitance, vr1 almost none, so the kick was differential (-60 mV on vrk - vr1 for ~20 ns,

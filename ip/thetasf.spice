@@ -34,8 +34,8 @@ Xbec ec en_cal vdd vss sg13g2_buf_1
 Xbst st strobe vdd vss sg13g2_buf_1
 Xbcm cmp cmpi vdd vss sg13g2_buf_1
 * blocks
-Xbias vdd vss ibias en ec nref vref bias
-Xdac vdd vss nref en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7
+Xbias vdd vss ibias en ec vref bias
+Xdac vdd vss ibias en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7
 Xbq vdd vss inp inn outp outn nbias sf_biquad
 Xrep vdd vss nbias ec vx vref vr1 vrk sf_replica
 Xsc vdd vss clk ec nbias vref vx sc_ref

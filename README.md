@@ -123,7 +123,7 @@ Second review of the plan, case 1 (no single input common mode for slow and fast
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows
 `icm_window_low`, `icm_window_high` and `icm_window_sink` (`biquad_window` at each corner and at
 both supply ends, V_ICM = 0.40 V, 200 mVpp differential): lowest margins 171.7 mV (input follower, fast, 1.32 V), 184.2 mV (top source, slow, 1.14 V), 89.5 mV (sink at A, fast, 1.14 V), all >= 50 mV. The case is entered in
-doc/design_review.rst.
+docs/design_review.rst.
 
 ## Where things are
 
@@ -138,4 +138,4 @@ doc/design_review.rst.
 - `signoff/thetasf.limits.toml`: an exact copy of the locked limits; `signoff/pending`: the open
   list.
 - `docs/failures.md`: each design failure, its cause and its fix.
-- `doc/design_review.rst`: the second review's case that held for the plan.
+- `docs/design_review.rst`: the second review's case that held for the plan.

@@ -104,6 +104,38 @@ Attempts at a limit that is still missed are recorded with their figures under "
    code at 64, as the logic holds them through its wait; the DAC's reference carries 2*ibias
    (four copy fingers, 100 reference fingers, same I_u). Attempt 2: 31 us (tt), 18 us (fast),
    42 us at slow (full run): still missed at slow, listed in signoff/pending.
+   Attempt 3 (met): the cause is the start from vdd, where only the 2*ibias copy pulls pr down.
+   cs_dac7 now opens a header (one PMOS between vdd and the whole array, reference included,
+   so the ratio is kept) and holds pr at vss while en is low; at en's rise pr starts below its
+   operating point, where the reference diode pulls it up with its full strong-inversion
+   current. 32 us at slow (`signoff sim ... startup --corner slow`, schematic; the filter's
+   common mode 15 us); the drawn replica: 25 / 32 / 14 us at tt / slow / fast (`startup`,
+   sf_replica extracted).
+
+## The drawn core (layout/thetasf_core.py)
+
+1. **First cut of the Ca columns** (p n n p ... one column each): the side coupling of the
+   thick TopMetal1 plates gave 142 fF from ap to an and 147 fF from outp to outn (extraction).
+   Fix: the columns grouped in threes and sixes with 4 um more at each p/n boundary: 39 and
+   62 fF.
+2. **sf_replica's first extraction left the vdd well and the substrate untied**: the 1u x 2u
+   ntap1/ptap1 PCells draw their Metal1 0.12 um inside their Activ, which the stubs missed.
+   Fix: the stubs start at the tap's middle.
+3. **DRC M2.d (Metal2 minimum area)**, 8 hits on the Metal1-to-Metal3 via stacks of vx. Fix: a
+   0.8 x 0.4 um Metal2 patch on each.
+4. **The kit's KLayout LVS did not match** either cell while Magic/netgen did: the kit's deck
+   reads the ntap1/ptap1 PCells' 'well' and 'sub!' labels as marks of a tap device between the
+   tie and a well net of its own, so every bulk became an unnamed net. Fix: a tap is drawn as
+   the PCell's shapes without those labels (a contact in both decks): `make lvs-klayout` PASS.
+5. **Extraction lowers the cut-off** at a fixed I_F: biquad_ac at 250 nA (tt) 98.75 kHz
+   extracted against 101.09 kHz on the schematic (Q 0.723 against 0.716): the MIM bottom
+   plates' capacitance to the substrate (about 1.5 fF a unit) lands on the outputs (Cb), the
+   plate coupling adds to Ca. C_sc is re-centred on the whole loop with the drawn core (below).
+6. **The extracted netlists were slow to simulate**: Magic writes each finger as a device (the
+   64-unit replica follower alone is 256 fingers); `cal` at tt did not finish in 30 minutes.
+   Fix: layout/merge_fingers.py writes each device's parallel fingers as one instance (the
+   kit's mismatch scales with the instance's W*L, so one draw has the group's spread), and both
+   configurations simulate that netlist (`extracted`); signoff matches it to the schematic.
 
 ## Benches
 
@@ -114,6 +146,22 @@ Attempts at a limit that is still missed are recorded with their figures under "
    85..107 uVrms.
 2. **A settling time read from a comparison in a `let` line came out wrong** (`step`, -20 us):
    in ngspice's control language `>` redirects output to a file. Fix: `gt`.
+
+3. **The replica bench measured 0.13 V away from the circuit's point** (design review R8): it
+   made vref from a bench current into a bench rppd. Fix: vref from the IP's bias block at the
+   corner's ibias (at tt vref 0.200 V, balance 235.6 nA, `replica`, schematic).
+4. **Figures typed in from other benches** (design review R9): replica.sp counted C_sc's units
+   by hand; offset.sp typed the loop's slope (121.5 mV). Fix: C_sc is its own subcircuit in
+   sc_ref (sc_ref_csc), which the replica bench charges and measures (1.926 pF at tt); the
+   offset bench takes the slope from the circuit's sf_replica in its own run. A clocked form of
+   that (sf_replica and sc_ref at two I_F levels) read 128.74 mV and took 9 minutes a sample;
+   the DC form, dV - d(dV)/d(ln I_F), reads 130.29 mV (+1.2 %) in seconds, and is the one kept.
+5. **The replica bench timed out** (30 minutes, tt) with two more sc_ref instances in it for
+   C_sc. Fix: C_sc alone (its subcircuit), and five I_F levels around the balance in place of
+   nine.
+6. **The core's DC gain bench missed a follower's well tied to vdd**: the differential gain
+   moved only to -0.62 dB at tt (one half at 1/n, the other at 1). Fix: core_dc takes each
+   half's gain alone and reports the lower one (-1.27 dB for that slip).
 
 ## Open (not yet mended)
 
