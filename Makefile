@@ -97,7 +97,7 @@ XSIM   := signoff sim $(XCFG) --samples 0 -j 2
 XING   := ss_hv,ff_lv,ss_bcs,ff_wcs
 XIB    := --at ibias=80e-9,120e-9
 XRUNS  := ibias fixed dac_range dac_range-cal cal
-crossings: deps cosim
+crossings: deps cosim pex
 	mkdir -p $(XOUT)
 	@echo "== dac bias_op at $(XING), ibias 80 and 120 nA"
 	-$(XSIM) dac bias_op --corner $(XING) $(XIB) --out $(XOUT)/ibias > $(XOUT)/ibias.log 2>&1
@@ -120,7 +120,7 @@ crossings: deps cosim
 # runs, ~6 hours on two cores at ~30 minutes a run.
 MC_SAMPLES ?= 24
 MC_SEED    ?= 1
-mc: deps cosim
+mc: deps cosim pex
 	mkdir -p $(XOUT)
 	signoff sim $(XCFG) cal --corner tt --samples $(MC_SAMPLES) --seed $(MC_SEED) -j 2 \
 	  --out $(XOUT)/mc_seed$(MC_SEED) > $(XOUT)/mc_seed$(MC_SEED).log 2>&1; \

@@ -17,6 +17,16 @@ import sys
 _PY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[0:0] = [_PY, os.path.join(_PY, "pycell4klayout-api", "source", "python")]
 
+import atexit  # noqa: E402
+import shutil  # noqa: E402
+import tempfile  # noqa: E402
+
+# The kit's PCell library writes preprocessed modules into the temp folder under fixed names and
+# removes them; two runs at once (the planted faults' builds run side by side) removed each
+# other's files. Each run takes a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="thetasf_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
