@@ -3,6 +3,9 @@
 * For every device: V_DS margin over its saturation voltage, in mV. M1 works in weak inversion:
 * margin = V_SD - 4*U_T. The NMOS sinks (sink at A, reference XMR), M2's top segment, the reference
 * cascode XMC and the top PMOS sources: margin = |V_DS| - vdss (PSP's saturation voltage).
+* The cell is read at its nets only (it may be the extracted netlist, whose devices have no
+* schematic names): each vdss is that of a bench copy of the device (same model, W, L) whose
+* terminals a second .op sets to the voltages that the first read on the cell's nets.
 * Window: vicm_min = lowest V_ICM that keeps M1's margin >= 0 at the low input peak,
 *         vicm_max = highest V_ICM that keeps the top source's margin >= 0 at the high input peak.
 .param if_na=250
@@ -22,6 +25,23 @@ XCLp outp 0 cap_cmim w=18.2u l=18.2u
 XCLn outn 0 cap_cmim w=18.2u l=18.2u
 XGp 0 outp 0 0 sg13_lv_nmos W=2u L=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XGn 0 outn 0 0 sg13_lv_nmos W=2u L=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* bench copies for vdss: each terminal on a source that the control part sets
+VcSg csg 0 0
+VcSd csd 0 0
+XcS csd csg 0 0 sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+VcMg cmg 0 0
+VcMd cmd 0 0
+VcMs cms 0 0
+XcM cmd cmg cms 0 sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+VcTg ctg 0 0
+VcTd ctd 0 0
+XcT ctd ctg vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+VcRd crd 0 0
+XcR crd nb 0 0 sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+VcCg ccg 0 0
+VcCd ccd 0 0
+VcCs ccs 0 0
+XcC ccd ccg ccs 0 sg13_lv_nmos W=4u L=1u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
 Bt tk 0 V = temper + 273.15
 Rt tk 0 1meg
 .control
@@ -35,13 +55,37 @@ foreach dv 0 -1 1
   alter Vp dc = $&vpx
   alter Vn dc = $&vnx
   op
+  let vap = v(xdut.ap)
+  let vnb = v(nb)
+  let vop = v(outp)
+  let vm1 = v(xdut.m2p1)
+  let vpm = v(xdut.pm)
+  let vxr = v(xdut.xr)
+  let vcn = v(xdut.vcn)
+  alter VcSg dc = $&vnb
+  alter VcSd dc = $&vap
+  alter VcMg dc = $&vap
+  alter VcMd dc = $&vop
+  alter VcMs dc = $&vm1
+  alter VcTg dc = $&vpm
+  alter VcTd dc = $&vop
+  alter VcRd dc = $&vxr
+  alter VcCg dc = $&vcn
+  alter VcCd dc = $&vpm
+  alter VcCs dc = $&vxr
+  op
   let ut = 1.380649e-23*v(tk)/1.602177e-19
   let m1 = (v(outp) - v(xdut.ap) - 4*ut)*1000
-  let ms = (v(xdut.ap) - @n.xdut.xmsp.nsg13_lv_nmos[vdss])*1000
-  let m2 = (@n.xdut.xm2pa.nsg13_lv_nmos[vds] - @n.xdut.xm2pa.nsg13_lv_nmos[vdss])*1000
-  let mt = (v(vdd) - v(outp) - @n.xdut.xmt1p.nsg13_lv_pmos[vdss])*1000
-  let mr = (v(xdut.xr) - @n.xdut.xmr.nsg13_lv_nmos[vdss])*1000
-  let mc = (@n.xdut.xmc.nsg13_lv_nmos[vds] - @n.xdut.xmc.nsg13_lv_nmos[vdss])*1000
+  let vap = v(xdut.ap)
+  let vop = v(outp)
+  let vm1 = v(xdut.m2p1)
+  let vpm = v(xdut.pm)
+  let vxr = v(xdut.xr)
+  let ms = (vap - @n.xcs.nsg13_lv_nmos[vdss])*1000
+  let m2 = (vop - vm1 - @n.xcm.nsg13_lv_nmos[vdss])*1000
+  let mt = (v(vdd) - vop - @n.xct.nsg13_lv_pmos[vdss])*1000
+  let mr = (vxr - @n.xcr.nsg13_lv_nmos[vdss])*1000
+  let mc = (vpm - vxr - @n.xcc.nsg13_lv_nmos[vdss])*1000
   let va = v(xdut.ap)
   let vo = v(outp)
   echo "RAW dv=$dv vo=$&vo va=$&va m1=$&m1 ms=$&ms m2=$&m2 mt=$&mt mr=$&mr mc=$&mc"

@@ -2,8 +2,10 @@ mirrors: each copy of I_F over the nbias diode's current, for the mismatch ranki
 * The IP's blocks at a fixed code (code 50, done high: tt's calibrated state), en and en_cal high,
 * clk held low; the SC resistor's DC equivalent, a bench resistor rsc (1/(f_clk*C_sc), C_sc =
 * 1.93 pF at tt) from vx to vref, so that sc_ref's copy of I_F, vx, vref and the replica sit near
-* their balance. One .op a sample; run with `signoff sim ... mirrors --corner tt --samples N`:
-* the sigmas of the figures rank the contributors. Currents are the devices' own drain currents.
+* their balance. One .op a sample; run with `signoff sim crossings/thetasf_crossings.toml mirrors
+* --corner tt --samples N --schematic` (the devices are read by name, which an extracted netlist
+* renumbers): the sigmas of the figures rank the contributors (crossings/mirrors.py). Currents
+* are the devices' own drain currents.
 *
 * The calibrated cut-off (see sf_replica and sc_ref): at balance
 *   I_sc*R_sc = n*U_T*ln(64*I_r1/I_rK) + dVT(M1 - MK) + V_os(comparator)

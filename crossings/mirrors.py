@@ -1,7 +1,8 @@
 """Rank the calibrated cut-off's mismatch contributors from benches/mirrors.sp's samples.
 
 Usage: python crossings/mirrors.py OUT
-  after: signoff sim crossings/thetasf_crossings.toml mirrors --corner tt --samples N --out OUT
+  after: signoff sim crossings/thetasf_crossings.toml mirrors --corner tt --samples N --schematic --out OUT
+  (--schematic: the bench reads devices by name, which the extracted core renumbers)
 
 Reads each sample's run.log (OUT/spec/mirrors/*sample*/run.log: the bench has no row, so its
 figures are not in values.csv) and prints, in % of the cut-off, the sigma of each contributor

@@ -81,6 +81,7 @@ def main(argv):
     limits = read_config(CONFIG)
     values = {}      # (crossing, ibias) -> row -> [(value, other conditions)]
     failed = []
+    netlists = {}    # run -> the netlists its values came from (values.csv's column)
     for run in runs:
         csv_path = out / run / "spec" / "values.csv"
         if not csv_path.exists():
@@ -94,6 +95,7 @@ def main(argv):
                     (float(entry["value"]), other))
                 bench = limits.get(entry["row"], ("",))[0].split(".")[0]
                 seen.setdefault(bench, set()).add(folder_name(entry["where"]))
+                netlists.setdefault(run, set()).add(entry["netlist"])
         # every run folder of a tabled bench must have given that bench's values
         for bench in sorted({b for b, _, _ in COLUMNS}):
             spec_dir = out / run / "spec" / bench
@@ -119,8 +121,10 @@ def main(argv):
         c == k[0] and i for c, i in values)}, key=lambda k: (order.index(k[0]), float(k[1] or 0)))
     lines = ["# thetasf: crossings of the specification's ranges",
              "",
-             "From `make crossings` (crossings/thetasf_crossings.toml, `signoff sim`, schematics);",
-             "runs: " + ", ".join(f"`{out / r}`" for r in runs) + ".",
+             "From `make crossings` (crossings/thetasf_crossings.toml, `signoff sim`); runs and the",
+             "netlist column of signoff's values.csv (schematic: some cell of the bench is not drawn yet,",
+             "though drawn ones are simulated extracted; configured: every cell as configured): " + ", ".join(f"`{out / r}` ({', '.join(sorted(netlists.get(r, {'none'})))})"
+                                        for r in runs) + ".",
              "Limited rows: worst over the bench's own conditions (icm_window_*: vdd 1.14 and 1.32 V);",
              "a missed row is **bold**. biquad_window, biquad_ac, replica and comparator take no ibias",
              "(their bias is a bench current): one run a crossing, printed on each of its lines.",

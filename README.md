@@ -14,7 +14,7 @@ not met, and every part not built, stands in `signoff/pending`.
 ## Block diagram
 
 ```
-  ibias --> [bias] --nref--> [cs_dac7] --nbias = I_F(code)--+-------------+--------------+
+  ibias --> [bias] --ibias-> [cs_dac7] --nbias = I_F(code)--+-------------+--------------+
   en ----->    |                 ^                          |             |              |
                | vref (rppd)     | code, done               v             v              v
                |                 |                    [sf_biquad]     [sc_ref] <-- clk  [sf_replica]
@@ -29,12 +29,13 @@ not met, and every part not built, stands in `signoff/pending`.
 | file | block |
 |---|---|
 | `ip/sf_biquad.spice` | the filter: per side a PMOS source follower (own n-well tied to its source) in a flipped-voltage-follower loop closed by an NMOS device; Ca from A to the output, Cb at the outputs (mostly differential) |
-| `ip/cs_dac7.spice` | 7-bit current-steering DAC of PMOS unit sources: I_F = I_u (66 + code + done/2) |
-| `ip/bias.spice` | ibias diode (nref), vref (a copy of ibias through rppd, while calibrating), power-down |
+| `ip/cs_dac7.spice` | 7-bit current-steering DAC of PMOS unit sources: I_F = I_u (66 + code + done/2); a header switch opens the array and holds its reference at vss while en is low |
+| `ip/bias.spice` | ibias diode (the pin itself is the reference that cs_dac7 mirrors), vref (a copy of ibias through rppd, while calibrating), power-down |
 | `ip/sf_replica.spice` | 1-unit and 64-unit replicas of the filter's follower, gates on the SC resistor's terminals |
-| `ip/sc_ref.spice` | switched-capacitor resistor R_sc = 1/(f_clk C_sc) carrying a copy of I_F, non-overlap generator |
+| `ip/sc_ref.spice` | switched-capacitor resistor R_sc = 1/(f_clk C_sc) carrying a copy of I_F, non-overlap generator; C_sc is its own subcircuit `sc_ref_csc` |
 | `ip/strongarm.spice` | PMOS-input StrongARM comparator with SR latch |
 | `ip/thetasf.spice` | the top: instances only, with the kit's sg13g2_buf_1 at the logic boundary |
+| `layout/thetasf_core.py` | the drawn core: sf_biquad and sf_replica, one klayout.db script placing the kit's PCells |
 | `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait, 7 bits of 32 clocks, strobe, en_cal, done, frozen code |
 
 ## Results
@@ -88,20 +89,46 @@ at the I_F that gives 100 kHz at each corner; not part of CI).
   comparator's inputs) sit at 0.5..0.57 V, where the PMOS-input StrongARM decides at 1.14 V.
 - **Replica outputs** carry 3.0 pF (vr1) and 1.5 pF (vrk) of MIM against the comparator's
   kickback, and sc_ref's switch events come ~80 ns after each clk edge.
-- **C_sc** is centred on the whole calibration loop at tt, not only on the replica bench's G.
+- **C_sc** is centred on the whole calibration loop at tt, not only on the replica bench's G,
+  and with the core drawn: 13 units of cap_cmim 10u x 10u (1.97 pF; it was 12 units and a
+  10u x 7u trim on the schematic, which calibrated to 97.74 kHz at tt once sf_biquad and
+  sf_replica were extracted: design run `signoff sim signoff/thetasf.toml cal --corner tt`).
+- **Mirrors for matching** (design review R12): every NMOS unit sink of I_F is W=2u L=16u (four
+  times the area of the first W=1u L=8u, the same W/L, so the same headroom), and sc_ref's copy
+  of I_F averages four sinks into a four-unit PMOS diode.
+- **DAC start-up**: a header PMOS opens the whole array (reference included) while en is low and
+  the reference node is held at vss, so it starts below its operating point (replica start-up).
+- **bias**: the ibias pin is the reference node itself (one net, one port; no nref port).
+- **The drawn cells are simulated** from signoff's own extraction with each device's parallel
+  fingers merged into one instance (`make pex`), which signoff matches to the schematic; Magic's
+  finger-by-finger netlist made `cal` slower than 30 minutes.
 
 ## Commands
 
 - `make demo`: the calibration at the typical corner (whole circuit, logic acting); prints the
-  code, the cut-off and the other `cal` figures. About 7 minutes on one core.
+  code, the cut-off and the other `cal` figures. About 25 minutes on one core of this machine.
 - `make check`: the whole check, as CI runs it (`.ci/run` calls it): installs the pinned Python
   packages, builds the co-simulation library from `rtl/` with Verilator (ngspice's `vlnggen`),
-  runs `signoff run signoff/thetasf.toml` whole, prints `signoff/pending`, and runs pytest.
+  draws the core (`make layout`), extracts it (`make pex`), runs the kit's KLayout LVS on it
+  (`make lvs-klayout`), runs `signoff run` whole on `signoff/thetasf_core.toml` and
+  `signoff/thetasf.toml`, prints `signoff/pending`, and runs pytest.
+- `make layout`: `layout/thetasf_core.py` with `$PYTHON_EXE` writes build/layout/sf_biquad.gds and
+  sf_replica.gds. `make pex`: signoff's own extraction of both (Magic, capacitance only, matched
+  against the schematic), each device's parallel fingers merged into one instance by
+  `layout/merge_fingers.py`, into build/pex/: the netlists that both configurations simulate.
+  `make lvs-klayout`: the kit's KLayout LVS deck on each drawn cell against its schematic written
+  as CDL (`layout/cdl.sed`); it fails unless the deck's own summary says PASS. `make views`: the
+  drawn cells' pictures in docs/ (`layout/plot.py`).
+- Outside CI: `make crossings` (each block's shortest bench and `cal` at crossings of the
+  specification's ranges, `crossings/thetasf_crossings.toml`, a table by `crossings/table.py`),
+  `make mc` (`cal` at tt with further fixed seeds, its spread by `crossings/mc.py`),
+  `make restart-run` (design review R7).
 
 The project needs `signoff`, its sign-off tool, installed on the machine with ngspice 45,
-Verilator and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its
-verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending`; `SIGNOFF FAIL` means something failed that is not.
+Verilator, Magic, Netgen, KLayout (`$PYTHON_EXE` with the klayout module) and the IHP SG13G2 kit
+under `$PDK_ROOT`. The last line of `signoff run` is its verdict: only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`;
+`SIGNOFF FAIL` means something failed that is not.
 
 ## Design review
 
@@ -127,15 +154,21 @@ docs/design_review.rst.
 
 ## Where things are
 
+- `ip/`: one block a file; `layout/`: the drawn core's script, the finger merge, the CDL form for
+  the kit's LVS, the pictures.
 - `benches/`: plain ngspice decks and one command bench (`filter.py`), each a `[[bench]]` of
-  `signoff/thetasf.toml`; `benches/fixture.spice` holds what the chip provides around the IP
-  (the ibias PMOS mirror, the output loads). `signoff run` runs the benches that a row uses;
-  the design benches `biquad_ac`, `pmos_n`, `comparator` and `bias_op` (block figures, n of
-  sg13_lv_pmos, the kit's rppd noise) are run with `signoff sim signoff/thetasf.toml BENCH
-  --corner C` and are not part of CI.
+  `signoff/thetasf.toml` (and `core_dc`, `startup` of `signoff/thetasf_core.toml`);
+  `benches/fixture.spice` holds what the chip provides around the IP (the ibias PMOS mirror, the
+  output loads). `signoff run` runs the benches that a row uses; the design benches
+  `biquad_ac`, `pmos_n`, `comparator`, `bias_op` and `mirrors` (block figures, n of
+  sg13_lv_pmos, the kit's rppd noise, the mismatch ranking) are run with `signoff sim
+  signoff/thetasf.toml BENCH --corner C` and are not part of CI.
 - `meas/`: the -3 dB point from a multitone and THD, from ngspice raw files (numpy, scipy);
   tested by `tests/test_meas.py`, whose raw files the tests write into `tests/cases/`.
-- `signoff/thetasf.limits.toml`: an exact copy of the locked limits; `signoff/pending`: the open
-  list.
-- `docs/failures.md`: each design failure, its cause and its fix.
-- `docs/design_review.rst`: the second review's case that held for the plan.
+  `tests/test_merge_fingers.py` tests the finger merge; `tests/faults/` holds the planted faults.
+- `signoff/thetasf.limits.toml`, `signoff/thetasf_core.limits.toml`: exact copies of the locked
+  limits; `signoff/pending`: the open list. `crossings/`: the configuration and scripts of
+  `make crossings` and `make mc` (outside CI).
+- `docs/failures.md`: each design failure, its cause and its fix; `docs/design_review.rst`: the
+  second review's case that held for the plan; `docs/sf_biquad.png`, `docs/sf_replica.png`: the
+  drawn cells.
