@@ -344,7 +344,7 @@ def draw_sf_biquad(ly):
         d.via(X(c) + 2.5, 133.8, "Metal5", "TopMetal1")
 
     def m4_line(x, y0, net):
-        """Metal4 from a bottom plate (Via4 at y0) up to the channel track of net."""
+        """Metal4 from a plate's Metal5 (Via4 at y0) up to the channel track of net."""
         d.via(x, y0, "Metal4", "Metal5", 2, 2)
         vwire(d, "Metal4", x, y0, Y_TRACK[net], 0.6)
         d.via(x, Y_TRACK[net], "Metal3", "Metal4")
@@ -372,11 +372,7 @@ def draw_sf_biquad(ly):
     tm1(0, 0, 9)
     m5(0, 0, 8)
     stub(0, 135.0)
-    d.via(2.5, 132.2, "Metal4", "Metal5", 2, 2)
-    vwire(d, "Metal4", 2.5, 132.2, Y_TRACK["outp"], 0.6)
-    d.via(2.5, Y_TRACK["outp"], "Metal3", "Metal4")
-    track_x["outp"].append(2.5)
-    m4_cap.append(2.5)
+    m4_line(2.5, 132.2, "outp")                     # Cd top plates (their dummy tie)
     m4_line(-3.0, y_row8, "outn")
     tm1(-1, 1, 9)
     m5(-1, 1, 7)
@@ -386,11 +382,7 @@ def draw_sf_biquad(ly):
     m5(1, 1, 7)
     tm1(1, 8, 9)                                    # Cg_n top plate and its dummy: outn
     stub(1, 135.0)
-    d.via(14.5, 132.2, "Metal4", "Metal5", 2, 2)
-    vwire(d, "Metal4", 14.5, 132.2, Y_TRACK["outn"], 0.6)
-    d.via(14.5, Y_TRACK["outn"], "Metal3", "Metal4")
-    track_x["outn"].append(14.5)
-    m4_cap.append(14.5)
+    m4_line(14.5, 132.2, "outn")
     m4_line(9.0, y_row8, "vss")                     # Cg_n bottom plate
     for r in range(1, 8):
         yc = _mim_ll(0, r)[1] + 5.0
@@ -407,11 +399,7 @@ def draw_sf_biquad(ly):
         tm1(c, -1, 9)
         m5(c, -1, 9)
         stub(c, 135.0)
-        d.via(X(c) + 2.5, 132.2, "Metal4", "Metal5", 2, 2)
-        vwire(d, "Metal4", X(c) + 2.5, 132.2, Y_TRACK["vss"], 0.6)
-        d.via(X(c) + 2.5, Y_TRACK["vss"], "Metal3", "Metal4")
-        track_x["vss"].append(X(c) + 2.5)
-        m4_cap.append(X(c) + 2.5)
+        m4_line(X(c) + 2.5, 132.2, "vss")
     # TopMetal1 tracks of the A nodes
     for net, y in (("ap", Y_AP), ("an", Y_AN)):
         xs = track_x[net]
