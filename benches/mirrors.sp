@@ -13,7 +13,7 @@ mirrors: each copy of I_F over the nbias diode's current, for the mismatch ranki
 * Hence, relative to nominal, each figure below is the contributor's share of f_c in % (the
 * sigma over samples ignores the systematic part, 100*ln(x) ~ 100*dx/x):
 *   fc_sink_pct   100*ln(mean of I_1p, I_1n over I_d)   filter sinks XMSp, XMSn (with the diode)
-*   fc_sc_pct    -100*ln(I_sc/I_d)                       sc_ref's copy (XNS1,2 -> XPD1,2 -> XPO)
+*   fc_sc_pct    -100*ln(I_sc/I_d)                       sc_ref's copy (XNS1..4 -> XPD1..4 -> XPO)
 *   fc_rep_pct    100*ln(e_rep/(n*U_T*ln 64))            the replica's whole term e_rep =
 *                                                        (vx - vref) - (vrk - vr1): copies and dVT
 *                                                        (n = 1.287, the follower's, sf_biquad)

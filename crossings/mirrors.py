@@ -44,7 +44,7 @@ def main(argv):
     ratio = sd([(a + b) / 2 - c for a, b, c in zip(sp, sn, sc)])
     diode = math.sqrt(max(sd([(a + b) / 2 for a, b in zip(sp, sn)]) ** 2 - sinks ** 2, 0))
     ranking = [
-        ("sc_ref's copy of I_F (XNS1,2 -> XPD1,2 -> XPO), without the diode", math.sqrt(max(ratio ** 2 - sinks ** 2, 0))),
+        ("sc_ref's copy of I_F (XNS1..4 -> XPD1..4 -> XPO), without the diode", math.sqrt(max(ratio ** 2 - sinks ** 2, 0))),
         ("filter sinks XMSp, XMSn (average of the two sides), without the diode", sinks),
         ("replica term (its two copies and the followers' dV_T)", statistics.stdev(r["fc_rep_pct"] for r in runs)),
         ("  of which the replica's two PMOS copies alone", statistics.stdev(r["fc_repcopy_pct"] for r in runs)),

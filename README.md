@@ -1,15 +1,17 @@
 # thetasf
 
 A self-calibrating, fully differential 2nd-order Butterworth anti-alias low-pass at 100 kHz for
-a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.25 uA from 1.2 V
-after calibration (tt, `cal`, schematic, full run; 1.14..1.32 V, 0..70 C). At every enable it trims its own cut-off against the chip's
-1 MHz clock: a successive-approximation search (SystemVerilog) sets the follower bias current
-through a 7-bit DAC until a replica's gm meets a switched-capacitor resistor.
+a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.29 uA from 1.2 V
+after calibration (tt, `cal`, drawn core extracted, the CI run below; 1.14..1.32 V, 0..70 C). At
+every enable it trims its own cut-off against the chip's 1 MHz clock: a successive-approximation
+search (SystemVerilog) sets the follower bias current through a 7-bit DAC until a replica's gm
+meets a switched-capacitor resistor.
 
-Status: the whole circuit works at the typical corner on transistors with the search logic
-acting (the schematic, estimated wire loads). Corners, mismatch, the drawn core, the Verilog-A
-model, the logic's bench and flow and the planted faults are not closed yet: every row that is
-not met, and every part not built, stands in `signoff/pending`.
+Status: the whole circuit calibrates at every corner on transistors with the search logic
+acting; its core (sf_biquad and sf_replica) is drawn, DRC and LVS clean, and simulated extracted
+in every row; the other blocks are schematics. The Verilog-A model, the logic's bench and flow,
+two of the four planted faults, and the project's CI-time target are not done: every row that
+is not met, and every part not built, stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -40,40 +42,103 @@ not met, and every part not built, stands in `signoff/pending`.
 
 ## Results
 
-All figures below come from `signoff run signoff/thetasf.toml` (configuration `thetasf`, the
-same run that CI makes on this commit), on the schematics (kit models, estimated wire loads,
-junction areas), with the search logic acting in every `cal` run, at the corners of the locked
-limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast (ff,
-1.32 V, 70 C, bcs passives, 120 nA). The cut-off, the calibration time and the code are taken
-after calibration; the step and start-up benches run with the code tied (before calibration,
-at codes 0, 127 and 64). Noise is a `.noise` estimate (ngspice has no periodic noise analysis),
-referred to the differential input. Nothing is extracted yet.
+All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
+beside it) on commit 144b28e, which ran `signoff run` whole on `signoff/thetasf_core.toml` and
+`signoff/thetasf.toml`: SIGNOFF OPEN for both (every failing item in `signoff/pending`), 21
+pytest cases passed, exit 0; 53 min 49 s on 8 cores, 342 CPU-minutes. Netlists: sf_biquad and
+sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
+schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
+the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
+(ff, 1.32 V, 70 C, bcs passives, 120 nA). The cut-off, the calibration time and the code are
+taken *after calibration*; the step and start-up benches run with the code tied (*before
+calibration*, codes 0, 127 and 64). Noise is a `.noise` estimate (ngspice has no periodic noise
+analysis), referred to the differential input.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 99.69 | 100.99 | 99.49 | `cal` (whole circuit, logic acting) |
-| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 96.00..101.51 | | | `cal` |
-| calibrated code | | 50 | 80 | 35 | `cal`, `filter` |
+| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.04 | 101.09 | 99.99 | `cal` (whole circuit, logic acting) |
+| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.89..103.61 (sigma 1.96 %) | | | `cal` |
+| calibrated code | | 53 | 83 | 37 | `cal`, `filter` |
 | cal_time: en rise to done rise | <= 300 us | 273.5 | 273.5 | 273.5 | `cal` |
-| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.25 | (2.11) | (2.60) | `cal` |
-| dc_gain, at the calibrated code | -1..0 dB | -0.010 | -0.010 | -0.010 | `filter` (two passes) |
-| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -48.8 | -47.5 | -51.3 | `filter` |
-| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 96.0 | 84.9 | 107.2 | `filter` (.noise estimate) |
-| step_overshoot, worst of codes 0 and 127 | <= 10 % | 5.26 | 4.92 | 5.08 | `step` |
-| step_settle to 1 %, worst of codes 0 and 127 | <= 50 us | 17.9 | 21.7 | 15.6 | `step` |
-| replica_startup, from 0 V | <= 40 us | 31 | **42 (missed)** | 18 | `startup` |
-| filter_startup, from 0 V | <= 100 us | 30 | 41 | 23 | `startup` |
-| offset_sigma: cut-off shift from comparator offset, sigma of 20 samples | <= 2 % | 0.51 | | | `offset` |
-| cmp_offset_sigma (the project's row): StrongARM offset, sigma of 20 samples | <= 1.2 mV | 0.64 | | | `offset` |
-| icm_window_low/high/sink (the project's rows), worst of 1.14 and 1.32 V | >= 50 mV | 179.4 / 244.3 / 204.3 | 175.2 / 184.2 / 298.4 | 171.7 / 318.9 / 89.5 | `biquad_window` |
+| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.29 | (2.14) | (2.65) | `cal` |
+| dc_gain, at the calibrated code | -1..0 dB | -0.0097 | -0.0105 | -0.0095 | `filter` (two passes) |
+| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -48.9 | -47.6 | -51.4 | `filter` |
+| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 93.7 | 83.1 | 104.6 | `filter` (.noise estimate) |
+| step_overshoot, worst of codes 0 and 127 | <= 10 % | 5.85 | 5.44 | 5.75 | `step` |
+| step_settle to 1 %, worst of codes 0 and 127 | <= 50 us | 18.5 | 22.3 | 16.1 | `step` |
+| replica_startup, from 0 V | <= 40 us | 24 | 31 | 15 | `startup` |
+| filter_startup, from 0 V | <= 100 us | 10 | 15 | 6 | `startup` |
+| offset_sigma: cut-off shift from comparator offset, sigma of 20 samples | <= 2 % | 0.48 | | | `offset` |
+| cmp_offset_sigma (the project's row): StrongARM offset, sigma of 20 samples | <= 1.2 mV | 0.65 | | | `offset` |
+| icm_window_low/high/sink (the project's rows), worst of 1.14 and 1.32 V | >= 50 mV | 179.5 / 244.2 / 204.3 | 175.2 / 184.1 / 298.5 | 171.9 / 318.9 / 89.3 | `biquad_window` |
+| replica_sign_change (the project's row, R1) | = 1 | 1 | 1 | 1 | `replica` |
+| core_dc_gain (`thetasf_core`): the drawn biquad alone, worst half | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `core_dc` |
+| core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 31 | 15 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
 | model_agreement, drift_0_70C (stretch) | <= 3 %, <= 15 % | not built | | | `model` |
 | logic_bench, logic_reset, flow_* | | not built | | | `logic`, `flow` |
 
 Supply current is the row's figure at tt only; slow and fast are printed for reference. The
-input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends,
-from the headroom equation in `sf_biquad`'s header); the output common mode is self-biased at
-V_ICM + V_SG: 0.685 V (tt), 0.753 V (slow), 0.597 V (fast) (`biquad_ac`, schematic, run with `signoff sim`
-at the I_F that gives 100 kHz at each corner; not part of CI).
+input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends);
+the output common mode is self-biased at V_ICM + V_SG, 0.685 V at tt (`core_dc`, extracted).
+The planted faults of `thetasf_core` are caught (faults: 2 of 2): one Ca unit left unconnected
+in the layout script fails `lvs`; M1p's n-well tied to vdd in schematic and layout fails
+`spec:core_dc_gain` (-1.27 dB on that half at tt, design run). The kit's KLayout LVS deck
+(`make lvs-klayout`, in the same CI run): PASS for both cells.
+
+## The drawn core
+
+`layout/thetasf_core.py` places the kit's PCells one at a time and wires them with straight
+metal; its header says which gradient each arrangement cancels. In the CI run: DRC no violation
+(the kit's KLayout deck), LVS match (sf_biquad 280 devices and 7 ports, sf_replica 108 devices
+and 8 ports), extraction capacitance only (wiring 1360 fF and 1192 fF).
+
+| cell | area | picture |
+|---|---|---|
+| sf_biquad | 65331 um^2 | ![sf_biquad](docs/sf_biquad.png) |
+| sf_replica | 29068 um^2 | ![sf_replica](docs/sf_replica.png) |
+
+- sf_biquad: one 29 x 11 cap_cmim array (241 units and a ring of dummies): Ca_p, Ca_n and Cd
+  each centred on the array, so a linear gradient moves both sides alike and Ca/Cb not at all;
+  M1p (two halves) and M1n ABBA in one row; the top sources centred on their reference.
+- sf_replica: the 64-unit follower on an 8 x 8 grid of the filter's own unit, the 1-unit at its
+  centroid in its own well; the vr1 and vrk capacitors in one 6 x 5 array, both patterns
+  centred. Extraction lowered the biquad's cut-off at a fixed I_F by 2.3 % (MIM bottom plates
+  on the outputs); C_sc was re-centred (13 units; `docs/failures.md`).
+
+## Crossings (`make crossings`, outside CI)
+
+`cal` at crossings of the specification's ranges, drawn core extracted, at commit 335376d (the
+same circuit as the CI run), `signoff sim crossings/thetasf_crossings.toml cal --corner ...`:
+
+| crossing | ibias | fc after calibration | code | supply |
+|---|---|---|---|---|
+| ss / 0 C / 1.32 V, wcs passives | 80 nA | 99.99 kHz | 80 | 2.14 uA |
+| ff / 70 C / 1.14 V, bcs passives | 120 nA | 100.11 kHz | 38 | 2.59 uA |
+| ss / 0 C / 1.14 V, bcs passives | 80 nA | 101.88 kHz | 56 | 1.85 uA |
+| ff / 70 C / 1.32 V, wcs passives | 120 nA | 98.24 kHz | 58 | 2.99 uA |
+| tt / 70 C / 1.2 V, wcs (DAC range, R5) | 80 nA | 99.81 kHz | 123 | 2.62 uA |
+| tt / 0 C / 1.2 V, bcs (DAC range, R5) | 120 nA | 99.80 kHz | 14 | 2.10 uA |
+
+Every crossing calibrates within 94..106 kHz in 273.5 us. Not run: `cal` at the other end of
+ibias for the first four crossings (time on this machine, about 25 CPU-minutes a run). The block
+benches at the four crossings at both ibias ends (`dac`, `bias_op`, `biquad_window`, `replica`,
+`comparator`; partly on the schematic core, run while the core was being drawn) met every
+project row: DAC span 0.587..0.590 / 1.666..1.675, window margins >= 89.3 mV, one sign change
+of the replica's error at each. The DAC range at 70 C/80 nA/wcs uses code 123 of 127: little
+margin for mismatch there (`docs/failures.md`, open).
+
+## Mismatch (`make mc`, outside CI)
+
+`cal` at tt with further fixed seeds (`signoff sim crossings/thetasf_crossings.toml cal --corner
+tt --samples 8 --seed 1`, seeds 10001..10008, commit 335376d, drawn core extracted): 7 samples
+gave 98.23..101.68 kHz (mean 99.78, sigma 1.17 %); **sample 10007 did not simulate**
+("Timestep too small" at 180.6 us, node ibias, a bit boundary): a listed miss (design review
+R13, open). With CI's 8 samples: 15 samples, 97.89..103.61 kHz, mean 100.08, sigma 1.61 %
+(the review measured 2.4 % over 14 seeds before the mirrors were resized). Not run: the other
+16 of the 24 further seeds the plan asks for. The largest mismatch contributors, by the
+`mirrors` bench (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy
+of I_F 0.67 (0.85 with two sinks), the filter's unit sinks 0.67, the comparator 0.48
+(`offset`), the replica's term 0.30; all mirrors together 0.92.
 
 ## Departures from the plan
 
@@ -132,24 +197,29 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 
 ## Design review
 
-Seven findings of the design review of the plan (held before any circuit existed), each with
-the run or test that shows its fix. "full run" is `signoff run signoff/thetasf.toml` on this
-commit (schematics with estimated wire loads, kit models; the same run that CI makes).
+The findings of the design review of the plan (R1..R7, held before any circuit existed) and of
+the review of the first landing (R8..R13), each with the run or test that shows its fix.
+"CI run" is the clean-clone `.ci/run` on commit 144b28e (drawn core extracted, the other blocks
+schematic, kit models).
 
 | id | finding | fix in the design | shown by | result |
 |---|---|---|---|---|
-| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench at tt: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`); at tt vrk - vr1 = -1.00 mV and +0.02 mV one LSB apart (1.02 mV/LSB); every `cal` run converges (codes 50/80/35) |
-| R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each (it enters the input at 1.24:1) | rows `cmp_offset_sigma` (the project's) and `offset_sigma` (locked), 20 fixed-seed samples at tt | sigma_os = 0.64 mV (<= 1.2); offset_sigma = 0.51 % (<= 2 %) |
-| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on it, then on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = gm R_sc at balance 3.65 (tt, 0.88 ln 64), 3.74 (slow), 3.57 (fast): a +-2.4 % spread against the +-0.5 % budget, listed as open in docs/failures.md (`replica`, full run, schematic); the replica bench alone would centre C_sc at 2.04 pF, the whole loop at tt (comparator and timing included) put it at 12 units + a 10u x 7u trim (1.93 pF), written in `sc_ref`'s header; cut-off after calibration 99.69/100.99/99.49 kHz |
-| R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v (the cell's buffered control just before and 10 us after done); `dac`: i_code48_done_na, done_step_lsb | the half cell's control is 0 V just before done and vdd 10 us after it (tt, slow, fast); in `dac` done adds 0.502 LSB at code 48 (tt) |
-| R5 | the DAC range held only because the corners pair 80 nA with 0 C | N0 = 66 always-on units, typical near code 48: span 0.59..1.67 of code 48 | `dac` bench: i_code0/48/127_na, span_lo, span_hi | span 0.590..1.668 (tt), 0.588..1.671 (slow), 0.590..1.666 (fast) of code 48 (rows `dac_span_low`, `dac_span_high`); the codes used: 50 (tt), 80 (slow), 35 (fast) |
-| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code (read back from pass 2's circuit) and code_cal (pass 1) | pass 2's code equals pass 1's at every corner: 50 (tt), 80 (slow), 35 (fast); pass 1 is `cal`'s circuit and gives the same codes as `cal` |
-| R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser; the search starts on its level | `make restart-run`: `cal` with a 0.5 us en dropout at 120.7 us, between two clock edges in bit 5's settling (outside CI) | `signoff sim` of `cal` at tt with the dropout: the search restarted, done rose 273.3 us after en's second rise, code 50, 99.70 kHz (schematic; before the comparator's estimated wire loads were added) |
+| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 53/83/37) |
+| R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each | rows `cmp_offset_sigma` and `offset_sigma`, 20 fixed-seed samples at tt | sigma_os = 0.65 mV; offset_sigma = 0.48 % (CI run) |
+| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.69 (tt), 3.78 (slow), 3.62 (fast): +-2.2 %, against a +-0.5 % budget, open in docs/failures.md; cut-off after calibration 100.04/101.09/99.99 kHz (CI run) |
+| R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v; `dac`: done_step_lsb | the cell's control is 0 V before done and vdd 10 us after it at every corner (CI run) |
+| R5 | the DAC range held only because the corners pair 80 nA with 0 C | N0 = 66 always-on units: span 0.59..1.67 of code 48 | `dac` bench span_lo, span_hi; `cal` at 70 C/80 nA/wcs and 0 C/120 nA/bcs (`make crossings`) | span 0.588..1.670 (rows `dac_span_low`, `dac_span_high`, CI run); codes 123 and 14 at the two crossings, 99.81 and 99.80 kHz: met, but with little margin for mismatch at the hot end (open, docs/failures.md) |
+| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 53, 83, 37 (CI run), the same as `cal`'s |
+| R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser | `make restart-run` (outside CI) | a 0.5 us en dropout at 120.7 us: the search restarted, code 50, 99.70 kHz (first landing, schematic; not rerun on this commit) |
+| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.201 V at balance (tt); G 3.69/3.78/3.62 beside 100.04/101.09/99.99 kHz (CI run) |
+| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.971 / 2.166 / 1.776 pF (tt / slow / fast, 13 units at the corners' cap models); slope 135..137 mV in the offset samples (the typed one was 121.5 mV); offset_sigma 0.48 % (0.51 % before) (CI run) |
+| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks | `mirrors` bench (contributors), `make mc` | contributors: sc_ref's copy 0.67 %, filter sinks 0.67 %, comparator 0.48 %, replica 0.30 %; sigma of the cut-off 1.61 % over 15 samples (8 of CI, 7 of seed draw 1), lowest 97.89 kHz; 16 of the 24 further seeds not run |
+| R13 | some mismatch draws could not be simulated | not found | `make mc` with every sample simulated | **open**: seed 10007 stopped with "Timestep too small" at 180.6 us (node ibias, within a clock of a bit boundary, as the review's two draws); the 8 CI samples and 7 others simulated |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows
 `icm_window_low`, `icm_window_high` and `icm_window_sink` (`biquad_window` at each corner and at
-both supply ends, V_ICM = 0.40 V, 200 mVpp differential): lowest margins 171.7 mV (input follower, fast, 1.32 V), 184.2 mV (top source, slow, 1.14 V), 89.5 mV (sink at A, fast, 1.14 V), all >= 50 mV. The case is entered in
+both supply ends, V_ICM = 0.40 V, 200 mVpp differential, CI run): lowest margins 171.9 mV (input follower, fast, 1.32 V), 184.1 mV (top source, slow, 1.14 V), 89.3 mV (sink at A, fast, 1.14 V), all >= 50 mV. The case is entered in
 docs/design_review.rst.
 
 ## Where things are

@@ -165,11 +165,22 @@ Attempts at a limit that is still missed are recorded with their figures under "
 
 ## Open (not yet mended)
 
-- **G over corners** is 3.65 (tt), 3.74 (slow, +2.4 %) and 3.57 (fast, -2.4 %) against a
-  +-0.5 % budget (`replica`, schematic); the calibrated cut-off still lands at 99.5..101.0 kHz
-  over the corners (`cal`), since other terms move the other way. The likely cause, not yet separated from charge injection: the NMOS unit
+- **G over corners** is 3.69 (tt), 3.78 (slow, +2.3 %) and 3.62 (fast, -2.0 %) against a
+  +-0.5 % budget (`replica`, CI run on 144b28e); the calibrated cut-off still lands at
+  99.99..101.09 kHz over the corners (`cal`, same run), since other terms move the other way. The likely cause, not yet separated from charge injection: the NMOS unit
   sinks of the PMOS copies of I_F in sf_replica and sc_ref sit at V_DS ~ 0.6 V while the nbias
   diode sits at 0.29 V (their currents read ~11 % above I_F). Proposed: cascode those sinks, then
   re-centre C_sc.
 - **Comparator supply while strobed**: after deciding it draws 0.23..0.27 uA at tt and about
   4 uA at slow (the slow L = 10 um latch pair); only while calibrating.
+- **The DAC's range at its hot end has little margin.** At 70 C, ibias 80 nA and wcs passives
+  (crossing `dac_hi`, tt MOS, `make crossings`, drawn core extracted) the search settles at code
+  123 of 127 (99.81 kHz); `mirrors` gives sigma(I_F at a fixed code) = 3.6 % for the DAC and
+  bias together (24 fixed seeds, schematic), about 7 codes there: a draw beyond about 0.6 sigma
+  at that crossing would need a code above 127. The review's R5 asked for 3 sigma. Not yet
+  mended (a larger N0 or span is a DAC change).
+- **"Timestep too small" (design review R13)**: the review saw it at 2 of 8 further seeds (at
+  85 and 184 us). Here, of `make mc`'s seeds 10001..10008 (commit 335376d, drawn core
+  extracted), seed 10007 stopped at 180.6 us, "trouble with node ibias", within a clock of a
+  bit boundary (the DAC's code changes there) like the review's two; the 8 CI samples and the
+  other 7 simulated. Cause not found yet; no circuit change or simulator option is made for it.
