@@ -97,7 +97,8 @@ XMu_h1 z_h1 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XMu_h2 z_h pr z_h1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMo_h nbias doneb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMd_h vss done z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* the nbias diode: ONE unit sink (project interface: every block mirrors it 1:1)
+* the nbias diode: ONE unit sink (project interface: every block mirrors it 1:1); W=2u L=16u,
+* the W/L of the first cut's 1u x 8u at four times the area, as every unit sink (design review R12)
 XMnb nbias nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * en low: nbias to vss (all followers off); W/L 0.15: its off-leakage would steal from I_F,
 * small W*L: its gate tunnels when on (gate at vdd)

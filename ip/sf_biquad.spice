@@ -45,6 +45,10 @@
 *   at V_A (vcn from a replica of M2 at the same current density, fed by its own mirror XMB/XMPB/XMQ,
 *   so there is no zero-current state): Q now moves -0.2 %..+0.2 % with vdd. The mirror PMOS units
 *   are W=3u L=10u (V_SG 0.47 V): with W=2u the cascode had only 44 mV at ss/0 C/1.14 V (now 74 mV).
+* Unit sinks XMR, XMB, XMSp, XMSn (and the DAC's nbias diode they mirror): W=2u L=16u, the same
+*   W/L as the first cut's W=1u L=8u (the same V_GS and V_dsat, so the same headroom at A) at four
+*   times the area: sigma(V_T) 0.69 mV, about 0.9 % of current a unit (design review R12;
+*   benches/mirrors.sp ranks the filter's sinks second among the cut-off's mismatch terms).
 * Input common-mode window (first reference, section 2.4, written for this cell; benches/biquad_window.sp):
 *   lower limit, M1 at the lowest input: V_ICM - v_sw + V_SG1 - V_GS2 >= 4*U_T
 *   upper limit, top source at the highest input: vdd - (V_ICM + v_sw + V_SG1) >= V_dsat(top)

@@ -25,6 +25,8 @@ XPI enb en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XNI enb en_cal vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * --- PMOS copy of I_F: two unit sinks (the project's mirror unit, averages two draws) into a
 * two-unit PMOS diode; each output is one PMOS unit, so each follower gets I_F.
+* Sinks W=2u L=16u: the project's unit sink (the W/L of nbias's diode, four times the first cut's
+* area for matching, design review R12).
 XNS1 ds1 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNS2 ds2 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * enable switches in the sinks' drains: small Ron against the sinks' ~0.3 V headroom
