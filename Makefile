@@ -89,11 +89,12 @@ restart-run: deps cosim
 # 120 nA where the bench takes it (dac, bias_op, cal; the others are fed by bench currents);
 # the block benches first, then the cal runs (the DAC's range first). Five runs, each in its
 # own folder; then one table, build/crossings/table.md, from their values.csv. Fails if a run
-# failed; a missed row is shown in the table. 10 cal runs of ~30 minutes and 6 replica runs of
-# ~10 minutes on this tree: ~3 hours on two cores.
+# failed; a missed row is shown in the table. 10 cal runs and 6 replica runs; XJ runs at a time
+# (2 by default, for a two-core machine).
 XCFG   := crossings/thetasf_crossings.toml
 XOUT   := build/crossings
-XSIM   := signoff sim $(XCFG) --samples 0 -j 2
+XJ     ?= 2
+XSIM   := signoff sim $(XCFG) --samples 0 -j $(XJ)
 XING   := ss_hv,ff_lv,ss_bcs,ff_wcs
 XIB    := --at ibias=80e-9,120e-9
 XRUNS  := ibias fixed dac_range dac_range-cal cal
@@ -117,12 +118,13 @@ crossings: deps cosim pex
 # the nominal tt run that the rows without samples ask for; then the cut-off's spread and every
 # sample outside the row's 90..110 kHz (crossings/mc.py; fails on a miss or a failed sample).
 # Through the crossings configuration for its longer time-out (patience). 24 samples: 25 cal
-# runs, ~6 hours on two cores at ~30 minutes a run.
+# runs, MC_J at a time (2 by default, for a two-core machine).
 MC_SAMPLES ?= 24
 MC_SEED    ?= 1
+MC_J       ?= 2
 mc: deps cosim pex
 	mkdir -p $(XOUT)
-	signoff sim $(XCFG) cal --corner tt --samples $(MC_SAMPLES) --seed $(MC_SEED) -j 2 \
+	signoff sim $(XCFG) cal --corner tt --samples $(MC_SAMPLES) --seed $(MC_SEED) -j $(MC_J) \
 	  --out $(XOUT)/mc_seed$(MC_SEED) > $(XOUT)/mc_seed$(MC_SEED).log 2>&1; \
 	$(PY) crossings/mc.py $(XOUT)/mc_seed$(MC_SEED)
 

@@ -52,7 +52,12 @@ Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 cod
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 
-.options method=gear
+* chgtol: the floor of the charge each device's time-step error is measured against (ngspice's
+* default 1e-14 C). At 1e-14 the steps at every sc_ref switch event shrank to 0.1..2 ns, and at
+* one mismatch draw (seed 10007) the step collapsed there (design review R13); at 1e-13 that
+* draw simulates, the run takes half the time points, and vrk - vr1 at every strobe of the tt
+* run moves by at most 36 uV (0.03 LSB; docs/failures.md).
+.options method=gear chgtol=1e-13
 .save v(inp) v(inn) v(outp) v(outn) v(en) v(done) v(code6) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.dn) v(xip.nbias)
 .control
