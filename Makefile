@@ -68,9 +68,19 @@ views: layout
 test: deps
 	$(PY) -m pytest -q tests
 
-# Every configuration in signoff/, each run whole even when another fails.
+# Every configuration in signoff/, each run whole even when another fails. The two run at
+# once (the core's few runs beside the whole circuit's many), each into its own log, printed
+# whole afterwards; a run that leaves no exit status fails.
+SIGNOFF_CFGS := thetasf_core thetasf
 signoff: deps cosim pex
-	@rc=0; for c in thetasf_core thetasf; do signoff run signoff/$$c.toml || rc=1; done; exit $$rc
+	@mkdir -p build/logs; rm -f build/logs/signoff_*; \
+	for c in $(SIGNOFF_CFGS); do \
+	  ( signoff run signoff/$$c.toml > build/logs/signoff_$$c.log 2>&1; echo $$? > build/logs/signoff_$$c.rc ) & \
+	done; wait; rc=0; \
+	for c in $(SIGNOFF_CFGS); do \
+	  echo "== signoff run signoff/$$c.toml"; cat build/logs/signoff_$$c.log; \
+	  [ "$$(cat build/logs/signoff_$$c.rc 2>/dev/null)" = 0 ] || { echo "signoff run signoff/$$c.toml: failed"; rc=1; }; \
+	done; exit $$rc
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet) =="

@@ -214,7 +214,7 @@ schematic, kit models).
 | R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.201 V at balance (tt); G 3.69/3.78/3.62 beside 100.04/101.09/99.99 kHz (CI run) |
 | R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.971 / 2.166 / 1.776 pF (tt / slow / fast, 13 units at the corners' cap models); slope 135..137 mV in the offset samples (the typed one was 121.5 mV); offset_sigma 0.48 % (0.51 % before) (CI run) |
 | R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks | `mirrors` bench (contributors), `make mc` | contributors: sc_ref's copy 0.67 %, filter sinks 0.67 %, comparator 0.48 %, replica 0.30 %; sigma of the cut-off 1.61 % over 15 samples (8 of CI, 7 of seed draw 1), lowest 97.89 kHz; 16 of the 24 further seeds not run |
-| R13 | some mismatch draws could not be simulated | not found | `make mc` with every sample simulated | **open**: seed 10007 stopped with "Timestep too small" at 180.6 us (node ibias, within a clock of a bit boundary, as the review's two draws); the 8 CI samples and 7 others simulated |
+| R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | `make mc` with every sample simulated; the tt deck at both floors | seed 10007, which stopped at 180.6 us, simulates (99.50 kHz); every one of the 24 samples of `make mc` and the 8 of CI simulated (section Mismatch); vrk - vr1 at the seven strobes moves by at most 36 uV (0.03 LSB), half the time points |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows

@@ -180,7 +180,27 @@ Attempts at a limit that is still missed are recorded with their figures under "
   at that crossing would need a code above 127. The review's R5 asked for 3 sigma. Not yet
   mended (a larger N0 or span is a DAC change).
 - **"Timestep too small" (design review R13)**: the review saw it at 2 of 8 further seeds (at
-  85 and 184 us). Here, of `make mc`'s seeds 10001..10008 (commit 335376d, drawn core
-  extracted), seed 10007 stopped at 180.6 us, "trouble with node ibias", within a clock of a
-  bit boundary (the DAC's code changes there) like the review's two; the 8 CI samples and the
-  other 7 simulated. Cause not found yet; no circuit change or simulator option is made for it.
+  85 and 184 us). Of `make mc`'s seeds 10001..10008 (commit 335376d, drawn core extracted),
+  seed 10007 stopped at 180.6 us, "trouble with node ibias". Rerun alone (commit 10d813d, the
+  deck of `signoff sim ... cal --corner tt --samples 2 --seed 1` with its seed set to 10007): it
+  stopped at 180.625 us with a last step of 1.25e-19 s, 125 ns after a rising clk edge (sc_ref's
+  switch event, which comes ~80..125 ns after the edge) and 25 ns after the comparator's output
+  rose. The circuit was searched first: the node named, ibias, carries ~0.9 pF of gate (the bias
+  diode and its copies in bias and cs_dac7, a hand estimate from their W*L), not a node without
+  capacitance; no stiff loop was found there. The time points of the tt run
+  (commit 10d813d) sit in the 300 ns after each clk edge, ~300 per clock, with steps of
+  0.1..2 ns at the switch events; 30 us runs with one option changed each gave 10,376 time
+  points (accepted and rejected) at ngspice's defaults (method gear), 8,350 with reltol 2e-3, 7,499 with trap, 7,944
+  with chgtol 3e-14, 5,174 with chgtol 1e-13, 1,824 with chgtol 1e-12, and 2,795 with sc_ref's
+  clock held (the switch events are the load). chgtol is the floor of the charge against which
+  each device's time-step error is measured (default 1e-14 C): the steps at the switch events
+  were set by the charges of small device capacitances. Mend: `cal` runs with chgtol=1e-13.
+  Seed 10007 then simulates (99.50 kHz, code 52); the tt run takes 45,245 accepted time points
+  against 90,112; saved at full resolution, vrk - vr1 at each of the seven strobes of the tt run
+  moves by 1..36 uV (an LSB is ~1.07 mV there), and slow and fast keep their codes (83, 37) and
+  cut-offs (101.10, 99.98 kHz against 101.09, 99.99). At tt the last decision flips (code 53 ->
+  52, 100.04 -> 99.27 kHz): at that strobe vrk - vr1 was 5.786 mV at the default floor and
+  5.822 mV at 1e-13, on either side of the comparator's threshold (the decisions of the run put
+  it between 5.79 and 5.82 mV), a flip of the quantiser's last step by 36 uV, not a move of the
+  balance. No circuit change was made for it. `make mc` (the README, section Mismatch) is the run that shows every
+  sample simulating.
