@@ -43,9 +43,10 @@ is not met, and every part not built, stands in `signoff/pending`.
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it) on commit 144b28e, which ran `signoff run` whole on `signoff/thetasf_core.toml` and
+beside it) on commit 5d188aa, which ran `signoff run` whole on `signoff/thetasf_core.toml` and
 `signoff/thetasf.toml`: SIGNOFF OPEN for both (every failing item in `signoff/pending`), 21
-pytest cases passed, exit 0; 53 min 49 s on 8 cores, 342 CPU-minutes. Netlists: sf_biquad and
+pytest cases passed, exit 0; 26 min 5 s on 8 cores, 141 CPU-minutes (user; `make crossings`
+ran beside it for its first 25 minutes, three runs at a time). Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -56,14 +57,14 @@ analysis), referred to the differential input.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.04 | 101.09 | 99.99 | `cal` (whole circuit, logic acting) |
-| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.89..103.61 (sigma 1.96 %) | | | `cal` |
-| calibrated code | | 53 | 83 | 37 | `cal`, `filter` |
+| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 99.27 | 101.10 | 99.98 | `cal` (whole circuit, logic acting) |
+| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.88..103.60 (sigma 1.96 %) | | | `cal` |
+| calibrated code | | 52 | 83 | 37 | `cal`, `filter` |
 | cal_time: en rise to done rise | <= 300 us | 273.5 | 273.5 | 273.5 | `cal` |
-| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.29 | (2.14) | (2.65) | `cal` |
-| dc_gain, at the calibrated code | -1..0 dB | -0.0097 | -0.0105 | -0.0095 | `filter` (two passes) |
-| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -48.9 | -47.6 | -51.4 | `filter` |
-| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 93.7 | 83.1 | 104.6 | `filter` (.noise estimate) |
+| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.27 | (2.14) | (2.65) | `cal` |
+| dc_gain, at the calibrated code | -1..0 dB | -0.0096 | -0.0105 | -0.0095 | `filter` (two passes) |
+| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -48.7 | -47.6 | -51.4 | `filter` |
+| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 94.8 | 83.1 | 104.6 | `filter` (.noise estimate) |
 | step_overshoot, worst of codes 0 and 127 | <= 10 % | 5.85 | 5.44 | 5.75 | `step` |
 | step_settle to 1 %, worst of codes 0 and 127 | <= 50 us | 18.5 | 22.3 | 16.1 | `step` |
 | replica_startup, from 0 V | <= 40 us | 24 | 31 | 15 | `startup` |
@@ -107,38 +108,56 @@ and 8 ports), extraction capacitance only (wiring 1360 fF and 1192 fF).
 
 ## Crossings (`make crossings`, outside CI)
 
-`cal` at crossings of the specification's ranges, drawn core extracted, at commit 335376d (the
-same circuit as the CI run), `signoff sim crossings/thetasf_crossings.toml cal --corner ...`:
+`make crossings XJ=3` at commit fd0c296 (the circuit and benches of the CI run below; drawn core
+extracted, the other blocks schematic), `crossings/thetasf_crossings.toml`; `cal` at each
+crossing of the specification's ranges with ibias at both of its ends, and at the DAC range's two
+ends (design review R5):
 
 | crossing | ibias | fc after calibration | code | supply |
 |---|---|---|---|---|
-| ss / 0 C / 1.32 V, wcs passives | 80 nA | 99.99 kHz | 80 | 2.14 uA |
-| ff / 70 C / 1.14 V, bcs passives | 120 nA | 100.11 kHz | 38 | 2.59 uA |
-| ss / 0 C / 1.14 V, bcs passives | 80 nA | 101.88 kHz | 56 | 1.85 uA |
-| ff / 70 C / 1.32 V, wcs passives | 120 nA | 98.24 kHz | 58 | 2.99 uA |
+| ss / 0 C / 1.32 V, wcs passives | 80 nA | 99.98 kHz | 80 | 2.14 uA |
+| ss / 0 C / 1.32 V, wcs passives | 120 nA | 98.82 kHz | 30 | 2.37 uA |
+| ff / 70 C / 1.14 V, bcs passives | 80 nA | 100.8 kHz | 90 | 2.36 uA |
+| ff / 70 C / 1.14 V, bcs passives | 120 nA | 100.1 kHz | 38 | 2.59 uA |
+| ss / 0 C / 1.14 V, bcs passives | 80 nA | 101.9 kHz | 56 | 1.85 uA |
+| ss / 0 C / 1.14 V, bcs passives | 120 nA | 101.6 kHz | 15 | 2.09 uA |
+| ff / 70 C / 1.32 V, wcs passives | 80 nA | 98.51 kHz | 119 | 2.75 uA |
+| ff / 70 C / 1.32 V, wcs passives | 120 nA | 98.23 kHz | 58 | 2.99 uA |
 | tt / 70 C / 1.2 V, wcs (DAC range, R5) | 80 nA | 99.81 kHz | 123 | 2.62 uA |
-| tt / 0 C / 1.2 V, bcs (DAC range, R5) | 120 nA | 99.80 kHz | 14 | 2.10 uA |
+| tt / 0 C / 1.2 V, bcs (DAC range, R5) | 120 nA | 99.79 kHz | 14 | 2.10 uA |
 
-Every crossing calibrates within 94..106 kHz in 273.5 us. Not run: `cal` at the other end of
-ibias for the first four crossings (time on this machine, about 25 CPU-minutes a run). The block
-benches at the four crossings at both ibias ends (`dac`, `bias_op`, `biquad_window`, `replica`,
-`comparator`; partly on the schematic core, run while the core was being drawn) met every
-project row: DAC span 0.587..0.590 / 1.666..1.675, window margins >= 89.3 mV, one sign change
-of the replica's error at each. The DAC range at 70 C/80 nA/wcs uses code 123 of 127: little
-margin for mismatch there (`docs/failures.md`, open).
+Every crossing calibrates within 94..106 kHz (98.23..101.9 kHz) in 273.5 us. In the same run the
+block benches at the four crossings (`dac` and `bias_op` at both ibias ends; `biquad_window`,
+`biquad_ac`, `replica` and `comparator`, whose bias is a bench current) and at the DAC range's
+ends met every project row: DAC span 0.587..0.590 / 1.666..1.675, window margins >= 89.3 mV,
+one sign change of the replica's error at each, G at balance 3.64..3.78. The DAC range at
+70 C/80 nA/wcs uses code 123 of 127, and ff/70 C/1.32 V/wcs at 80 nA code 119: little margin for
+mismatch at the hot, low-bias end (`signoff/pending`, r5_margin).
 
 ## Mismatch (`make mc`, outside CI)
 
-`cal` at tt with further fixed seeds (`signoff sim crossings/thetasf_crossings.toml cal --corner
-tt --samples 8 --seed 1`, seeds 10001..10008, commit 335376d, drawn core extracted): 7 samples
-gave 98.23..101.68 kHz (mean 99.78, sigma 1.17 %); **sample 10007 did not simulate**
-("Timestep too small" at 180.6 us, node ibias, a bit boundary): a listed miss (design review
-R13, open). With CI's 8 samples: 15 samples, 97.89..103.61 kHz, mean 100.08, sigma 1.61 %
-(the review measured 2.4 % over 14 seeds before the mirrors were resized). Not run: the other
-16 of the 24 further seeds the plan asks for. The largest mismatch contributors, by the
-`mirrors` bench (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy
-of I_F 0.67 (0.85 with two sinks), the filter's unit sinks 0.67, the comparator 0.48
-(`offset`), the replica's term 0.30; all mirrors together 0.92.
+`make mc MC_J=4` at commit fd0c296 (the circuit and benches of the CI run; drawn core
+extracted): `cal` at tt with the 24 fixed seeds 10001..10024 (`signoff sim
+crossings/thetasf_crossings.toml cal --corner tt --samples 24 --seed 1`). Every sample
+simulated (design review R13); none is outside 90..110 kHz.
+
+| samples | min | max | mean | sigma |
+|---|---|---|---|---|
+| 24 of `make mc` (seeds 10001..10024) | 96.80 kHz | 102.79 kHz | 99.45 kHz | 1.61 kHz (1.61 %) |
+| 8 of CI (row fc_cal_mismatch, seeds 1..8) | 97.88 kHz | 103.60 kHz | 100.34 kHz | 1.97 kHz (1.96 %) |
+| all 32 | 96.80 kHz | 103.60 kHz | 99.67 kHz | 1.72 kHz (1.72 %) |
+
+Per seed (kHz): 10001 100.74, 10002 99.61, 10003 99.92, 10004 98.95, 10005 97.91, 10006 99.56,
+10007 99.50, 10008 101.68, 10009 98.50, 10010 96.95, 10011 100.20, 10012 100.60, 10013 101.20,
+10014 98.04, 10015 99.13, 10016 100.60, 10017 98.38, 10018 96.92, 10019 96.80, 10020 101.79,
+10021 100.14, 10022 99.03, 10023 102.79, 10024 97.89. The 1.5 % aimed at for sigma is not
+reached (1.72 % over the 32; the review measured 2.4 % over 14 seeds before the mirrors were
+resized; `signoff/pending`, r12_sigma). The largest mismatch contributors, by the `mirrors`
+bench (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy of I_F 0.67
+(0.85 with two sinks), the filter's unit sinks 0.67, the comparator 0.48 (`offset`), the
+replica's term 0.30; all mirrors together 0.92. The mirrors together and the comparator give
+about 1.04 % in quadrature, less than the 1.72 % seen: the rest (the DAC's code steps, the biquad's own capacitors and followers, sc_ref's
+switches) is not broken down by a run yet.
 
 ## Departures from the plan
 
@@ -171,7 +190,7 @@ of I_F 0.67 (0.85 with two sinks), the filter's unit sinks 0.67, the comparator 
 ## Commands
 
 - `make demo`: the calibration at the typical corner (whole circuit, logic acting); prints the
-  code, the cut-off and the other `cal` figures. About 25 minutes on one core of this machine.
+  code, the cut-off and the other `cal` figures. About 7 minutes on one core of this machine.
 - `make check`: the whole check, as CI runs it (`.ci/run` calls it): installs the pinned Python
   packages, builds the co-simulation library from `rtl/` with Verilator (ngspice's `vlnggen`),
   draws the core (`make layout`), extracts it (`make pex`), runs the kit's KLayout LVS on it
@@ -199,21 +218,21 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 
 The findings of the design review of the plan (R1..R7, held before any circuit existed) and of
 the review of the first landing (R8..R13), each with the run or test that shows its fix.
-"CI run" is the clean-clone `.ci/run` on commit 144b28e (drawn core extracted, the other blocks
+"CI run" is the clean-clone `.ci/run` on commit 5d188aa (drawn core extracted, the other blocks
 schematic, kit models).
 
 | id | finding | fix in the design | shown by | result |
 |---|---|---|---|---|
-| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 53/83/37) |
+| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 52/83/37) |
 | R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each | rows `cmp_offset_sigma` and `offset_sigma`, 20 fixed-seed samples at tt | sigma_os = 0.65 mV; offset_sigma = 0.48 % (CI run) |
-| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.69 (tt), 3.78 (slow), 3.62 (fast): +-2.2 %, against a +-0.5 % budget, open in docs/failures.md; cut-off after calibration 100.04/101.09/99.99 kHz (CI run) |
+| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.69 (tt), 3.78 (slow), 3.62 (fast): +-2.2 %, against a +-0.5 % budget, open in docs/failures.md; cut-off after calibration 99.27/101.10/99.98 kHz (CI run); G at balance 3.64..3.78 at the crossings (`make crossings`) |
 | R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v; `dac`: done_step_lsb | the cell's control is 0 V before done and vdd 10 us after it at every corner (CI run) |
-| R5 | the DAC range held only because the corners pair 80 nA with 0 C | N0 = 66 always-on units: span 0.59..1.67 of code 48 | `dac` bench span_lo, span_hi; `cal` at 70 C/80 nA/wcs and 0 C/120 nA/bcs (`make crossings`) | span 0.588..1.670 (rows `dac_span_low`, `dac_span_high`, CI run); codes 123 and 14 at the two crossings, 99.81 and 99.80 kHz: met, but with little margin for mismatch at the hot end (open, docs/failures.md) |
-| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 53, 83, 37 (CI run), the same as `cal`'s |
+| R5 | the DAC range held only because the corners pair 80 nA with 0 C | N0 = 66 always-on units: span 0.59..1.67 of code 48 | `dac` bench span_lo, span_hi; `cal` at 70 C/80 nA/wcs and 0 C/120 nA/bcs (`make crossings`) | span 0.588..1.670 (rows `dac_span_low`, `dac_span_high`, CI run); codes 123 and 14 at the two crossings, 99.81 and 99.79 kHz (`make crossings` at fd0c296): met, but with little margin for mismatch at the hot end (open, r5_margin) |
+| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 52, 83, 37 (CI run), the same as `cal`'s |
 | R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser | `make restart-run` (outside CI) | a 0.5 us en dropout at 120.7 us: the search restarted, code 50, 99.70 kHz (first landing, schematic; not rerun on this commit) |
-| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.201 V at balance (tt); G 3.69/3.78/3.62 beside 100.04/101.09/99.99 kHz (CI run) |
-| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.971 / 2.166 / 1.776 pF (tt / slow / fast, 13 units at the corners' cap models); slope 135..137 mV in the offset samples (the typed one was 121.5 mV); offset_sigma 0.48 % (0.51 % before) (CI run) |
-| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks | `mirrors` bench (contributors), `make mc` | contributors: sc_ref's copy 0.67 %, filter sinks 0.67 %, comparator 0.48 %, replica 0.30 %; sigma of the cut-off 1.61 % over 15 samples (8 of CI, 7 of seed draw 1), lowest 97.89 kHz; 16 of the 24 further seeds not run |
+| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.201 V at balance (tt); G 3.69/3.78/3.62 beside 99.27/101.10/99.98 kHz (CI run) |
+| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.971 / 2.166 / 1.776 pF (tt / slow / fast, 13 units at the corners' cap models); slope 129.8..131.5 mV in the 20 offset samples (the typed one was 121.5 mV); offset_sigma 0.48 % (0.51 % before) (CI run) |
+| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks | `mirrors` bench (contributors), `make mc` | contributors: sc_ref's copy 0.67 %, filter sinks 0.67 %, comparator 0.48 %, replica 0.30 %; sigma of the cut-off 1.72 % over 32 samples (8 of CI, 24 of `make mc`), 96.80..103.60 kHz, against the 1.5 % aimed at (the review's 2.4 % over 14 seeds before the resize); no sample outside 90..110 kHz |
 | R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | `make mc` with every sample simulated; the tt deck at both floors | seed 10007, which stopped at 180.6 us, simulates (99.50 kHz); every one of the 24 samples of `make mc` and the 8 of CI simulated (section Mismatch); vrk - vr1 at the seven strobes moves by at most 36 uV (0.03 LSB), half the time points |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed

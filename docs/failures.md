@@ -162,23 +162,18 @@ Attempts at a limit that is still missed are recorded with their figures under "
 6. **The core's DC gain bench missed a follower's well tied to vdd**: the differential gain
    moved only to -0.62 dB at tt (one half at 1/n, the other at 1). Fix: core_dc takes each
    half's gain alone and reports the lower one (-1.27 dB for that slip).
+7. **The whole check took 54 minutes on 8 cores and 342 CPU-minutes** (clean-clone CI run on
+   144b28e), against the 30 minutes and 200 CPU-minutes aimed at; on 2 cores it would have
+   needed about 170 minutes, over CI's 120. Cause: 14 runs of the whole calibration circuit (3 corners, 8
+   mismatch samples, `filter`'s first pass at 3 corners), each with ~90,000 time points, most of
+   them at sc_ref's switch events (R13, below), and the core's configuration run before the whole
+   circuit's. Fix: `cal` with chgtol=1e-13 (half the time points; R13), and `make signoff` runs
+   the two configurations at once. The clean-clone CI run on 5d188aa: 26 min 5 s on 8 cores,
+   141 CPU-minutes (user), with `make crossings` running three runs beside it for its first
+   25 minutes.
 
-## Open (not yet mended)
+## Simulation
 
-- **G over corners** is 3.69 (tt), 3.78 (slow, +2.3 %) and 3.62 (fast, -2.0 %) against a
-  +-0.5 % budget (`replica`, CI run on 144b28e); the calibrated cut-off still lands at
-  99.99..101.09 kHz over the corners (`cal`, same run), since other terms move the other way. The likely cause, not yet separated from charge injection: the NMOS unit
-  sinks of the PMOS copies of I_F in sf_replica and sc_ref sit at V_DS ~ 0.6 V while the nbias
-  diode sits at 0.29 V (their currents read ~11 % above I_F). Proposed: cascode those sinks, then
-  re-centre C_sc.
-- **Comparator supply while strobed**: after deciding it draws 0.23..0.27 uA at tt and about
-  4 uA at slow (the slow L = 10 um latch pair); only while calibrating.
-- **The DAC's range at its hot end has little margin.** At 70 C, ibias 80 nA and wcs passives
-  (crossing `dac_hi`, tt MOS, `make crossings`, drawn core extracted) the search settles at code
-  123 of 127 (99.81 kHz); `mirrors` gives sigma(I_F at a fixed code) = 3.6 % for the DAC and
-  bias together (24 fixed seeds, schematic), about 7 codes there: a draw beyond about 0.6 sigma
-  at that crossing would need a code above 127. The review's R5 asked for 3 sigma. Not yet
-  mended (a larger N0 or span is a DAC change).
 - **"Timestep too small" (design review R13)**: the review saw it at 2 of 8 further seeds (at
   85 and 184 us). Of `make mc`'s seeds 10001..10008 (commit 335376d, drawn core extracted),
   seed 10007 stopped at 180.6 us, "trouble with node ibias". Rerun alone (commit 10d813d, the
@@ -202,5 +197,27 @@ Attempts at a limit that is still missed are recorded with their figures under "
   52, 100.04 -> 99.27 kHz): at that strobe vrk - vr1 was 5.786 mV at the default floor and
   5.822 mV at 1e-13, on either side of the comparator's threshold (the decisions of the run put
   it between 5.79 and 5.82 mV), a flip of the quantiser's last step by 36 uV, not a move of the
-  balance. No circuit change was made for it. `make mc` (the README, section Mismatch) is the run that shows every
-  sample simulating.
+  balance. No circuit change was made for it. `make mc` at fd0c296 (the README, section
+  Mismatch): all 24 samples simulated; the CI run on 5d188aa: all 8 of its samples simulated.
+
+## Open (not yet mended)
+
+- **G over corners** is 3.69 (tt), 3.78 (slow, +2.3 %) and 3.62 (fast, -2.0 %) against a
+  +-0.5 % budget (`replica`, CI runs on 144b28e and 5d188aa); the calibrated cut-off still lands at
+  99.27..101.10 kHz over the corners (`cal`, CI run on 5d188aa), since other terms move the other way. The likely cause, not yet separated from charge injection: the NMOS unit
+  sinks of the PMOS copies of I_F in sf_replica and sc_ref sit at V_DS ~ 0.6 V while the nbias
+  diode sits at 0.29 V (their currents read ~11 % above I_F). Proposed: cascode those sinks, then
+  re-centre C_sc.
+- **Comparator supply while strobed**: after deciding it draws 0.23..0.27 uA at tt and about
+  4 uA at slow (the slow L = 10 um latch pair); only while calibrating.
+- **The DAC's range at its hot end has little margin.** At 70 C, ibias 80 nA and wcs passives
+  (crossing `dac_hi`, tt MOS, `make crossings`, drawn core extracted) the search settles at code
+  123 of 127 (99.81 kHz); `mirrors` gives sigma(I_F at a fixed code) = 3.6 % for the DAC and
+  bias together (24 fixed seeds, schematic), about 7 codes there: a draw beyond about 0.6 sigma
+  at that crossing would need a code above 127. The review's R5 asked for 3 sigma. Not yet
+  mended (a larger N0 or span is a DAC change).
+- **The cut-off's mismatch spread is above the 1.5 % aimed at** (design review R12, a design
+  target, not a limit): 1.72 % over 32 fixed-seed samples at tt (the CI run on 5d188aa and
+  `make mc` at fd0c296), 96.80..103.60 kHz, every sample within 90..110 kHz. The ranked
+  contributors (`mirrors`: sc_ref's copy of I_F and the filter's sinks, 0.67 % each; the
+  comparator 0.48 %) give ~1.04 % in quadrature; the rest is not broken down by a run yet.
