@@ -11,6 +11,7 @@ RTL   := rtl/thetasf_sar.sv rtl/thetasf_sar_cosim.v
 # the machine's Python with the klayout module, and the kits (set on this machine; defaults here)
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
+export PYTHON_EXE PDK_ROOT
 
 .PHONY: check demo restart-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean
 
