@@ -71,16 +71,16 @@ test: deps
 
 # Every configuration in signoff/, each run whole even when another fails. The two run at
 # once (the core's few runs beside the whole circuit's many), each into its own log, printed
-# whole afterwards; a run that leaves no exit status fails.
+# whole afterwards with its exit status.
 SIGNOFF_CFGS := thetasf_core thetasf
 signoff: deps cosim pex
-	@mkdir -p build/logs; rm -f build/logs/signoff_*; \
+	@mkdir -p build/logs; pids=(); \
+	for c in $(SIGNOFF_CFGS); do signoff run signoff/$$c.toml > build/logs/signoff_$$c.log 2>&1 & pids+=($$!); done; \
+	rc=0; i=0; \
 	for c in $(SIGNOFF_CFGS); do \
-	  ( signoff run signoff/$$c.toml > build/logs/signoff_$$c.log 2>&1; echo $$? > build/logs/signoff_$$c.rc ) & \
-	done; wait; rc=0; \
-	for c in $(SIGNOFF_CFGS); do \
-	  echo "== signoff run signoff/$$c.toml"; cat build/logs/signoff_$$c.log; \
-	  [ "$$(cat build/logs/signoff_$$c.rc 2>/dev/null)" = 0 ] || { echo "signoff run signoff/$$c.toml: failed"; rc=1; }; \
+	  wait $${pids[$$i]}; st=$$?; i=$$((i+1)); \
+	  echo "== signoff run signoff/$$c.toml (exit $$st)"; cat build/logs/signoff_$$c.log; \
+	  [ $$st = 0 ] || rc=1; \
 	done; exit $$rc
 
 pending:

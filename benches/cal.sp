@@ -56,7 +56,7 @@ Xln outn 0 tb_load
 * default 1e-14 C). At 1e-14 the steps at every sc_ref switch event shrank to 0.1..2 ns, and at
 * one mismatch draw (seed 10007) the step collapsed there (design review R13); at 1e-13 that
 * draw simulates, the run takes half the time points, and vrk - vr1 at every strobe of the tt
-* run moves by at most 36 uV (0.03 LSB; docs/failures.md).
+* run moves by at most 36 uV (0.03 LSB; the failure notes, section Simulation).
 .options method=gear chgtol=1e-13
 .save v(inp) v(inn) v(outp) v(outn) v(en) v(done) v(code6) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.dn) v(xip.nbias)

@@ -20,11 +20,11 @@ XPI ckb clk vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XNI ckb clk vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * --- tail switch: wide, short, so the tail sits close to vdd while deciding. Its gate ckt is ckb
 * delayed by two inverters, so the reset switches are off before the pair starts to charge p1/p2
-XPI2 ck2 ckb vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNI2 ck2 ckb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPI3 ckt ck2 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNI3 ckt ck2 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMT tail ckt vdd vdd sg13_lv_pmos W=4u L=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPI2 ck2 ckb vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size (P twice N): only the delay of two gates is wanted
+XNI2 ck2 ckb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic size (P twice N): only the delay of two gates is wanted
+XPI3 ckt ck2 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size (P twice N): only the delay of two gates is wanted
+XNI3 ckt ck2 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic size (P twice N): only the delay of two gates is wanted
+XMT tail ckt vdd vdd sg13_lv_pmos W=4u L=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ W/L 31: the tail sits close to vdd while deciding
 * --- input pair: W*L = 32 um^2 each (offset), wells on vdd
 XM1 p1 inp tail vdd sg13_lv_pmos W=16u L=2u ng=2 ad=5.44p as=5.44p pd=16.68u ps=16.68u
 XM2 p2 inn tail vdd sg13_lv_pmos W=16u L=2u ng=2 ad=5.44p as=5.44p pd=16.68u ps=16.68u
@@ -43,14 +43,14 @@ XR2 p2 ckb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XR3 x1 ckb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XR4 x2 ckb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * --- SR latch of two NOR2 gates: q = NOR(x1, qb) = outp, qb = NOR(x2, q); x1 = x2 = 0 holds
-XPA1 na1 x1 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPA2 outp qb na1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNA1 outp x1 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNA2 outp qb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPB1 nb1 x2 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPB2 qb outp nb1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNB1 qb x2 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNB2 qb outp vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPA1 na1 x1 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size: the latch only holds the decision
+XPA2 outp qb na1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size: the latch only holds the decision
+XNA1 outp x1 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic size: the latch only holds the decision
+XNA2 outp qb vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic size: the latch only holds the decision
+XPB1 nb1 x2 vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size: the latch only holds the decision
+XPB2 qb outp nb1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size: the latch only holds the decision
+XNB1 qb x2 vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic size: the latch only holds the decision
+XNB2 qb outp vss vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ logic size: the latch only holds the decision
 * estimated wire loads: equal on both sides of the latch, so they add no offset
 Cw_tail tail vss 5f
 Cw_p1 p1 vss 3f

@@ -156,8 +156,8 @@ resized; `signoff/pending`, r12_sigma). The largest mismatch contributors, by th
 bench (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy of I_F 0.67
 (0.85 with two sinks), the filter's unit sinks 0.67, the comparator 0.48 (`offset`), the
 replica's term 0.30; all mirrors together 0.92. The mirrors together and the comparator give
-about 1.04 % in quadrature, less than the 1.72 % seen: the rest (the DAC's code steps, the biquad's own capacitors and followers, sc_ref's
-switches) is not broken down by a run yet.
+about 1.04 % in quadrature, less than the 1.72 % seen: the rest (the DAC's code steps, the
+biquad's own capacitors and followers, sc_ref's switches) is not broken down by a run yet.
 
 ## Departures from the plan
 

@@ -170,7 +170,11 @@ Attempts at a limit that is still missed are recorded with their figures under "
    circuit's. Fix: `cal` with chgtol=1e-13 (half the time points; R13), and `make signoff` runs
    the two configurations at once. The clean-clone CI run on 5d188aa: 26 min 5 s on 8 cores,
    141 CPU-minutes (user), with `make crossings` running three runs beside it for its first
-   25 minutes.
+   25 minutes; on f70217a, nothing else running: 19 min 18 s, 123 CPU-minutes.
+8. **A clean-clone CI run with no PDK_ROOT in the environment stopped in the layout script**
+   (`KeyError: 'PDK_ROOT'`, 23 s in, commit eb0aa79): the Makefile's defaults for PDK_ROOT and
+   PYTHON_EXE were make variables that the recipes' processes did not see. Fix: both exported
+   (f70217a); the same clean-clone run then passed.
 
 ## Simulation
 
