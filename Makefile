@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
-.PHONY: check demo restart-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean
+.PHONY: check demo restart-run clock-gap-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean
 
 check: deps cosim layout pex lvs-klayout signoff pending test
 
@@ -94,6 +94,18 @@ demo: deps cosim
 # 120.7 us (bit 5's settling); the search restarts from the reset state and converges.
 restart-run: deps cosim
 	signoff sim signoff/thetasf.toml cal --corner tt --samples 0 --at tdrop=120.7e-6
+
+# Design review R11 (outside CI): the clock stopped (held low) for 5 clocks from GAP_AT on, 15
+# clocks before the strobe of the bit under trial, so 15 clocks of settling are left when it
+# returns; the search goes on where it stopped. At slow (code 83 = 1010011) the bits' trials
+# and their strobes: bit 6 (code 64) 84.5 us, bit 2 (84, one LSB above the answer) 212.5 us,
+# bit 1 (82, one LSB below it) 244.5 us; GAP_AT 70, 197 and 229 us put the gap 15 clocks
+# before each. Into build/clock_gap_CORNER_GAP_AT.
+GAP_CORNER ?= slow
+GAP_AT     ?= 70e-6
+clock-gap-run: deps cosim pex
+	signoff sim signoff/thetasf.toml cal --corner $(GAP_CORNER) --samples 0 --at tgap=$(GAP_AT) \
+	  --out build/clock_gap_$(GAP_CORNER)_$(GAP_AT)
 
 # Crossings of the specification's ranges (outside CI): each block's shortest bench and `cal`
 # at corners that cross the locked ones (crossings/thetasf_crossings.toml), ibias at 80 and

@@ -9,7 +9,10 @@ thetasf cal: the whole circuit on transistors with the search logic acting
 * tdrop: an en dropout of 0.5 us at tdrop (design review R7, `make restart-run`); the default
 * lies past the run, so CI's run has none. The run is stretched by the time lost.
 .param tdrop=1
-.param tstop={350u + (tdrop < 300u ? tdrop + 1u : 0)}
+* tgap: the clock stopped (held low) from the falling edge before tgap for tgl (whole clocks;
+* design review R11, `make clock-gap-run`); the default lies past the run, so CI's clock has no gap.
+.param tgap=1 tgl=5u
+.param tstop={350u + (tdrop < 300u ? tdrop + 1u : 0) + (tgap < 300u ? tgl : 0)}
 .csparam tstop_c={tstop}
 .csparam halfvdd={vdd/2}
 * supplies: the IP's vdd alone is measured; the bench's logic and bias mirror have their own
@@ -17,8 +20,12 @@ Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Xib vddb ibias tb_ibias iset={ibias}
 
-* clk and en: 2 ns edges through the kit's buffer cells (bench supply)
-Vclk clks 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
+* clk and en: 2 ns edges through the kit's buffer cells (bench supply). The clock is two pulse
+* trains in series: Vclk's npre pulses (0: no end), then Vclk2's from tgap + tgl on (the R11 gap).
+.param npre={tgap < 300u ? floor((tgap - 0.5u)/1u) + 1 : 0}
+.param tres={tgap < 300u ? 0.5u + (npre + ceil(tgl/1u))*1u : 1}
+Vclk clks clkg PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u {npre})
+Vclk2 clkg 0 PULSE(0 {vdd} {tres} 2n 2n 0.498u 1u)
 Xbclk clk clks vddb 0 sg13g2_buf_1
 Ven ens 0 PWL(0 0 {ten} 0 {ten+2n} {vdd} {tdrop} {vdd} {tdrop+2n} 0 {tdrop+0.5u} 0 {tdrop+0.502u} {vdd})
 Xben en ens vddb 0 sg13g2_buf_1

@@ -4,7 +4,9 @@ Pass 1 runs the calibration circuit of benches/cal.sp (whole circuit, logic acti
 and reads the code. Pass 2 ties that code and done to the rails (through the IP's own sg13g2
 buffer cells), en high, en_cal and strobe low, clk low, and runs .op, .ac, .noise and a
 20 kHz, 200 mVpp differential transient. .ac and .noise after the calibration transient would
-linearise at t = 0 (code 64, or the IP powered down), hence the second pass.
+linearise at t = 0 (code 64, or the IP powered down), hence the second pass. Pass 2 also writes
+its .ac response (pass2_ac.raw) and input-referred noise density (pass2_noise.raw) into the run
+folder for the datasheet's plots (docs/plots.py); no figure is taken from them here.
 Prints dc_gain_db, thd_db, noise_uvrms, code (the code pass 2 used, read back from its
 circuit) and code_cal (pass 1's); exits non-zero if the two differ or a run fails.
 """
@@ -107,9 +109,12 @@ ac dec 20 10 1meg
 let gd = vdb(outp, outn)
 let g10 = gd[0]
 echo "gain10 = $&g10"
+write pass2_ac.raw v(outp) v(outn)
 noise v(outp, outn) Vdiff dec 50 100 200k
 setplot noise2
 echo "inoise_total = $&inoise_total"
+setplot noise1
+write pass2_noise.raw inoise_spectrum
 tran 0.2u 500u
 write pass2.raw v(outp) v(outn)
 .endc

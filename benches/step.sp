@@ -61,6 +61,12 @@ dowhile k < 2
   let ts = (vecmax(outside * time) - tstepc) * 1e6
   echo "overshoot_pct = $&os"
   echo "settle_us = $&ts"
+* the waveform for the datasheet's plot (docs/plots.py): step_code0.raw, then step_code127.raw
+  if k = 0
+    write step_code0.raw vd
+  else
+    write step_code127.raw vd
+  end
   let k = k + 1
 end
 .endc
