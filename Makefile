@@ -139,5 +139,13 @@ mc: deps cosim pex
 	  --out $(XOUT)/mc_seed$(MC_SEED) > $(XOUT)/mc_seed$(MC_SEED).log 2>&1; \
 	$(PY) crossings/mc.py $(XOUT)/mc_seed$(MC_SEED)
 
+# The search logic through the stock OpenROAD flow (outside CI's check, where the bench
+# `flow` runs it): flow/run.sh into build/flow, then its four figures from the flow's reports.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
 clean:
 	rm -rf build
