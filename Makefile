@@ -141,3 +141,9 @@ mc: deps cosim pex
 
 clean:
 	rm -rf build
+
+# The logic's bench alone (signoff's `logic`, no corners): rtl/thetasf_sar.sv around a model of
+# the loop (Verilator) and the Icarus reset test, built in the run's folder by logic/run.sh.
+.PHONY: logic-bench
+logic-bench:
+	signoff sim signoff/thetasf.toml logic --samples 0

@@ -18,6 +18,28 @@
 // released through a two-flop synchroniser, so any en dropout, however short, restarts a
 // whole calibration from the reset state, and no power-up state survives en low.
 // Without a clock the reset leaves code 64 and done low: the filter works uncalibrated.
+//
+// States that the search can't reach from reset (design review R10). With en high from
+// power-up (no reset) the flops may start anywhere. The states reachable from reset are,
+// with t the count since the synchronised enable:
+//   en_sync low        t = 0, code 64, done, en_cal, strobe low (en_meta either)
+//   en_sync high, t = 0             code 64, done, en_cal, strobe low
+//   en_sync high, 0 < t < TEND      done low, en_cal high, strobe high exactly at phase
+//                                   TSTROBE of a bit; the bit under trial (6 through the
+//                                   wait) set and every bit below it clear; bits above free
+//   en_sync high, t = TEND          done high, en_cal and strobe low; code free
+// `legal` is that list read from the flops (en_meta left out: the synchroniser's first stage
+// feeds nothing but the second). A state off the list is put back to the reset state, the
+// synchroniser included, on the next rising edge of clk. The one unreachable kind that the
+// list can't see, en_meta low with en_sync high, leaves en_sync low with t or done moved
+// one edge later, which the list does see. So from any state, with en high and the clock
+// running, the reset state follows within 2 rising edges; from there the whole search runs
+// as after en rises: done within 2 + 2 + TEND = 276 edges of any start. A random state that
+// happens to be on the list is a search under way (or finished) and is carried on: its
+// code is not trusted, which is why en must be held low while vdd ramps (datasheet).
+// The search also loads its start code (64, lower bits clear) on each edge of the wait, so
+// the MSB trial never rests on the code register's earlier content; with `legal` in place
+// this load never changes a state, and it is kept as the review's repair in its own right.
 
 `timescale 1ns / 1ps
 module thetasf_sar #(
@@ -36,10 +58,15 @@ module thetasf_sar #(
 
   localparam int TEND = W0 + 7 * TBIT;  // edges from the synchronised enable to done
 
-  // Two-flop synchroniser of en (both flops reset by en low).
+  // Two-flop synchroniser of en (both flops reset by en low, and cleared with the rest
+  // when the state is not one that the search reaches from reset).
   logic en_meta, en_sync;
+  logic legal;
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else if (!legal) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
     end else begin
@@ -53,14 +80,39 @@ module thetasf_sar #(
   logic [8:0] ts;        // t - W0: time since the end of the start-up wait
   logic [4:0] phase;     // clock within the bit
   logic [2:0] bit_from;  // 0 for the MSB trial, 6 for the LSB trial
-  logic [2:0] bidx;      // index of the bit under trial (6 = MSB)
+  logic [2:0] bidx;      // index of the bit under trial (6 = MSB) while searching
   logic       searching;
+  logic [8:0] tn;        // t after this edge
+  logic [4:0] phase_n;   // phase after this edge
+  logic       strobe_n;  // strobe after this edge: high through phase TSTROBE of each bit
 
   assign ts        = t - 9'(W0);
   assign phase     = ts[4:0];
   assign bit_from  = ts[7:5];
   assign bidx      = 3'd6 - bit_from;
   assign searching = (t >= 9'(W0)) && (t < 9'(TEND));
+  assign tn        = t + 9'd1;
+  assign phase_n   = 5'(tn - 9'(W0));
+  assign strobe_n  = (tn >= 9'(W0)) && (tn < 9'(TEND)) && (phase_n == 5'(TSTROBE));
+
+  // The reachable states (header): the bit under trial and the code that goes with it.
+  logic [2:0] btrial;   // bit under trial: 6 through the wait
+  logic [6:0] trial;    // that bit alone
+  logic [6:0] below;    // the bits below it
+  logic       code_ok;  // trial bit set, every bit below it clear
+  logic       strobe_ok;
+  assign btrial    = searching ? bidx : 3'd6;
+  assign trial     = 7'd1 << btrial;
+  assign below     = trial - 7'd1;
+  assign code_ok   = (code & (trial | below)) == trial;
+  assign strobe_ok = strobe == (searching && (phase == 5'(TSTROBE)));
+  always_comb begin
+    if (t == 9'd0)               legal = (code == 7'd64) && !done && !en_cal && !strobe;
+    else if (!en_sync)           legal = 1'b0;
+    else if (t < 9'(TEND))       legal = code_ok && !done && en_cal && strobe_ok;
+    else if (t == 9'(TEND))      legal = done && !en_cal && !strobe;
+    else                         legal = 1'b0;
+  end
 
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
@@ -69,10 +121,18 @@ module thetasf_sar #(
       done   <= 1'b0;
       en_cal <= 1'b0;
       strobe <= 1'b0;
+    end else if (!legal) begin
+      // not a state of the search: back to the reset state
+      t      <= '0;
+      code   <= 7'd64;
+      done   <= 1'b0;
+      en_cal <= 1'b0;
+      strobe <= 1'b0;
     end else if (en_sync && !done) begin
-      t      <= t + 9'd1;
+      t      <= tn;
       en_cal <= 1'b1;
-      strobe <= searching && (phase == 5'(TSTROBE - 1));
+      strobe <= strobe_n;
+      if (!searching) code <= 7'd64;  // the start code, MSB trial
       if (searching && (phase == 5'(TBIT - 1))) begin
         // Decision edge of bit bidx: clear it if the trial made gm too high.
         if (cmp) code[bidx] <= 1'b0;
