@@ -13,9 +13,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
-.PHONY: check demo restart-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean
+.PHONY: check demo restart-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean model
 
-check: deps cosim layout pex lvs-klayout signoff pending test
+check: deps cosim layout pex lvs-klayout model signoff pending test
 
 # Python for meas/ and the tests, pinned (requirements.txt).
 deps: $(VENV)/.done
@@ -32,6 +32,12 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module thetasf_sar_cosim thetasf_sar.sv thetasf_sar_cosim.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "no $@ was built"; exit 1; }
+
+# The Verilog-A model of sf_biquad, compiled from source by OpenVAF (the model bench loads it).
+model: build/model/thetasf_biquad.osdi
+build/model/thetasf_biquad.osdi: model/thetasf_biquad.va
+	mkdir -p build/model
+	openvaf model/thetasf_biquad.va -o $@
 
 # The drawn core: sf_biquad and sf_replica by one klayout.db script, into build/layout/.
 LAYOUT_CELLS := sf_biquad sf_replica
