@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
-.PHONY: check demo restart-run clock-gap-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean model
+.PHONY: check demo restart-run clock-gap-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean model datasheet
 
 check: deps cosim layout pex lvs-klayout model signoff pending test
 
@@ -67,6 +67,15 @@ lvs-klayout: layout
 	  echo "KLayout LVS (kit deck) $$c: $${status:-no verdict}"; \
 	  [ "$$status" = PASS ] || { tail -20 build/lvs_klayout/$$c/run.log; exit 1; }; \
 	done
+
+# The datasheet's plots (docs/fig_*.png) and its table of figures (docs/datasheet.md, between
+# its FIGURES markers), made by docs/plots.py from the run folders of the last `make signoff`
+# (build/signoff/thetasf and build/signoff/thetasf_core); RUN names that run in the datasheet.
+# matplotlib is installed into the venv here only (requirements-plots.txt), not for CI.
+RUN ?= the last make signoff in this tree
+datasheet: deps
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PY) docs/plots.py build/signoff/thetasf build/signoff/thetasf_core "$(RUN)"
 
 # The drawn cells' pictures in docs/ (committed; made from the GDS by layout/plot.py).
 views: layout

@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""The datasheet's plots and its table of figures, made from one `signoff run` of each
+configuration (their run folders and spec/values.csv). Run by `make datasheet`:
+
+    build/venv/bin/python docs/plots.py OUT CORE_OUT RUN_NAME
+
+OUT is `signoff run signoff/thetasf.toml`'s folder (build/signoff/thetasf), CORE_OUT that of
+signoff/thetasf_core.toml, RUN_NAME the words that name the run in the datasheet. Writes
+docs/fig_*.png and the block between the FIGURES markers of docs/datasheet.md. Any file,
+vector or row that is missing fails the script: no plot or figure is left out silently.
+"""
+
+from __future__ import annotations
+
+import csv
+import math
+import os
+import re
+import sys
+from collections import defaultdict
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from meas import rawfile  # noqa: E402
+
+CORNERS = ["tt", "slow", "fast"]
+COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+DOCS = os.path.join(ROOT, "docs")
+MODEL_AC_CSV = "tran_ac.csv"       # the model bench's transistor .ac, one column a code
+MODEL_DRIFT_CSV = "model_drift.csv"
+BEGIN = "<!-- FIGURES: from here to the END marker, made by docs/plots.py; do not edit by hand -->"
+END = "<!-- END FIGURES -->"
+
+
+def need(path: str) -> str:
+    if not os.path.isfile(path):
+        raise SystemExit(f"plots: missing {path}")
+    return path
+
+
+def raw(path: str) -> rawfile.Plot:
+    return rawfile.read(need(path))[-1]
+
+
+def model_csv(path: str) -> dict[str, np.ndarray]:
+    with open(need(path)) as fh:
+        rows = list(csv.reader(fh))
+    if len(rows) < 3:
+        raise SystemExit(f"plots: {path} holds no data")
+    head, body = rows[0], rows[1:]
+    try:
+        cols = np.array([[float(x) for x in r] for r in body])
+    except ValueError as exc:
+        raise SystemExit(f"plots: {path}: {exc}") from None
+    return {h: cols[:, i] for i, h in enumerate(head)}
+
+
+def savefig(fig, name: str) -> None:
+    fig.tight_layout()
+    fig.savefig(os.path.join(DOCS, name), dpi=80)
+    plt.close(fig)
+    print(f"wrote docs/{name}")
+
+
+def fig_response(out: str) -> None:
+    """Differential gain after calibration at each corner (filter pass 2, the calibrated code)
+    against the uncalibrated filter (code 64, the model bench's transistor run)."""
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for c in CORNERS:
+        p = raw(os.path.join(out, "spec", "filter", c, "pass2_ac.raw"))
+        f = np.real(p["frequency"])
+        g = 20 * np.log10(np.abs(p["v(outp)"] - p["v(outn)"]))
+        ax.semilogx(f, g, color=COLOURS[c], label=f"{c}, after calibration")
+        m = model_csv(os.path.join(out, "spec", "model", c, MODEL_AC_CSV))
+        ax.semilogx(m["f_hz"], m["mag_db_c64"], color=COLOURS[c], ls="--",
+                    label=f"{c}, code 64 (before calibration)")
+    ax.axhline(-3, color="grey", lw=0.6)
+    ax.axvline(100e3, color="grey", lw=0.6)
+    ax.set_xlim(1e3, 1e6)
+    ax.set_ylim(-40, 3)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("differential gain (dB)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    savefig(fig, "fig_response.png")
+
+
+def fig_step(out: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for c in CORNERS:
+        for code, ls in (("0", "-"), ("127", "--")):
+            p = raw(os.path.join(out, "spec", "step", c, f"step_code{code}.raw"))
+            t = np.real(p["time"]) * 1e6
+            ax.plot(t, np.real(p["vd"]) * 1e3, color=COLOURS[c], ls=ls, label=f"{c}, code {code}")
+    ax.set_xlim(15, 100)
+    ax.set_xlabel("time (us); 20 mV differential step at 20 us")
+    ax.set_ylabel("differential output (mV)")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    savefig(fig, "fig_step.png")
+
+
+def fig_cal(out: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for c in CORNERS:
+        p = raw(os.path.join(out, "spec", "cal", c, "cal.raw"))
+        t = np.real(p["time"]) * 1e6
+        vdd = float(np.max(np.real(p["v(en)"])))
+        code = sum((np.real(p[f"v(code{i})"]) > vdd / 2).astype(int) << i for i in range(7))
+        done = np.real(p["v(done)"]) > vdd / 2
+        ax.step(t, code + 0.5 * done, where="post", color=COLOURS[c], label=c)
+    ax.set_xlim(0, 300)
+    ax.set_xlabel("time (us); en rises at 5 us")
+    ax.set_ylabel("code (+ 0.5 once done)")
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    savefig(fig, "fig_cal_trace.png")
+
+
+def fig_noise(out: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for c in CORNERS:
+        p = raw(os.path.join(out, "spec", "filter", c, "pass2_noise.raw"))
+        f = np.real(p["frequency"])
+        ax.loglog(f, np.real(p["inoise_spectrum"]) * 1e9, color=COLOURS[c], label=c)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("input-referred noise (nV/sqrt(Hz))")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title(".noise estimate at the calibrated code", fontsize=9)
+    savefig(fig, "fig_noise.png")
+
+
+def fig_drift(out: str) -> None:
+    m = model_csv(os.path.join(out, "spec", "model", "tt", MODEL_DRIFT_CSV))
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    ax.plot(m["temp_c"], m["fc_khz"], marker="o")
+    ax.set_xlabel("temperature (C), code frozen at 27 C's")
+    ax.set_ylabel("model cut-off (kHz)")
+    ax.grid(True, lw=0.3)
+    savefig(fig, "fig_drift.png")
+
+
+# --- the table of figures ----------------------------------------------------------------
+# row: (what, when, source): when is "after" (after calibration), "before" (code tied) or "";
+# source "whole" is the whole circuit (drawn core extracted, other blocks schematic).
+ROWS = [
+    ("fc_cal", "-3 dB cut-off", "after", "whole", "kHz"),
+    ("fc_cal_mismatch", "-3 dB cut-off, 8 fixed-seed mismatch samples at tt", "after", "whole", "kHz"),
+    ("cal_time", "calibration time, en rise to done rise", "after", "whole", "us"),
+    ("supply_current", "supply current after calibration, ibias excluded", "after", "whole", "uA"),
+    ("dc_gain", "differential DC gain", "after", "whole", "dB"),
+    ("thd", "THD, 200 mVpp differential at 20 kHz", "after", "whole", "dB"),
+    ("noise", "input-referred noise, 100 Hz..200 kHz (.noise estimate)", "after", "whole", "uVrms"),
+    ("step_overshoot", "step overshoot, codes 0 and 127", "before", "whole", "%"),
+    ("step_settle", "step settling to 1 %, codes 0 and 127", "before", "whole", "us"),
+    ("replica_startup", "replica node start-up from 0 V", "before", "whole", "us"),
+    ("filter_startup", "filter output common-mode start-up from 0 V", "before", "whole", "us"),
+    ("offset_sigma", "cut-off shift from comparator offset, sigma of 20 samples", "", "whole", "%"),
+    ("cmp_offset_sigma", "comparator offset, sigma of 20 samples", "", "schematic", "mV"),
+    ("model_agreement", "model against transistor cut-off, codes 0, 48, 64, 127", "before", "model", "%"),
+    ("drift_0_70C", "cut-off change 0..70 C, code frozen at 27 C", "after", "model", "%"),
+    ("icm_window_low", "input window margin, low end (1.14 and 1.32 V)", "", "whole", "mV"),
+    ("icm_window_high", "input window margin, high end (1.14 and 1.32 V)", "", "whole", "mV"),
+    ("dac_span_low", "DAC current at code 0 over code 48", "", "schematic", ""),
+    ("dac_span_high", "DAC current at code 127 over code 48", "", "schematic", ""),
+    ("logic_bench", "failed checks of the logic's self-checking bench", "", "logic", ""),
+    ("logic_reset", "unknown outputs in the reset test", "", "logic", ""),
+    ("flow_violations", "routing and DRC violations of the routed logic", "", "flow", ""),
+    ("flow_setup_slack", "worst setup slack, slow and fast", "", "flow", "ns"),
+    ("flow_hold_slack", "worst hold slack, slow and fast", "", "flow", "ns"),
+]
+CORE_ROWS = [
+    ("core_dc_gain", "DC gain of the drawn biquad alone, worst half", "before", "extracted", "dB"),
+]
+SOURCE = {
+    "whole": "whole circuit: core extracted, other blocks schematic",
+    "schematic": "schematic",
+    "extracted": "extracted",
+    "model": "model (parameters from block runs)",
+    "logic": "RTL (Verilator, Icarus)",
+    "flow": "routed netlist (OpenROAD)",
+}
+
+
+def values(path: str) -> dict[str, list[tuple[str, float]]]:
+    out: dict[str, list[tuple[str, float]]] = defaultdict(list)
+    with open(need(path)) as fh:
+        for r in csv.DictReader(fh):
+            try:
+                out[r["row"]].append((r["where"], float(r["value"])))
+            except (KeyError, ValueError) as exc:
+                raise SystemExit(f"plots: {path}: unreadable line {r}: {exc}") from None
+    return out
+
+
+def fmt(x: float) -> str:
+    if x == 0:
+        return "0"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(x)))))
+    return f"{x:.{min(digits, 4)}f}"
+
+
+def table_lines(vals: dict, rows: list) -> list[str]:
+    lines = []
+    for row, what, when, src, unit in rows:
+        if row not in vals:
+            raise SystemExit(f"plots: row {row} has no figure in the run")
+        pts = vals[row]
+        by = defaultdict(list)
+        for where, v in pts:
+            by[where.split()[0].rstrip(",")].append(v)
+        allv = [v for _, v in pts]
+        typ = by.get("tt", [])
+        typ_s = fmt(typ[0]) if len(typ) == 1 else ("" if not typ else f"{fmt(min(typ))}..{fmt(max(typ))}")
+        when_s = {"after": "after calibration", "before": "before calibration (code tied)", "": ""}[when]
+        lines.append(f"| {what} | {fmt(min(allv))} | {typ_s} | {fmt(max(allv))} | {unit} | "
+                     f"{when_s} | {SOURCE[src]} | `{row}` |")
+    return lines
+
+
+def write_table(out: str, core_out: str, run_name: str) -> None:
+    vals = values(os.path.join(out, "spec", "values.csv"))
+    core = values(os.path.join(core_out, "spec", "values.csv"))
+    body = [BEGIN, "",
+            f"Figures of {run_name}: minimum and maximum over the corners tt, slow and fast (and",
+            "over the samples or supply ends where the row has them), typical at tt.", "",
+            "| figure | min | typ | max | unit | taken | from | row |",
+            "|---|---|---|---|---|---|---|---|"]
+    body += table_lines(vals, ROWS) + table_lines(core, CORE_ROWS)
+    body += ["", END]
+    path = os.path.join(DOCS, "datasheet.md")
+    with open(need(path)) as fh:
+        text = fh.read()
+    pat = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    if not pat.search(text):
+        raise SystemExit("plots: docs/datasheet.md has no FIGURES markers")
+    with open(path, "w") as fh:
+        fh.write(pat.sub(lambda _: "\n".join(body), text))
+    print("wrote the table of docs/datasheet.md")
+
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 4:
+        print(__doc__)
+        return 2
+    out, core_out, run_name = argv[1], argv[2], argv[3]
+    fig_response(out)
+    fig_step(out)
+    fig_cal(out)
+    fig_noise(out)
+    fig_drift(out)
+    write_table(out, core_out, run_name)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
