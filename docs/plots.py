@@ -101,7 +101,7 @@ def fig_step(out: str) -> None:
             t = np.real(p["time"]) * 1e6
             ax.plot(t, np.real(p["vd"]) * 1e3, color=COLOURS[c], ls=ls, label=f"{c}, code {code}")
     ax.set_xlim(15, 100)
-    ax.set_xlabel("time (us); 20 mV differential step at 20 us")
+    ax.set_xlabel("time (us); a 40 mV differential step (+-20 mV a side) at 20 us")
     ax.set_ylabel("differential output (mV)")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=2)
@@ -165,7 +165,7 @@ ROWS = [
     ("replica_startup", "replica node start-up from 0 V", "before", "whole", "us"),
     ("filter_startup", "filter output common-mode start-up from 0 V", "before", "whole", "us"),
     ("offset_sigma", "cut-off shift from comparator offset, sigma of 20 samples", "", "whole", "%"),
-    ("cmp_offset_sigma", "comparator offset, sigma of 20 samples", "", "schematic", "mV"),
+    ("cmp_offset_sigma", "comparator offset, sigma of 20 samples", "", "whole", "mV"),
     ("model_agreement", "model against transistor cut-off, codes 0, 48, 64, 127", "before", "model", "%"),
     ("drift_0_70C", "cut-off change 0..70 C, code frozen at 27 C", "after", "model", "%"),
     ("icm_window_low", "input window margin, low end (1.14 and 1.32 V)", "", "whole", "mV"),
@@ -177,12 +177,13 @@ ROWS = [
     ("flow_violations", "routing and DRC violations of the routed logic", "", "flow", ""),
     ("flow_setup_slack", "worst setup slack, slow and fast", "", "flow", "ns"),
     ("flow_hold_slack", "worst hold slack, slow and fast", "", "flow", "ns"),
+    ("flow_derate", "on-chip-variation derate applied by the flow", "", "flow", "%"),
 ]
 CORE_ROWS = [
     ("core_dc_gain", "DC gain of the drawn biquad alone, worst half", "before", "extracted", "dB"),
 ]
 SOURCE = {
-    "whole": "whole circuit: core extracted, other blocks schematic",
+    "whole": "transistors: sf_biquad and sf_replica extracted, other blocks schematic",
     "schematic": "schematic",
     "extracted": "extracted",
     "model": "model (parameters from block runs)",
@@ -210,20 +211,28 @@ def fmt(x: float) -> str:
 
 
 def table_lines(vals: dict, rows: list) -> list[str]:
+    """One line a row: min and max over every value of the run (corners, supply ends, codes,
+    samples) where there is more than one, typical at tt (a range where tt has several values;
+    the mean and sigma where the values are mismatch samples)."""
     lines = []
     for row, what, when, src, unit in rows:
         if row not in vals:
             raise SystemExit(f"plots: row {row} has no figure in the run")
         pts = vals[row]
-        by = defaultdict(list)
-        for where, v in pts:
-            by[where.split()[0].rstrip(",")].append(v)
         allv = [v for _, v in pts]
-        typ = by.get("tt", [])
-        typ_s = fmt(typ[0]) if len(typ) == 1 else ("" if not typ else f"{fmt(min(typ))}..{fmt(max(typ))}")
+        typ = [v for where, v in pts if where.split()[0].rstrip(",") == "tt"]
+        if not typ:
+            raise SystemExit(f"plots: row {row} has no figure at tt")
+        if any("sample" in where for where, _ in pts) and len(typ) > 1:
+            mean = float(np.mean(typ))
+            typ_s = f"mean {fmt(mean)}, sigma {float(np.std(typ, ddof=1)) / mean * 100:.2f} %"
+        elif len(typ) > 1:
+            typ_s = f"{fmt(min(typ))}..{fmt(max(typ))}"
+        else:
+            typ_s = fmt(typ[0])
+        lo, hi = (fmt(min(allv)), fmt(max(allv))) if len(allv) > 1 else ("", "")
         when_s = {"after": "after calibration", "before": "before calibration (code tied)", "": ""}[when]
-        lines.append(f"| {what} | {fmt(min(allv))} | {typ_s} | {fmt(max(allv))} | {unit} | "
-                     f"{when_s} | {SOURCE[src]} | `{row}` |")
+        lines.append(f"| {what} | {lo} | {typ_s} | {hi} | {unit} | {when_s} | {SOURCE[src]} | `{row}` |")
     return lines
 
 
@@ -231,8 +240,10 @@ def write_table(out: str, core_out: str, run_name: str) -> None:
     vals = values(os.path.join(out, "spec", "values.csv"))
     core = values(os.path.join(core_out, "spec", "values.csv"))
     body = [BEGIN, "",
-            f"Figures of {run_name}: minimum and maximum over the corners tt, slow and fast (and",
-            "over the samples or supply ends where the row has them), typical at tt.", "",
+            f"Figures of {run_name}: minimum and maximum over the corners tt, slow and fast and",
+            "over the codes, samples or supply ends where the row has them (blank where the row is",
+            "taken at tt alone), typical at tt. Rows at tt alone are so by the specification",
+            "(mismatch, supply current, the logic and the flow, the model's drift).", "",
             "| figure | min | typ | max | unit | taken | from | row |",
             "|---|---|---|---|---|---|---|---|"]
     body += table_lines(vals, ROWS) + table_lines(core, CORE_ROWS)

@@ -1,17 +1,23 @@
 # thetasf
 
 A self-calibrating, fully differential 2nd-order Butterworth anti-alias low-pass at 100 kHz for
-a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.29 uA from 1.2 V
+a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.27 uA from 1.2 V
 after calibration (tt, `cal`, drawn core extracted, the CI run below; 1.14..1.32 V, 0..70 C). At
 every enable it trims its own cut-off against the chip's 1 MHz clock: a successive-approximation
 search (SystemVerilog) sets the follower bias current through a 7-bit DAC until a replica's gm
 meets a switched-capacitor resistor.
 
-Status: the whole circuit calibrates at every corner on transistors with the search logic
-acting; its core (sf_biquad and sf_replica) is drawn, DRC and LVS clean, and simulated extracted
-in every row; the other blocks are schematics. The Verilog-A model, the logic's bench and flow,
-two of the four planted faults, and the project's CI-time target are not done: every row that
-is not met, and every part not built, stands in `signoff/pending`.
+Status: every row of the specification has a figure, and every locked row is met. The whole
+circuit calibrates at every corner on transistors with the search logic acting; its core
+(sf_biquad and sf_replica) is drawn, DRC and LVS clean, and simulated extracted in every row;
+the other blocks are schematics. The Verilog-A model agrees with the transistors within 1.4 %;
+the search logic passes its self-checking bench and the Icarus reset test, and routes through
+the stock OpenROAD flow with positive slack; all four planted faults are caught. `signoff run`
+gives SIGNOFF PASS for `signoff/thetasf.toml` and SIGNOFF OPEN for `signoff/thetasf_core.toml`,
+whose one open row (core_replica_startup, met) signoff holds open while the start-up bench's
+other blocks are undrawn. The project's own open items (DAC margin at the hot end, mismatch
+sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items) are in
+`signoff/pending`. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -38,15 +44,19 @@ is not met, and every part not built, stands in `signoff/pending`.
 | `ip/strongarm.spice` | PMOS-input StrongARM comparator with SR latch |
 | `ip/thetasf.spice` | the top: instances only, with the kit's sg13g2_buf_1 at the logic boundary |
 | `layout/thetasf_core.py` | the drawn core: sf_biquad and sf_replica, one klayout.db script placing the kit's PCells |
-| `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait, 7 bits of 32 clocks, strobe, en_cal, done, frozen code |
+| `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait (start code loaded), 7 bits of 32 clocks, strobe, en_cal, done, frozen code; every state that reset can't reach goes back to reset on the next edge |
+| `model/thetasf_biquad.va` | the Verilog-A model of sf_biquad with cs_dac7's law (OpenVAF) |
+| `logic/` | the logic's bench: a Verilator bench around a model of the loop (`tb_loop.cpp`), the Icarus reset test (`tb_reset.sv`), its driver (`run.sh`) |
+| `flow/` | the search logic through the stock OpenROAD flow (ihp-sg13g2, sg13g2_stdcell): `run.sh`, `config.mk`, the SDC, the report reader `figures.py` |
 
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it) on commit 5d188aa, which ran `signoff run` whole on `signoff/thetasf_core.toml` and
-`signoff/thetasf.toml`: SIGNOFF OPEN for both (every failing item in `signoff/pending`), 21
-pytest cases passed, exit 0; 26 min 5 s on 8 cores, 141 CPU-minutes (user; `make crossings`
-ran beside it for its first 25 minutes, three runs at a time). Netlists: sf_biquad and
+beside it, `env -i` with PATH alone) on commit 74f3d76, which ran `signoff run` whole on
+`signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its one
+failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (27 of 27 spec items; faults 2
+of 2), 99 pytest cases passed, exit 0; 20 min 27 s on 8 cores, 130 CPU-minutes (user) and
+1 CPU-minute (system). Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -75,13 +85,22 @@ analysis), referred to the differential input.
 | replica_sign_change (the project's row, R1) | = 1 | 1 | 1 | 1 | `replica` |
 | core_dc_gain (`thetasf_core`): the drawn biquad alone, worst half | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `core_dc` |
 | core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 31 | 15 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
-| model_agreement, drift_0_70C (stretch) | <= 3 %, <= 15 % | not built | | | `model` |
-| logic_bench, logic_reset, flow_* | | not built | | | `logic`, `flow` |
+| model_agreement: model against transistor cut-off, worst of codes 0, 48, 64, 127 | <= 3 % | 1.18 | 1.40 | 1.05 | `model` (model; its transistor runs with the drawn sf_biquad extracted) |
+| drift_0_70C (stretch): cut-off change 0..70 C, code frozen at 27 C's (53) | <= 15 % | 12.4 | | | `model` (model) |
+| logic_bench: failed checks of the self-checking bench | 0 | 0 | | | `logic` (Verilator, no corners) |
+| logic_reset: unknown outputs with en low and the clock stopped | 0 | 0 | | | `logic` (Icarus, no corners) |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 498.3 ns, 0.104 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners) |
 
 Supply current is the row's figure at tt only; slow and fast are printed for reference. The
 input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends);
 the output common mode is self-biased at V_ICM + V_SG, 0.685 V at tt (`core_dc`, extracted).
-The planted faults of `thetasf_core` are caught (faults: 2 of 2): one Ca unit left unconnected
+The planted faults of `thetasf` are caught (faults: 2 of 2): the follower's n-wells tied to its
+drain (node A) in schematic and layout fails `spec:model_agreement` (9.7 / 9.7 / 10.5 %, design
+run on a patched copy); the search strobing at the start of each bit, before the replica has
+settled, fails `spec:logic_bench` (8 failed checks, 252 of 256 targets given a wrong code). The
+follower's length halved, the fault that the plan suggested, was tried first and not caught: the
+model, fed by the netlist's own devices, follows it (docs/failures.md). The planted faults of
+`thetasf_core` are caught (faults: 2 of 2): one Ca unit left unconnected
 in the layout script fails `lvs`; M1p's n-well tied to vdd in schematic and layout fails
 `spec:core_dc_gain` (-1.27 dB on that half at tt, design run). The kit's KLayout LVS deck
 (`make lvs-klayout`, in the same CI run): PASS for both cells.
@@ -105,6 +124,62 @@ and 8 ports), extraction capacitance only (wiring 1360 fF and 1192 fF).
   centroid in its own well; the vr1 and vrk capacitors in one 6 x 5 array, both patterns
   centred. Extraction lowered the biquad's cut-off at a fixed I_F by 2.3 % (MIM bottom plates
   on the outputs); C_sc was re-centred (13 units; `docs/failures.md`).
+
+## The model (`make model`, bench `model`)
+
+`model/thetasf_biquad.va` is sf_biquad's half circuit, with cs_dac7's law and gm = I/(n U_T)
+times the moderate-inversion factor 2/(1 + sqrt(1 + 4 I/I_spec)); its header lists the terms
+beyond the cell header's H(s) (CA0, gA, Cgs1, Cgd1), each taken from a block run. The `model`
+bench (`benches/model.py`, a command bench of `sf_biquad`, `cs_dac7`, `bias`) runs at its corner
+the DAC (I_F at each code; I_u and N0), the biquad's operating point and its devices there (k1,
+k2, n and I_spec of the follower and of the feedback stack, Cgs1, Cgd1, gA), reads Ca, Cb and CA0
+from the netlist (extracted where drawn) with the cap_cmim unit of the corner, and compares the
+model's -3 dB point with the transistor biquad's at codes 0, 48, 64 and 127 (done high). In the
+CI run: 1.18 % (tt), 1.40 % (slow), 1.05 % (fast), the worst at code 0 or 127, where I1/I_F and
+I2/I_F, held at code 64's values, move most. At tt it then freezes the model's code for
+100 kHz at 27 C (53) and takes the block runs again at 0..70 C: 110.45 kHz at 0 C, 88.08 kHz at
+70 C, drift 12.4 %. The model's parameters per corner are in the datasheet. Four attempts to
+reach the row are in docs/failures.md (the header's equation alone missed by 9 %).
+
+## The search logic (`make logic-bench`, `make flow`; benches `logic`, `flow`)
+
+- R10 repairs in `rtl/thetasf_sar.sv`: the start code is loaded through the wait, and every
+  state off the list of states reachable from reset (the RTL's header) goes back to the reset
+  state on the next clock edge: from any state, the reset state within 2 edges and done within
+  276. Behaviour from reset is unchanged (`cal` at tt gives code 52, 99.27 kHz, as before).
+- `logic` (`logic/run.sh`, built from source in the run's folder, no corners): a Verilator bench
+  around a model of the loop (the comparator as sign(I_F(code) - I_target), the replica node a
+  first-order lag with tau = 3.31 us from the `replica` bench at slow, settle_us 16 after a
+  14.7 LSB step), and the Icarus reset test. In the CI run all cases pass (failures 0): every
+  target code 0..127 at +0.25 and +0.75 LSB (256 searches, largest error 0.25 LSB), the range
+  ends, 2000 random initial states with en high (reset state within 2 edges, done within 276,
+  the right code from every state off the reachable list) and 300 with en low, en dropouts
+  mid-bit, the clock stopped mid-search (no output change while stopped, the same count of
+  running edges, the decided bits kept), done held with cmp toggling for 5000 clocks, en cycled.
+  The reset test (en low, clock stopped) finds no X or Z output (unknown_outputs 0).
+- `flow` (`flow/run.sh`): `rtl/thetasf_sar.sv` through the stock flow in `$FLOW_HOME`
+  (ihp-sg13g2, read by yosys's read_slang), at the flow's slow (1.08 V, 125 C) and fast (1.32 V,
+  -40 C) Liberty corners, 5 % derate (early 0.95, late 1.05, read back from the final SDC),
+  routed: 229 cells, 2986 um^2 of cells, no routing, antenna, slew/capacitance/fanout or KLayout
+  DRC violation, setup slack 498.3 ns (the I/O budget of half a period each dominates), hold
+  slack 0.104 ns (fast). The KLayout DRC's 15 density and coverage items on the unfilled die are
+  printed and not counted (`signoff/pending`, flow_density). 109 s on two threads.
+
+## Clock gap mid-search (design review R11, `make clock-gap-run`, outside CI)
+
+`cal` at slow with the clock held low for 5 clocks, 15 clocks before the strobe of the bit under
+trial (commit 8dccc05's bench with the logic before the R10 repairs, whose behaviour from reset
+is the same; drawn core extracted). Without a gap: code 83, 101.10 kHz (CI run).
+
+| gap in | trial against the answer (83) | code | fc after calibration |
+|---|---|---|---|
+| bit 6, from 70 us | 64: 19 LSB below | 83 | 101.12 kHz |
+| bit 2, from 197 us | 84: 1 LSB above | 83 | 101.12 kHz |
+| bit 1, from 229 us | 82: 1 LSB below | 81 | 99.90 kHz |
+
+The replica node drifts towards "gm too high" while the SC resistor stops, so a bit whose trial
+lies a little below the answer can be cleared wrongly. No missing-clock detector was built; the
+datasheet requires clk to run while calibrating and states this cost.
 
 ## Crossings (`make crossings`, outside CI)
 
@@ -206,11 +281,16 @@ biquad's own capacitors and followers, sc_ref's switches) is not broken down by 
 - Outside CI: `make crossings` (each block's shortest bench and `cal` at crossings of the
   specification's ranges, `crossings/thetasf_crossings.toml`, a table by `crossings/table.py`),
   `make mc` (`cal` at tt with further fixed seeds, its spread by `crossings/mc.py`),
-  `make restart-run` (design review R7).
+  `make restart-run` (design review R7), `make clock-gap-run` (R11; GAP_AT, GAP_CORNER).
+- `make model`: the Verilog-A model compiled by OpenVAF into build/model/ (part of `make
+  check`). `make logic-bench`: the `logic` bench alone. `make flow`: the stock flow into
+  build/flow. `make datasheet`: the datasheet's plots and table (`docs/plots.py`, matplotlib
+  from `requirements-plots.txt`) from the run folders of the last `make signoff`.
 
 The project needs `signoff`, its sign-off tool, installed on the machine with ngspice 45,
-Verilator, Magic, Netgen, KLayout (`$PYTHON_EXE` with the klayout module) and the IHP SG13G2 kit
-under `$PDK_ROOT`. The last line of `signoff run` is its verdict: only `SIGNOFF PASS` is signed
+Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under
+`$FLOW_HOME` (default /opt/orfs/flow), Magic, Netgen, KLayout (`$PYTHON_EXE` with the klayout
+module) and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`;
 `SIGNOFF FAIL` means something failed that is not.
 
@@ -218,7 +298,7 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 
 The findings of the design review of the plan (R1..R7, held before any circuit existed) and of
 the review of the first landing (R8..R13), each with the run or test that shows its fix.
-"CI run" is the clean-clone `.ci/run` on commit 5d188aa (drawn core extracted, the other blocks
+"CI run" is the clean-clone `.ci/run` on commit 74f3d76 (drawn core extracted, the other blocks
 schematic, kit models).
 
 | id | finding | fix in the design | shown by | result |
@@ -232,6 +312,8 @@ schematic, kit models).
 | R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser | `make restart-run` (outside CI) | a 0.5 us en dropout at 120.7 us: the search restarted, code 50, 99.70 kHz (first landing, schematic; not rerun on this commit) |
 | R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.201 V at balance (tt); G 3.69/3.78/3.62 beside 99.27/101.10/99.98 kHz (CI run) |
 | R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.971 / 2.166 / 1.776 pF (tt / slow / fast, 13 units at the corners' cap models); slope 129.8..131.5 mV in the 20 offset samples (the typed one was 121.5 mV); offset_sigma 0.48 % (0.51 % before) (CI run) |
+| R10 | the search relied on its reset value | the start code loaded through the wait; every state off the list reachable from reset back to the reset state on the next edge (the RTL's header); en low while vdd ramps is a datasheet requirement | `logic` bench: random initial states, en high (2000 seeds) and low (300) | failures 0 (CI run): reset state within 2 edges, done within 276, the right code from every start off the list; the RTL before the repair failed the same case (973 of 2000 seeds off the list after 2 edges, 1440 wrong codes); `cal` at tt unchanged (code 52, 99.27 kHz) |
+| R11 | a clock gap mid-search corrupts the next decision | no detector: the datasheet requires clk to run while calibrating and states what a gap costs; the logic keeps its count and decided bits across a gap | `make clock-gap-run` at slow (outside CI); the `logic` bench's clock-stop case | gaps of 5 clocks in bits 6 and 2: code 83, 101.12 kHz (unchanged); in bit 1 (trial 1 LSB below the answer): code 81, 99.90 kHz (-1.2 %); clock-stop case passes (CI run) |
 | R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks | `mirrors` bench (contributors), `make mc` | contributors: sc_ref's copy 0.67 %, filter sinks 0.67 %, comparator 0.48 %, replica 0.30 %; sigma of the cut-off 1.72 % over 32 samples (8 of CI, 24 of `make mc`), 96.80..103.60 kHz, against the 1.5 % aimed at (the review's 2.4 % over 14 seeds before the resize); no sample outside 90..110 kHz |
 | R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | `make mc` with every sample simulated; the tt deck at both floors | seed 10007, which stopped at 180.6 us, simulates (99.50 kHz); every one of the 24 samples of `make mc` and the 8 of CI simulated (section Mismatch); vrk - vr1 at the seven strobes moves by at most 36 uV (0.03 LSB), half the time points |
 
@@ -245,7 +327,8 @@ docs/design_review.rst.
 
 - `ip/`: one block a file; `layout/`: the drawn core's script, the finger merge, the CDL form for
   the kit's LVS, the pictures.
-- `benches/`: plain ngspice decks and one command bench (`filter.py`), each a `[[bench]]` of
+- `benches/`: plain ngspice decks and two command benches (`filter.py`, `model.py`; the
+  `logic` and `flow` benches are `logic/run.sh` and `flow/run.sh`), each a `[[bench]]` of
   `signoff/thetasf.toml` (and `core_dc`, `startup` of `signoff/thetasf_core.toml`);
   `benches/fixture.spice` holds what the chip provides around the IP (the ibias PMOS mirror, the
   output loads). `signoff run` runs the benches that a row uses; the design benches
@@ -253,11 +336,16 @@ docs/design_review.rst.
   sg13_lv_pmos, the kit's rppd noise, the mismatch ranking) are run with `signoff sim
   signoff/thetasf.toml BENCH --corner C` and are not part of CI.
 - `meas/`: the -3 dB point from a multitone and THD, from ngspice raw files (numpy, scipy);
-  tested by `tests/test_meas.py`, whose raw files the tests write into `tests/cases/`.
-  `tests/test_merge_fingers.py` tests the finger merge; `tests/faults/` holds the planted faults.
+  tested by `tests/test_meas.py`, whose raw files the tests write into `tests/cases/`. The
+  model bench's measurements (`acfc.py`: the -3 dB point of an .ac run; `netlist.py`: the
+  netlist's capacitors; `model_params.py`: fits and worst cases) are tested by
+  `tests/test_model_meas.py`, the flow's report reader by `tests/test_flow_figures.py`, the
+  finger merge by `tests/test_merge_fingers.py`; `tests/faults/` holds the planted faults.
 - `signoff/thetasf.limits.toml`, `signoff/thetasf_core.limits.toml`: exact copies of the locked
   limits; `signoff/pending`: the open list. `crossings/`: the configuration and scripts of
   `make crossings` and `make mc` (outside CI).
+- `model/`, `logic/`, `flow/`: the model, the logic's bench and reset test, the flow (above).
+- `docs/datasheet.md`: the datasheet; `docs/fig_*.png`: its plots (`make datasheet`).
 - `docs/failures.md`: each design failure, its cause and its fix; `docs/design_review.rst`: the
   second review's case that held for the plan; `docs/sf_biquad.png`, `docs/sf_replica.png`: the
   drawn cells.

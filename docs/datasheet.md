@@ -57,9 +57,55 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
 - **A calibration takes 273.5 us** from the rise of en to the rise of done (272 clocks after a
   two-flop synchroniser). The code is frozen after done until en falls; every rise of en starts
   a new search from the reset state; an en dropout of any length restarts it.
-- **clk must run without a gap while calibrating** (from the rise of en until done). CLOCK_GAP
+- **clk must run without a gap while calibrating** (from the rise of en until done). While the
+  clock stops, the switched-capacitor resistor stops and the replica node drifts; the logic
+  keeps its count and the bits already decided (the `logic` bench's clock-stop case), but the
+  bit under trial may be decided on a node that has not settled again. What a gap costs, from
+  `make clock-gap-run` at the slow corner (whole circuit, drawn core extracted; the clock held
+  low for 5 clocks with 15 clocks of the bit's settling left after it; without a gap: code 83,
+  101.10 kHz): in bit 6 (trial 19 LSB below the answer) and in bit 2 (trial 1 LSB above it)
+  nothing, code 83, 101.12 kHz; in bit 1 (trial 1 LSB below it) the bit was cleared wrongly:
+  code 81, 99.90 kHz (-1.2 %). A trial that lies a few LSB below the answer can be cleared the
+  same way, at a cost of up to that bit's weight. After a gap, cycle en to calibrate again.
 - Without a clock the reset leaves code 64 with done low: the filter works uncalibrated (cut-off
   as in the code-64 curve of the response plot).
+
+## The model
+
+`model/thetasf_biquad.va` (Verilog-A, continuous time, compiled by OpenVAF: `make model`) is
+sf_biquad's half-circuit equations with cs_dac7's law I_F = I_u (N0 + code + done/2) and
+gm = I/(n U_T) 2/(1 + sqrt(1 + 4 I/I_spec)), U_T = kT/q; ports inp, inn, outp, outn (ideal
+outputs: the load is in Cb); code and done are instance parameters. Its parameters at a corner
+come from the `model` bench's block runs of that corner (the DAC, the biquad's devices at their
+operating point, the netlist's capacitors). In the run named above (drawn sf_biquad extracted,
+cs_dac7 and bias schematic):
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| I_u (nA) / N0 | 2.125 / 66.02 | 1.695 / 66.01 | 2.588 / 65.71 |
+| k1 = I1/I_F, k2 = I2/I_F | 1.017, 1.027 | 1.031, 1.026 | 1.002, 1.028 |
+| n1, I_spec1 (uA) | 1.203, 3.29 | 1.195, 2.89 | 1.217, 4.00 |
+| n2, I_spec2 (uA) | 1.322, 1.68 | 1.258, 1.27 | 1.331, 2.10 |
+| Ca, Cb (pF, a side, Cb with the bench load) | 16.56, 7.99 | 18.18, 8.74 | 14.94, 7.23 |
+| CA0, Cgs1, Cgd1 (fF) | 165, 175, 32 | 165, 168, 30 | 165, 183, 32 |
+| gA (nS) | 69.9 | 58.2 | 82.8 |
+| worst cut-off error against the transistors (codes 0, 48, 64, 127) | 1.18 % | 1.40 % | 1.05 % |
+
+With the code frozen at 27 C's (53 on the model, 100.39 kHz), the model gives 110.45 kHz at 0 C
+and 88.08 kHz at 70 C (ibias held at 100 nA): the cut-off follows U_T = kT/q when the chip's
+ibias does not track temperature (drift 12.4 %, the stretch row's limit 15 %). The calibration
+at each enable removes it.
+
+## The search logic
+
+`rtl/thetasf_sar.sv`, synthesisable SystemVerilog; through the stock OpenROAD flow on
+sg13g2_stdcell (`flow/`, the `flow` bench in the run named above): 229 cells, 2986 um^2 of
+cells, routed with no violation, setup slack 498.3 ns and hold slack 0.104 ns (worst of the
+flow's slow, 1.08 V / 125 C, and fast, 1.32 V / -40 C, Liberty corners, 5 % derate). The SDC
+takes clk at 1 MHz, inputs and outputs with half a period of budget each, en's removal check
+waived (a synchronised asynchronous reset; recovery timed). The routed block's KLayout DRC has
+no violation apart from 15 density and coverage items on its unfilled die, left to the chip's
+fill.
 
 ## Figures
 
@@ -70,6 +116,41 @@ at the code that the search found in the same run (whole circuit on transistors,
 logic co-simulated).
 
 <!-- FIGURES: from here to the END marker, made by docs/plots.py; do not edit by hand -->
+
+Figures of the clean-clone CI run on commit 74f3d76 (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
+over the codes, samples or supply ends where the row has them (blank where the row is
+taken at tt alone), typical at tt. Rows at tt alone are so by the specification
+(mismatch, supply current, the logic and the flow, the model's drift).
+
+| figure | min | typ | max | unit | taken | from | row |
+|---|---|---|---|---|---|---|---|
+| -3 dB cut-off | 99.27 | 99.27 | 101.1 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
+| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.88 | mean 100.3, sigma 1.96 % | 103.6 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
+| calibration time, en rise to done rise | 273.5 | 273.5 | 273.5 | us | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cal_time` |
+| supply current after calibration, ibias excluded |  | 2.273 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `supply_current` |
+| differential DC gain | -0.0105 | -0.0096 | -0.0095 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `dc_gain` |
+| THD, 200 mVpp differential at 20 kHz | -51.41 | -48.71 | -47.57 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `thd` |
+| input-referred noise, 100 Hz..200 kHz (.noise estimate) | 83.11 | 94.77 | 104.6 | uVrms | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `noise` |
+| step overshoot, codes 0 and 127 | 4.377 | 4.802..5.851 | 5.851 | % | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_overshoot` |
+| step settling to 1 %, codes 0 and 127 | 6.024 | 6.974..18.45 | 22.30 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_settle` |
+| replica node start-up from 0 V | 15.00 | 24.00 | 31.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `replica_startup` |
+| filter output common-mode start-up from 0 V | 6.000 | 10.00 | 15.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `filter_startup` |
+| cut-off shift from comparator offset, sigma of 20 samples |  | 0.4785 |  | % |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `offset_sigma` |
+| comparator offset, sigma of 20 samples |  | 0.6500 |  | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cmp_offset_sigma` |
+| model against transistor cut-off, codes 0, 48, 64, 127 | 1.052 | 1.176 | 1.395 | % | before calibration (code tied) | model (parameters from block runs) | `model_agreement` |
+| cut-off change 0..70 C, code frozen at 27 C |  | 12.43 |  | % | after calibration | model (parameters from block runs) | `drift_0_70C` |
+| input window margin, low end (1.14 and 1.32 V) | 171.9 | 179.5..179.9 | 179.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_low` |
+| input window margin, high end (1.14 and 1.32 V) | 184.1 | 244.2..424.1 | 498.8 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_high` |
+| DAC current at code 0 over code 48 | 0.5876 | 0.5887 | 0.5887 |  |  | schematic | `dac_span_low` |
+| DAC current at code 127 over code 48 | 1.669 | 1.670 | 1.672 |  |  | schematic | `dac_span_high` |
+| failed checks of the logic's self-checking bench |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_bench` |
+| unknown outputs in the reset test |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_reset` |
+| routing and DRC violations of the routed logic |  | 0 |  |  |  | routed netlist (OpenROAD) | `flow_violations` |
+| worst setup slack, slow and fast |  | 498.3 |  | ns |  | routed netlist (OpenROAD) | `flow_setup_slack` |
+| worst hold slack, slow and fast |  | 0.1036 |  | ns |  | routed netlist (OpenROAD) | `flow_hold_slack` |
+| on-chip-variation derate applied by the flow |  | 5.000 |  | % |  | routed netlist (OpenROAD) | `flow_derate` |
+| DC gain of the drawn biquad alone, worst half | -0.0104 | -0.0096 | -0.0093 | dB | before calibration (code tied) | extracted | `core_dc_gain` |
+
 <!-- END FIGURES -->
 
 ## Plots
@@ -79,8 +160,9 @@ Made by `make datasheet` (`docs/plots.py`) from the run folders of the run named
 | | |
 |---|---|
 | ![response](fig_response.png) | Differential gain after calibration at each corner (the `filter` bench's .ac at the calibrated code) and before calibration at code 64 (the `model` bench's transistor run). |
-| ![step](fig_step.png) | Step response, 20 mV differential, codes 0 and 127 (`step`). |
+| ![step](fig_step.png) | Step response to a 40 mV differential input step, codes 0 and 127 (`step`). |
 | ![cal](fig_cal_trace.png) | Calibration trace: the code against time in the `cal` run at each corner. |
 | ![noise](fig_noise.png) | Input-referred noise density at the calibrated code (`filter`, .noise estimate). |
 | ![drift](fig_drift.png) | The model's cut-off over temperature with the code frozen at 27 C's (`model`, tt). |
 | ![sf_biquad](sf_biquad.png) | The drawn biquad (sf_biquad), from its GDS (`make views`). |
+| ![sf_replica](sf_replica.png) | The drawn replica (sf_replica), from its GDS (`make views`). |
