@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
-.PHONY: check demo restart-run clock-gap-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean model datasheet
+.PHONY: check demo restart-run clock-gap-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean model datasheet flow logic-bench
 
 check: deps cosim layout pex lvs-klayout model signoff pending test
 
@@ -170,7 +170,6 @@ mc: deps cosim pex
 # `flow` runs it): flow/run.sh into build/flow, then its four figures from the flow's reports.
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
-.PHONY: flow
 flow:
 	bash flow/run.sh build/flow
 
@@ -179,6 +178,5 @@ clean:
 
 # The logic's bench alone (signoff's `logic`, no corners): rtl/thetasf_sar.sv around a model of
 # the loop (Verilator) and the Icarus reset test, built in the run's folder by logic/run.sh.
-.PHONY: logic-bench
 logic-bench:
 	signoff sim signoff/thetasf.toml logic --samples 0

@@ -13,13 +13,12 @@ circuit) and code_cal (pass 1's); exits non-zero if the two differ or a run fail
 
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import rawfile, thd  # noqa: E402
+from meas import rawfile, spice, thd  # noqa: E402
 from meas.fc import MeasureError  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
@@ -29,17 +28,7 @@ F_SIG = 20e3
 
 
 def ngspice(name: str, text: str) -> str:
-    path = os.path.join(RUN, name + ".sp")
-    with open(path, "w") as fh:
-        fh.write(text)
-    res = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True,
-                         timeout=3600)
-    with open(os.path.join(RUN, name + ".log"), "w") as fh:
-        fh.write(res.stdout + res.stderr)
-    if res.returncode != 0 or re.search(r"^Error|fatal|simulation\(s\) aborted|Timestep too small",
-                                        res.stdout + res.stderr, re.M | re.I):
-        raise RuntimeError(f"ngspice run {name} failed: see {name}.log")
-    return res.stdout
+    return spice.run(RUN, name, text, timeout=3600)
 
 
 def head() -> str:

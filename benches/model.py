@@ -44,7 +44,6 @@ from __future__ import annotations
 import csv
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -52,7 +51,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import acfc, rawfile  # noqa: E402
+from meas import acfc, rawfile, spice  # noqa: E402
 from meas import model_params as mp  # noqa: E402
 from meas.netlist import BiquadNetlist as Cell  # noqa: E402
 
@@ -79,18 +78,7 @@ F_TARGET = 100e3
 # ------------------------------------------------------------------------------------------
 
 def ngspice(name: str, text: str) -> str:
-    path = os.path.join(RUN, name + ".sp")
-    with open(path, "w") as fh:
-        fh.write(text)
-    res = subprocess.run(["ngspice", "-b", path], cwd=RUN, capture_output=True, text=True,
-                         timeout=1800)
-    out = res.stdout + res.stderr
-    with open(os.path.join(RUN, name + ".log"), "w") as fh:
-        fh.write(out)
-    if res.returncode != 0 or re.search(r"^Error|fatal|simulation\(s\) aborted|Timestep too small"
-                                        r"|no such vector", out, re.M | re.I):
-        raise RuntimeError(f"ngspice run {name} failed: see {name}.log")
-    return res.stdout
+    return spice.run(RUN, name, text, timeout=1800)
 
 
 def echoed(out: str, keys) -> dict:

@@ -55,7 +55,8 @@ constexpr int BOUND_DONE = BOUND_RESET + DONE_EDGE;  // 276
 constexpr double N0 = 66.0;
 // TAU_US: the replica's settling as one time constant, from the run
 //   signoff sim signoff/thetasf.toml replica --corner slow --samples 0
-// (branch wt-logic on 3a29233; sf_replica extracted, bias, sc_ref and the buffer schematic):
+// (a design run on commit 3a29233's circuit; sf_replica extracted, bias, sc_ref and the buffer
+// schematic):
 // settle_us = 16 (the first strobe-phase sample within 0.1 LSB comes 16.5 us after the +1/8 and
 // the -1/8 steps of I_F), the step fu - fd = 13.83 mV with mv_per_lsb = 0.940 mV: 14.7 LSB.
 // A first-order lag takes ln(14.7 / 0.1) = 4.99 time constants for that: 16.5 / 4.99 = 3.31 us.

@@ -150,7 +150,7 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
 - `logic` (`logic/run.sh`, built from source in the run's folder, no corners): a Verilator bench
   around a model of the loop (the comparator as sign(I_F(code) - I_target), the replica node a
   first-order lag with tau = 3.31 us from the `replica` bench at slow, settle_us 16 after a
-  14.7 LSB step), and the Icarus reset test. In the CI run all cases pass (failures 0): every
+  14.7 LSB step: design run on 3a29233's circuit, sf_replica extracted), and the Icarus reset test. In the CI run all cases pass (failures 0): every
   target code 0..127 at +0.25 and +0.75 LSB (256 searches, largest error 0.25 LSB), the range
   ends, 2000 random initial states with en high (reset state within 2 edges, done within 276,
   the right code from every state off the reachable list) and 300 with en low, en dropouts
@@ -160,7 +160,7 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
 - `flow` (`flow/run.sh`): `rtl/thetasf_sar.sv` through the stock flow in `$FLOW_HOME`
   (ihp-sg13g2, read by yosys's read_slang), at the flow's slow (1.08 V, 125 C) and fast (1.32 V,
   -40 C) Liberty corners, 5 % derate (early 0.95, late 1.05, read back from the final SDC),
-  routed: 229 cells, 2986 um^2 of cells, no routing, antenna, slew/capacitance/fanout or KLayout
+  routed, in the CI run: 229 cells, 2986 um^2 of cells, no routing, antenna, slew/capacitance/fanout or KLayout
   DRC violation, setup slack 498.3 ns (the I/O budget of half a period each dominates), hold
   slack 0.104 ns (fast). The KLayout DRC's 15 density and coverage items on the unfilled die are
   printed and not counted (`signoff/pending`, flow_density). 109 s on two threads.

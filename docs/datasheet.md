@@ -25,7 +25,7 @@ through the kit's sg13g2_buf_1 cells.
 | en | both | input | CMOS | high: on and calibrate; low: power down, asynchronous reset of the logic |
 | clk | both | input | CMOS, 1 MHz, 50 % | reference clock of the cut-off (sc_ref) and the logic's clock |
 | inp, inn | thetasf | input | common mode 0.40 V, 200 mVpp differential | filter input, driven through 10 kOhm per side |
-| outp, outn | thetasf | output | common mode V_ICM + V_SG (0.685 V at tt) | filter output, 0.5 pF + one gate per side |
+| outp, outn | thetasf | output | common mode V_ICM + V_SG (0.685 V at tt: `core_dc`, extracted, the run named under Figures) | filter output, 0.5 pF + one gate per side |
 | code[6:0] | logic -> thetasf | output / input | CMOS | DAC code |
 | done | logic -> thetasf | output / input | CMOS | calibration finished; switches in the DAC's half-LSB cell |
 | en_cal | logic -> thetasf | output / input | CMOS | powers the replica, SC resistor and comparator while calibrating |
@@ -40,7 +40,7 @@ through the kit's sg13g2_buf_1 cells.
 | temperature | 0 C | 27 C | 70 C |
 | ibias into the pin | 80 nA | 100 nA | 120 nA |
 | clk frequency | | 1 MHz | |
-| input common mode | | 0.40 V (window 0.23..0.58 V with 50 mV kept) | |
+| input common mode | | 0.40 V (window 0.23..0.58 V with 50 mV kept: sf_biquad's header, by hand; margins in the table, `biquad_window`) | |
 | output load, each side | | 0.5 pF + one gate | |
 
 The corners judged: tt (1.2 V, 27 C, 100 nA, typical passives), slow (ss, 1.14 V, 0 C, 80 nA,
@@ -55,7 +55,7 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   state that looks like a finished search (done high at the end count) keeps its random code:
   only en low gives a calibrated filter.
 - **A calibration takes 273.5 us** from the rise of en to the rise of done (272 clocks after a
-  two-flop synchroniser). The code is frozen after done until en falls; every rise of en starts
+  two-flop synchroniser; `cal` at every corner, the run named under Figures). The code is frozen after done until en falls; every rise of en starts
   a new search from the reset state; an en dropout of any length restarts it.
 - **clk must run without a gap while calibrating** (from the rise of en until done). While the
   clock stops, the switched-capacitor resistor stops and the replica node drifts; the logic
