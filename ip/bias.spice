@@ -4,7 +4,7 @@
 * flows into the NMOS diode XMd/XMdc, whose gate and drain are the pin itself: the port ibias is
 * the reference that cs_dac7 mirrors (its nref port; 0.22 V tt, 0.27 slow, 0.16 fast).
 * The diode is self-cascoded: bottom W=1u L=8u and top W=10u L=1u per finger, common gate. cs_dac7
-* copies one finger of it (ibias/2). The top device holds the bottom one's V_DS at ~0.1 V in the
+* copies four fingers of its two (2*ibias). The top device holds the bottom one's V_DS at ~0.1 V in the
 * diode and in every copy: a plain copy at V_DS 0.9 V against the diode's 0.21 V read +27 % (this
 * kit's lv NMOS has strong DIBL even at L=8u) and moved -1.9/+2.8 % over corners; self-cascoded
 * the copy reads +1.4 % and I_F/ibias of the DAC stays within -1.1/+1.4 % of tt at slow/fast.
@@ -28,32 +28,32 @@
 .subckt bias vdd vss ibias en en_cal vref
 * en inverter (enb drives the ibias pull-down); long L: this kit's lv NMOS leaks nA at V_GS = 0 at
 * ff/70 C when short
-XMi1 enb en vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi2 enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMi1 enb en vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ L=4u: a short lv NMOS leaks nA at V_GS = 0 (ff/70 C)
+XMi2 enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ drives only the small gate of XMoff
 * ibias diode, self-cascoded: 2 fingers of the DAC's copy device (bottom W=1u L=8u, top W=10u
 * L=1u, common gate = the pin), 50 nA each. The top device (W/L 10) holds the bottom's V_DS
 * at ~0.1 V here and in every copy, so a copy's drain voltage barely moves its current
-XMd xd ibias vss vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMdc ibias ibias xd vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=20.68u ps=20.68u
+XMd xd ibias vss vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u  $ bottom: 2 fingers of the 1u x 8u copy unit, 50 nA each
+XMdc ibias ibias xd vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=20.68u ps=20.68u  $ top: 2 fingers W/L 10, bottom V_DS ~0.1 V
 * power-down: en low shorts the pin (ibias) to vss. Small W*L: with en low its gate (at vdd) tunnels several
 * nA/um^2 at ff/70 C (13 nA idle at fast with 0.5u x 4u); W/L 0.15 keeps its off-leakage out of ibias at 70 C
-XMoff ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMoff ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15: off-leak out of ibias; small W*L: gate tunnels
 * vref branch: one finger copy (ibias/2), switched by en_cal
-XMc1 yc ibias vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMc1c c1 ibias yc vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMcs pv en_cal c1 vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMc1 yc ibias vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one finger of the diode: ibias/2
+XMc1c c1 ibias yc vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ top: one W/L 10 finger, bottom V_DS ~0.1 V
+XMcs pv en_cal c1 vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ L=4u as XMi1: off with en_cal low, a short L leaks
 * PMOS 1:8 mirror: diode 1 finger, output 8 equal fingers (accuracy irrelevant: vref is only a level)
-XMpv pv pv vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMpo vref pv vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
+XMpv pv pv vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one finger: the 1 of the 1:8 mirror
+XMpo vref pv vdd vdd sg13_lv_pmos w=8u l=4u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u  $ 8 diode fingers: 4*ibias (vref only a level)
 * en_cal low: pull the PMOS gate to vdd so the 4*ibias output is off
-XMpu pv en_cal vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMpu pv en_cal vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pv to vdd with en_cal low: a switch, small
 * vref resistor: 6 equal rppd segments of 0.5u x 96u (about 49.5 kOhm each, 297 kOhm total)
-XR1 vref r1 vss rppd w=0.5u l=96u
-XR2 r1 r2 vss rppd w=0.5u l=96u
-XR3 r2 r3 vss rppd w=0.5u l=96u
-XR4 r3 r4 vss rppd w=0.5u l=96u
-XR5 r4 r5 vss rppd w=0.5u l=96u
-XR6 r5 vss vss rppd w=0.5u l=96u
+XR1 vref r1 vss rppd w=0.5u l=96u  $ one of 6 equal segments ~49.5 kOhm: 297 kOhm sets vref ~0.19 V with I_F returned (tt)
+XR2 r1 r2 vss rppd w=0.5u l=96u  $ one of 6 equal segments ~49.5 kOhm: 297 kOhm sets vref ~0.19 V with I_F returned (tt)
+XR3 r2 r3 vss rppd w=0.5u l=96u  $ one of 6 equal segments ~49.5 kOhm: 297 kOhm sets vref ~0.19 V with I_F returned (tt)
+XR4 r3 r4 vss rppd w=0.5u l=96u  $ one of 6 equal segments ~49.5 kOhm: 297 kOhm sets vref ~0.19 V with I_F returned (tt)
+XR5 r4 r5 vss rppd w=0.5u l=96u  $ one of 6 equal segments ~49.5 kOhm: 297 kOhm sets vref ~0.19 V with I_F returned (tt)
+XR6 r5 vss vss rppd w=0.5u l=96u  $ one of 6 equal segments ~49.5 kOhm: 297 kOhm sets vref ~0.19 V with I_F returned (tt)
 * estimated wire load of vref (to sc_ref and sf_replica)
-Cw_vref vref vss 5f
+Cw_vref vref vss 5f  $ estimated: vref runs to sc_ref and sf_replica
 .ends bias

@@ -29,81 +29,81 @@
 * current density and drain voltage (systematic DNL 0.015 LSB).
 * Half-unit cell (done): two units in series (one unit of double length), half the current.
 *
-* en low: XMpu pulls pr to vdd (all units off), XMnoff pulls nbias to vss, the always-on block's
-* switch opens; nref is already at vss (bias). Static CMOS inverters make the bits' complements.
+* en low: the header XMhd opens (every unit and the reference off) and XMpd holds pr at vss,
+* XMnoff pulls nbias to vss, the always-on block's switch opens; nref is already at vss (bias). Static CMOS inverters make the bits' complements.
 * Supply at tt, code 48: 2*ibias (copy) + 193.5*I_u (units, steered or dumped) = 0.61 uA.
 * Junction areas: ad=as=W*0.34u, pd=ps=2*(W/ng+0.34u).
 .subckt cs_dac7 vdd vss nref en code6 code5 code4 code3 code2 code1 code0 done nbias
 * inverters (static): enb, complements. NMOS W/L 0.15 (this kit's lv NMOS leaks nA at V_GS = 0
 * at ff/70 C) and small W*L (its gate tunnels several nA/um^2 at vdd at ff/70 C)
-XMi_enb_n enb en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_enb_p enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb0_n cb0 code0 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb0_p cb0 code0 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb1_n cb1 code1 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb1_p cb1 code1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb2_n cb2 code2 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb2_p cb2 code2 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb3_n cb3 code3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb3_p cb3 code3 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb4_n cb4 code4 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb4_p cb4 code4 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb5_n cb5 code5 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb5_p cb5 code5 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_cb6_n cb6 code6 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_cb6_p cb6 code6 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMi_doneb_n doneb done vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMi_doneb_p doneb done vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* NMOS copy of nref: one finger of bias's self-cascoded diode -> ibias/2. The top device
+XMi_enb_n enb en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_enb_p enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb0_n cb0 code0 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb0_p cb0 code0 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb1_n cb1 code1 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb1_p cb1 code1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb2_n cb2 code2 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb2_p cb2 code2 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb3_n cb3 code3 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb3_p cb3 code3 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb4_n cb4 code4 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb4_p cb4 code4 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb5_n cb5 code5 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb5_p cb5 code5 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_cb6_n cb6 code6 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_cb6_p cb6 code6 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_doneb_n doneb done vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_doneb_p doneb done vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+* NMOS copy of nref: four fingers of bias's two-finger self-cascoded diode -> 2*ibias. The top device
 * (W/L 10) shields the bottom one, whose V_DS stays ~0.1 V as in the diode: without it the
 * copy's V_DS (0.9 V against the diode's 0.21 V) gave +27 % at tt, -1.9/+2.8 % over corners
-XMcp y_cp nref vss vss sg13_lv_nmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XMcpc pr nref y_cp vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=20.68u ps=20.68u
+XMcp y_cp nref vss vss sg13_lv_nmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ 4 fingers of the 1u x 8u diode finger: 2*ibias
+XMcpc pr nref y_cp vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=20.68u ps=20.68u  $ 4 fingers W/L 10: bottom V_DS ~0.1 V
 * PMOS reference diode: 100 fingers of the unit; THE size that sets I_F/ibias (finger width)
-XMpr pr pr vdu vdd sg13_lv_pmos w=97u l=8u ng=100 ad=32.98p as=32.98p pd=2.62u ps=2.62u
+XMpr pr pr vdu vdd sg13_lv_pmos w=97u l=8u ng=100 ad=32.98p as=32.98p pd=2.62u ps=2.62u  $ 100 fingers: width 0.97u sets I_F/ibias, 1 %/10 nm
 * en low: the header opens (every unit and the reference off) and pr is held at vss, so at en's
 * rise pr starts below its operating point, where the reference diode pulls it up with its full
 * strong-inversion current (the replica start-up row: from vdd it slewed on 2*ibias alone)
 XMhd vdu enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ header of the whole array: ~1 uA at a few mV, shared by reference and units (no ratio error)
 XMpd pr enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pr to vss with en low; W/L 0.15: off-leakage out of the 2*ibias reference at 70 C
 * always-on block: N0 = 66 unit fingers, one switch finger per unit (open when en is low)
-XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=66u l=8u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
-XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=66u l=0.5u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u
+XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=66u l=8u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u  $ N0 = 66 units 1u x 8u, 8 um^2 for matching
+XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=66u l=0.5u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger per unit
 * binary cells: 2^b unit fingers; out switch (gate = complement) and dump switch (gate = bit),
 * each 2^b unit switch fingers W=1u L=0.5u, so the current density and V_SD match in every cell
-XMu_b6 z_b6 pr vdu vdd sg13_lv_pmos w=64u l=8u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
-XMo_b6 nbias cb6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
-XMd_b6 vss code6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u
-XMu_b5 z_b5 pr vdu vdd sg13_lv_pmos w=32u l=8u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
-XMo_b5 nbias cb5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
-XMd_b5 vss code5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u
-XMu_b4 z_b4 pr vdu vdd sg13_lv_pmos w=16u l=8u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
-XMo_b4 nbias cb4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
-XMd_b4 vss code4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u
-XMu_b3 z_b3 pr vdu vdd sg13_lv_pmos w=8u l=8u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
-XMo_b3 nbias cb3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
-XMd_b3 vss code3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u
-XMu_b2 z_b2 pr vdu vdd sg13_lv_pmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XMo_b2 nbias cb2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XMd_b2 vss code2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XMu_b1 z_b1 pr vdu vdd sg13_lv_pmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMo_b1 nbias cb1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMd_b1 vss code1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u
-XMu_b0 z_b0 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMo_b0 nbias cb0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMd_b0 vss code0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMu_b6 z_b6 pr vdu vdd sg13_lv_pmos w=64u l=8u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u  $ bit 6: 64 units 1u x 8u, binary weight
+XMo_b6 nbias cb6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u  $ out: 64 switch fingers, one per unit
+XMd_b6 vss code6 z_b6 vdd sg13_lv_pmos w=64u l=0.5u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
+XMu_b5 z_b5 pr vdu vdd sg13_lv_pmos w=32u l=8u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u  $ bit 5: 32 units 1u x 8u, binary weight
+XMo_b5 nbias cb5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u  $ out: 32 switch fingers, one per unit
+XMd_b5 vss code5 z_b5 vdd sg13_lv_pmos w=32u l=0.5u ng=32 ad=10.88p as=10.88p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
+XMu_b4 z_b4 pr vdu vdd sg13_lv_pmos w=16u l=8u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u  $ bit 4: 16 units 1u x 8u, binary weight
+XMo_b4 nbias cb4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u  $ out: 16 switch fingers, one per unit
+XMd_b4 vss code4 z_b4 vdd sg13_lv_pmos w=16u l=0.5u ng=16 ad=5.44p as=5.44p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
+XMu_b3 z_b3 pr vdu vdd sg13_lv_pmos w=8u l=8u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u  $ bit 3: 8 units 1u x 8u, binary weight
+XMo_b3 nbias cb3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u  $ out: 8 switch fingers, one per unit
+XMd_b3 vss code3 z_b3 vdd sg13_lv_pmos w=8u l=0.5u ng=8 ad=2.72p as=2.72p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
+XMu_b2 z_b2 pr vdu vdd sg13_lv_pmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ bit 2: 4 units 1u x 8u, binary weight
+XMo_b2 nbias cb2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ out: 4 switch fingers, one per unit
+XMd_b2 vss code2 z_b2 vdd sg13_lv_pmos w=4u l=0.5u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
+XMu_b1 z_b1 pr vdu vdd sg13_lv_pmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u  $ bit 1: 2 units 1u x 8u, binary weight
+XMo_b1 nbias cb1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u  $ out: 2 switch fingers, one per unit
+XMd_b1 vss code1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
+XMu_b0 z_b0 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bit 0: 1 unit 1u x 8u, binary weight
+XMo_b0 nbias cb0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ out: one 1u x 0.5u switch finger
+XMd_b0 vss code0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
 * half-unit cell: two units in series (a unit of double length), steered by done
-XMu_h1 z_h1 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMu_h2 z_h pr z_h1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMo_h nbias doneb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMd_h vss done z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMu_h1 z_h1 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ half unit: 2 units in series, half current
+XMu_h2 z_h pr z_h1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ half unit: 2 units in series, half current
+XMo_h nbias doneb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger, as every cell
+XMd_h vss done z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger, as every cell
 * the nbias diode: ONE unit sink (project interface: every block mirrors it 1:1); W=2u L=16u,
 * the W/L of the first cut's 1u x 8u at four times the area, as every unit sink (design review R12)
-XMnb nbias nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMnb nbias nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ first cut W/L at 4x area (design review R12)
 * en low: nbias to vss (all followers off); W/L 0.15: its off-leakage would steal from I_F,
 * small W*L: its gate tunnels when on (gate at vdd)
-XMnoff nbias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMnoff nbias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15: no off-leak from I_F; small W*L
 * estimated wire loads: pr spans the unit array, nbias runs to every block
-Cw_pr pr vss 10f
-Cw_nbias nbias vss 10f
+Cw_pr pr vss 10f  $ estimated: pr spans the unit array
+Cw_nbias nbias vss 10f  $ estimated: nbias runs to every block
 .ends cs_dac7

@@ -39,191 +39,188 @@
 * en_cal low: clock blocked (phi1 = 1, phi2 = 0), the I_F copy cut, vx pulled to vss: 0 current.
 .subckt sc_ref vdd vss clk en_cal nbias vref vx
 * --- enable inverter
-XPI enb en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNI enb en_cal vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPI enb en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ enable inverter: logic size, minimum L
+XNI enb en_cal vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ enable inverter: logic size, minimum L
 * --- NAND(clk, en_cal) -> cb ; c = not cb (logic sizes)
-XPA1 cb0 clk vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPA2 cb0 en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNA1 cb0 clk na vss sg13_lv_nmos W=0.6u L=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPA1 cb0 clk vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ NAND(clk, en_cal) pull-up: logic size
+XPA2 cb0 en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ NAND(clk, en_cal) pull-up: logic size
+XNA1 cb0 clk na vss sg13_lv_nmos W=0.6u L=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ NAND pull-down, 2 in series: 2x the inverter's 0.3u
 * --- switching delay: four long-L inverters (L = 10u, ~40 ns a pair at tt) after the gate, so
 * both switch events come ~80 ns after each clk edge (>= 30 ns at fast/70 C): the comparator,
 * strobed by the logic a few ns after the rising clk edge, decides on the end-of-phi1 state
 * before any charge moves. Behind the en_cal gate: no toggling (and no crowbar current) after
 * calibration.
-XPW1 w1 cb0 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNW1 w1 cb0 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPW2 w2 w1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNW2 w2 w1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPW3 w3 w2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNW3 w3 w2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPW4 cb w3 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNW4 cb w3 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNA2 na en_cal vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XPC c cb vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNC c cb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPW1 w1 cb0 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XNW1 w1 cb0 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XPW2 w2 w1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XNW2 w2 w1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XPW3 w3 w2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XNW3 w3 w2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XPW4 cb w3 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XNW4 cb w3 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ delay inverter: L=10u on purpose, ~40 ns a pair at tt
+XNA2 na en_cal vss vss sg13_lv_nmos W=0.6u L=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ NAND pull-down, 2 in series: 2x the inverter's 0.3u
+XPC c cb vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ c = not cb: logic size, minimum L
+XNC c cb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ c = not cb: logic size, minimum L
 * --- phi1 = NOR(c, d2): on while clk is low: series PMOS, parallel NMOS
-XPN11 n1 c vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPN12 phi1 d2 n1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNN11 phi1 c vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNN12 phi1 d2 vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPN11 n1 c vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ NOR pull-up, 2 in series: 2x the logic PMOS's 0.5u
+XPN12 phi1 d2 n1 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ NOR pull-up, 2 in series: 2x the logic PMOS's 0.5u
+XNN11 phi1 c vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ NOR pull-down, in parallel: logic size, minimum L
+XNN12 phi1 d2 vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ NOR pull-down, in parallel: logic size, minimum L
 * --- phi2 = NOR(cb, d1): on while clk is high
-XPN21 n2 cb vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPN22 phi2 d1 n2 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNN21 phi2 cb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XNN22 phi2 d1 vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPN21 n2 cb vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ NOR pull-up, 2 in series: 2x the logic PMOS's 0.5u
+XPN22 phi2 d1 n2 vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ NOR pull-up, 2 in series: 2x the logic PMOS's 0.5u
+XNN21 phi2 cb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ NOR pull-down, in parallel: logic size, minimum L
+XNN22 phi2 d1 vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ NOR pull-down, in parallel: logic size, minimum L
 * --- dead-time delays d1 = delay(phi1), d2 = delay(phi2): two long-L inverters each
 * (L = 10u: ~1 uA of drive into ~50 fF of gate: D ~ 40 ns at tt)
-XPD11 e1 phi1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND11 e1 phi1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPD12 d1 e1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND12 d1 e1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPD21 e2 phi2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND21 e2 phi2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPD22 d2 e2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XND22 d2 e2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPD11 e1 phi1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XND11 e1 phi1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XPD12 d1 e1 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XND12 d1 e1 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XPD21 e2 phi2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XND21 e2 phi2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XPD22 d2 e2 vdd vdd sg13_lv_pmos W=0.3u L=10u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
+XND22 d2 e2 vss vss sg13_lv_nmos W=0.15u L=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ dead-time inverter: L=10u gives D ~ 40 ns at tt
 * --- switches: NMOS at 0.3..0.5 V with the gate at vdd, Ron of a few kOhm: tau ~ 10 ns against
 * ~400 ns of each phase; minimum L, W=0.5u keeps injected charge ~0.1 % of C_sc*(vx - vref)
-XS1 vx phi1 ns vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XS2 ns phi2 vref vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XS1 vx phi1 ns vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ phi1 switch: tau ~ 10 ns; W=0.5u, min L: ~0.1 % injection
+XS2 ns phi2 vref vss sg13_lv_nmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ phi2 switch: as XS1 (tau ~ 10 ns, ~0.1 % injection)
 * --- C_sc: 13 equal units (flying: bottom plates on vref)
 XCSC ns vref sc_ref_csc  $ C_sc (below): one subcircuit, so that benches/replica.sp measures this very capacitor
 * --- hold capacitor from vx to vref (40 units)
-XCVX1 vx vref cap_cmim w=10u l=10u
-XCVX2 vx vref cap_cmim w=10u l=10u
-XCVX3 vx vref cap_cmim w=10u l=10u
-XCVX4 vx vref cap_cmim w=10u l=10u
-XCVX5 vx vref cap_cmim w=10u l=10u
-XCVX6 vx vref cap_cmim w=10u l=10u
-XCVX7 vx vref cap_cmim w=10u l=10u
-XCVX8 vx vref cap_cmim w=10u l=10u
-XCVX9 vx vref cap_cmim w=10u l=10u
-XCVX10 vx vref cap_cmim w=10u l=10u
-XCVX11 vx vref cap_cmim w=10u l=10u
-XCVX12 vx vref cap_cmim w=10u l=10u
-XCVX13 vx vref cap_cmim w=10u l=10u
-XCVX14 vx vref cap_cmim w=10u l=10u
-XCVX15 vx vref cap_cmim w=10u l=10u
-XCVX16 vx vref cap_cmim w=10u l=10u
-XCVX17 vx vref cap_cmim w=10u l=10u
-XCVX18 vx vref cap_cmim w=10u l=10u
-XCVX19 vx vref cap_cmim w=10u l=10u
-XCVX20 vx vref cap_cmim w=10u l=10u
-XCVX21 vx vref cap_cmim w=10u l=10u
-XCVX22 vx vref cap_cmim w=10u l=10u
-XCVX23 vx vref cap_cmim w=10u l=10u
-XCVX24 vx vref cap_cmim w=10u l=10u
-XCVX25 vx vref cap_cmim w=10u l=10u
-XCVX26 vx vref cap_cmim w=10u l=10u
-XCVX27 vx vref cap_cmim w=10u l=10u
-XCVX28 vx vref cap_cmim w=10u l=10u
-XCVX29 vx vref cap_cmim w=10u l=10u
-XCVX30 vx vref cap_cmim w=10u l=10u
-XCVX31 vx vref cap_cmim w=10u l=10u
-XCVX32 vx vref cap_cmim w=10u l=10u
-XCVX33 vx vref cap_cmim w=10u l=10u
-XCVX34 vx vref cap_cmim w=10u l=10u
-XCVX35 vx vref cap_cmim w=10u l=10u
-XCVX36 vx vref cap_cmim w=10u l=10u
-XCVX37 vx vref cap_cmim w=10u l=10u
-XCVX38 vx vref cap_cmim w=10u l=10u
-XCVX39 vx vref cap_cmim w=10u l=10u
-XCVX40 vx vref cap_cmim w=10u l=10u
+XCVX1 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX2 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX3 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX4 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX5 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX6 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX7 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX8 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX9 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX10 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX11 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX12 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX13 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX14 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX15 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX16 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX17 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX18 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX19 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX20 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX21 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX22 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX23 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX24 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX25 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX26 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX27 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX28 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX29 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX30 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX31 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX32 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX33 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX34 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX35 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX36 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX37 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX38 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX39 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
+XCVX40 vx vref cap_cmim w=10u l=10u  $ hold cap unit: 10u x 10u MIM, the one unit; 40 units set tau ~ 4.5 clocks (header)
 * --- decoupling on vref (48 units)
-XCVR1 vref vss cap_cmim w=10u l=10u
-XCVR2 vref vss cap_cmim w=10u l=10u
-XCVR3 vref vss cap_cmim w=10u l=10u
-XCVR4 vref vss cap_cmim w=10u l=10u
-XCVR5 vref vss cap_cmim w=10u l=10u
-XCVR6 vref vss cap_cmim w=10u l=10u
-XCVR7 vref vss cap_cmim w=10u l=10u
-XCVR8 vref vss cap_cmim w=10u l=10u
-XCVR9 vref vss cap_cmim w=10u l=10u
-XCVR10 vref vss cap_cmim w=10u l=10u
-XCVR11 vref vss cap_cmim w=10u l=10u
-XCVR12 vref vss cap_cmim w=10u l=10u
-XCVR13 vref vss cap_cmim w=10u l=10u
-XCVR14 vref vss cap_cmim w=10u l=10u
-XCVR15 vref vss cap_cmim w=10u l=10u
-XCVR16 vref vss cap_cmim w=10u l=10u
-XCVR17 vref vss cap_cmim w=10u l=10u
-XCVR18 vref vss cap_cmim w=10u l=10u
-XCVR19 vref vss cap_cmim w=10u l=10u
-XCVR20 vref vss cap_cmim w=10u l=10u
-XCVR21 vref vss cap_cmim w=10u l=10u
-XCVR22 vref vss cap_cmim w=10u l=10u
-XCVR23 vref vss cap_cmim w=10u l=10u
-XCVR24 vref vss cap_cmim w=10u l=10u
-XCVR25 vref vss cap_cmim w=10u l=10u
-XCVR26 vref vss cap_cmim w=10u l=10u
-XCVR27 vref vss cap_cmim w=10u l=10u
-XCVR28 vref vss cap_cmim w=10u l=10u
-XCVR29 vref vss cap_cmim w=10u l=10u
-XCVR30 vref vss cap_cmim w=10u l=10u
-XCVR31 vref vss cap_cmim w=10u l=10u
-XCVR32 vref vss cap_cmim w=10u l=10u
-XCVR33 vref vss cap_cmim w=10u l=10u
-XCVR34 vref vss cap_cmim w=10u l=10u
-XCVR35 vref vss cap_cmim w=10u l=10u
-XCVR36 vref vss cap_cmim w=10u l=10u
-XCVR37 vref vss cap_cmim w=10u l=10u
-XCVR38 vref vss cap_cmim w=10u l=10u
-XCVR39 vref vss cap_cmim w=10u l=10u
-XCVR40 vref vss cap_cmim w=10u l=10u
-XCVR41 vref vss cap_cmim w=10u l=10u
-XCVR42 vref vss cap_cmim w=10u l=10u
-XCVR43 vref vss cap_cmim w=10u l=10u
-XCVR44 vref vss cap_cmim w=10u l=10u
-XCVR45 vref vss cap_cmim w=10u l=10u
-XCVR46 vref vss cap_cmim w=10u l=10u
-XCVR47 vref vss cap_cmim w=10u l=10u
-XCVR48 vref vss cap_cmim w=10u l=10u
+XCVR1 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR2 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR3 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR4 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR5 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR6 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR7 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR8 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR9 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR10 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR11 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR12 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR13 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR14 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR15 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR16 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR17 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR18 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR19 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR20 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR21 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR22 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR23 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR24 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR25 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR26 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR27 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR28 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR29 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR30 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR31 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR32 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR33 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR34 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR35 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR36 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR37 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR38 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR39 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR40 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR41 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR42 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR43 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR44 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR45 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR46 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR47 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
+XCVR48 vref vss cap_cmim w=10u l=10u  $ vref decoupling unit: 10u x 10u MIM, the one unit; 48 units, ~7.3 pF
 * --- PMOS copy of I_F into vx: four unit sinks into a four-unit PMOS diode, one PMOS unit out.
 * The calibrated cut-off goes as the filter's I_F over this copy, so its mismatch enters 1:1:
 * four sinks (W=2u L=16u, sigma(V_T) 0.69 mV each) average to 0.34 mV, and the output unit
 * (W=2u L=10u, ~0.4 % sigma) sees the mean of four diode units (benches/mirrors.sp ranked this
 * copy first among the mirrors with two sinks: 1.3 % of cut-off sigma). Costs 2*I_F more, only
 * while calibrating. V_SD ~ 0.6 V at vx ~ 0.5 V.
-XNS1 ds1 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNS2 ds2 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNS3 ds3 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNS4 ds4 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNS1 ds1 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink: sigma(V_T) 0.69 mV; four average to 0.34 mV
+XNS2 ds2 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink: sigma(V_T) 0.69 mV; four average to 0.34 mV
+XNS3 ds3 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink: sigma(V_T) 0.69 mV; four average to 0.34 mV
+XNS4 ds4 nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink: sigma(V_T) 0.69 mV; four average to 0.34 mV
 * enable switches in the sinks' drains: small Ron against the sinks' ~0.3 V headroom
-XNE1 pg en_cal ds1 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNE2 pg en_cal ds2 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNE3 pg en_cal ds3 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNE4 pg en_cal ds4 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNE1 pg en_cal ds1 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ enable switch: small Ron vs the sinks' ~0.3 V headroom
+XNE2 pg en_cal ds2 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ enable switch: small Ron vs the sinks' ~0.3 V headroom
+XNE3 pg en_cal ds3 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ enable switch: small Ron vs the sinks' ~0.3 V headroom
+XNE4 pg en_cal ds4 vss sg13_lv_nmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ enable switch: small Ron vs the sinks' ~0.3 V headroom
 * PMOS diode, four units (W=2u L=10u, the replica's mirror unit)
-XPD1 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPD2 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPD3 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPD4 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XPU pg en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPO vx pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPD1 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode unit: the replica's mirror unit, one per sink
+XPD2 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode unit: the replica's mirror unit, one per sink
+XPD3 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode unit: the replica's mirror unit, one per sink
+XPD4 pg pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode unit: the replica's mirror unit, one per sink
+XPU pg en_cal vdd vdd sg13_lv_pmos W=0.5u L=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ pulls pg to vdd with en_cal low: logic size, minimum L
+XPO vx pg vdd vdd sg13_lv_pmos W=2u L=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ output unit (~0.4 % sigma): the copy of I_F into vx
 * --- vx to vss with en_cal low
-XNPX vx enb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Cw_ns ns vss 5f
-* estimated wire load (C_sc top plate)
-Cw_phi phi1 vss 2f
-* estimated wire load
-Cw_phi2 phi2 vss 2f
-* estimated wire load
+XNPX vx enb vss vss sg13_lv_nmos W=0.3u L=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pulls vx to vss with en_cal low: logic size, minimum L
+Cw_ns ns vss 5f  $ estimated wire load (C_sc top plate)
+Cw_phi phi1 vss 2f  $ estimated wire load
+Cw_phi2 phi2 vss 2f  $ estimated wire load
 .ends sc_ref
 
 * C_sc, the flying capacitor of the SC resistor: 13 units of cap_cmim 10u x 10u (the count
 * centres the calibrated cut-off, see the header). benches/replica.sp measures
 * it by instantiating this subcircuit (design review R9).
 .subckt sc_ref_csc ns vref
-XCSC1 ns vref cap_cmim w=10u l=10u
-XCSC2 ns vref cap_cmim w=10u l=10u
-XCSC3 ns vref cap_cmim w=10u l=10u
-XCSC4 ns vref cap_cmim w=10u l=10u
-XCSC5 ns vref cap_cmim w=10u l=10u
-XCSC6 ns vref cap_cmim w=10u l=10u
-XCSC7 ns vref cap_cmim w=10u l=10u
-XCSC8 ns vref cap_cmim w=10u l=10u
-XCSC9 ns vref cap_cmim w=10u l=10u
-XCSC10 ns vref cap_cmim w=10u l=10u
-XCSC11 ns vref cap_cmim w=10u l=10u
-XCSC12 ns vref cap_cmim w=10u l=10u
-XCSC13 ns vref cap_cmim w=10u l=10u
+XCSC1 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC2 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC3 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC4 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC5 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC6 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC7 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC8 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC9 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC10 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC11 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC12 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC13 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
 .ends sc_ref_csc

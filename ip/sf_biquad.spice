@@ -70,134 +70,134 @@ XMPB pmb pmb   vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMQ  vcn pmb   vdd vdd sg13_lv_pmos W=0.75u L=10u ad=0.255p as=0.255p pd=2.18u ps=2.18u  $ ~I_F/4 into the replica stack (quarter width)
 XMCB vcn vcn   yr  vss sg13_lv_nmos W=1u L=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ one finger of XMC: same current density at I_F/4
 XM2Ra yr yr yr1 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one finger of each M2 segment, diode, I_F/4 -> V_GS = V_A
-XM2Rb yr1 yr yr2 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2Rc yr2 yr yr3 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2Rd yr3 yr yr4 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2Re yr4 yr yr5 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2Rf yr5 yr yr6 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2Rg yr6 yr yr7 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM2Rh yr7 yr vss vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM2Rb yr1 yr yr2 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
+XM2Rc yr2 yr yr3 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
+XM2Rd yr3 yr yr4 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
+XM2Re yr4 yr yr5 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
+XM2Rf yr5 yr yr6 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
+XM2Rg yr6 yr yr7 vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
+XM2Rh yr7 yr vss vss sg13_lv_nmos W=1u L=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ M2 replica: one M2 finger (1u of 4u) at I_F/4, same density
 * --- half p: O = outp, A = ap ---
 XMT1p outp pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 1st unit of 2*I_F
 XMT2p outp pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 2nd unit
 XM1p  ap inp outp outp sg13_lv_pmos W=32u L=2u ng=4 ad=10.88p as=10.88p pd=16.68u ps=16.68u  $ follower unit, own n-well tied to its source
 XMSp  ap nbias vss vss sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink of I_F at A
 XM2pa outp ap m2p1 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2: 8 short segments in series (see header)
-XM2pb m2p1 ap m2p2 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2pc m2p2 ap m2p3 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2pd m2p3 ap m2p4 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2pe m2p4 ap m2p5 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2pf m2p5 ap m2p6 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2pg m2p6 ap m2p7 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2ph m2p7 ap vss vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XM2pb m2p1 ap m2p2 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2pc m2p2 ap m2p3 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2pd m2p3 ap m2p4 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2pe m2p4 ap m2p5 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2pf m2p5 ap m2p6 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2pg m2p6 ap m2p7 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2ph m2p7 ap vss vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
 XCAp1 ap outp cap_cmim w=10u l=10u  $ Ca: 108 units
-XCAp2 ap outp cap_cmim w=10u l=10u
-XCAp3 ap outp cap_cmim w=10u l=10u
-XCAp4 ap outp cap_cmim w=10u l=10u
-XCAp5 ap outp cap_cmim w=10u l=10u
-XCAp6 ap outp cap_cmim w=10u l=10u
-XCAp7 ap outp cap_cmim w=10u l=10u
-XCAp8 ap outp cap_cmim w=10u l=10u
-XCAp9 ap outp cap_cmim w=10u l=10u
-XCAp10 ap outp cap_cmim w=10u l=10u
-XCAp11 ap outp cap_cmim w=10u l=10u
-XCAp12 ap outp cap_cmim w=10u l=10u
-XCAp13 ap outp cap_cmim w=10u l=10u
-XCAp14 ap outp cap_cmim w=10u l=10u
-XCAp15 ap outp cap_cmim w=10u l=10u
-XCAp16 ap outp cap_cmim w=10u l=10u
-XCAp17 ap outp cap_cmim w=10u l=10u
-XCAp18 ap outp cap_cmim w=10u l=10u
-XCAp19 ap outp cap_cmim w=10u l=10u
-XCAp20 ap outp cap_cmim w=10u l=10u
-XCAp21 ap outp cap_cmim w=10u l=10u
-XCAp22 ap outp cap_cmim w=10u l=10u
-XCAp23 ap outp cap_cmim w=10u l=10u
-XCAp24 ap outp cap_cmim w=10u l=10u
-XCAp25 ap outp cap_cmim w=10u l=10u
-XCAp26 ap outp cap_cmim w=10u l=10u
-XCAp27 ap outp cap_cmim w=10u l=10u
-XCAp28 ap outp cap_cmim w=10u l=10u
-XCAp29 ap outp cap_cmim w=10u l=10u
-XCAp30 ap outp cap_cmim w=10u l=10u
-XCAp31 ap outp cap_cmim w=10u l=10u
-XCAp32 ap outp cap_cmim w=10u l=10u
-XCAp33 ap outp cap_cmim w=10u l=10u
-XCAp34 ap outp cap_cmim w=10u l=10u
-XCAp35 ap outp cap_cmim w=10u l=10u
-XCAp36 ap outp cap_cmim w=10u l=10u
-XCAp37 ap outp cap_cmim w=10u l=10u
-XCAp38 ap outp cap_cmim w=10u l=10u
-XCAp39 ap outp cap_cmim w=10u l=10u
-XCAp40 ap outp cap_cmim w=10u l=10u
-XCAp41 ap outp cap_cmim w=10u l=10u
-XCAp42 ap outp cap_cmim w=10u l=10u
-XCAp43 ap outp cap_cmim w=10u l=10u
-XCAp44 ap outp cap_cmim w=10u l=10u
-XCAp45 ap outp cap_cmim w=10u l=10u
-XCAp46 ap outp cap_cmim w=10u l=10u
-XCAp47 ap outp cap_cmim w=10u l=10u
-XCAp48 ap outp cap_cmim w=10u l=10u
-XCAp49 ap outp cap_cmim w=10u l=10u
-XCAp50 ap outp cap_cmim w=10u l=10u
-XCAp51 ap outp cap_cmim w=10u l=10u
-XCAp52 ap outp cap_cmim w=10u l=10u
-XCAp53 ap outp cap_cmim w=10u l=10u
-XCAp54 ap outp cap_cmim w=10u l=10u
-XCAp55 ap outp cap_cmim w=10u l=10u
-XCAp56 ap outp cap_cmim w=10u l=10u
-XCAp57 ap outp cap_cmim w=10u l=10u
-XCAp58 ap outp cap_cmim w=10u l=10u
-XCAp59 ap outp cap_cmim w=10u l=10u
-XCAp60 ap outp cap_cmim w=10u l=10u
-XCAp61 ap outp cap_cmim w=10u l=10u
-XCAp62 ap outp cap_cmim w=10u l=10u
-XCAp63 ap outp cap_cmim w=10u l=10u
-XCAp64 ap outp cap_cmim w=10u l=10u
-XCAp65 ap outp cap_cmim w=10u l=10u
-XCAp66 ap outp cap_cmim w=10u l=10u
-XCAp67 ap outp cap_cmim w=10u l=10u
-XCAp68 ap outp cap_cmim w=10u l=10u
-XCAp69 ap outp cap_cmim w=10u l=10u
-XCAp70 ap outp cap_cmim w=10u l=10u
-XCAp71 ap outp cap_cmim w=10u l=10u
-XCAp72 ap outp cap_cmim w=10u l=10u
-XCAp73 ap outp cap_cmim w=10u l=10u
-XCAp74 ap outp cap_cmim w=10u l=10u
-XCAp75 ap outp cap_cmim w=10u l=10u
-XCAp76 ap outp cap_cmim w=10u l=10u
-XCAp77 ap outp cap_cmim w=10u l=10u
-XCAp78 ap outp cap_cmim w=10u l=10u
-XCAp79 ap outp cap_cmim w=10u l=10u
-XCAp80 ap outp cap_cmim w=10u l=10u
-XCAp81 ap outp cap_cmim w=10u l=10u
-XCAp82 ap outp cap_cmim w=10u l=10u
-XCAp83 ap outp cap_cmim w=10u l=10u
-XCAp84 ap outp cap_cmim w=10u l=10u
-XCAp85 ap outp cap_cmim w=10u l=10u
-XCAp86 ap outp cap_cmim w=10u l=10u
-XCAp87 ap outp cap_cmim w=10u l=10u
-XCAp88 ap outp cap_cmim w=10u l=10u
-XCAp89 ap outp cap_cmim w=10u l=10u
-XCAp90 ap outp cap_cmim w=10u l=10u
-XCAp91 ap outp cap_cmim w=10u l=10u
-XCAp92 ap outp cap_cmim w=10u l=10u
-XCAp93 ap outp cap_cmim w=10u l=10u
-XCAp94 ap outp cap_cmim w=10u l=10u
-XCAp95 ap outp cap_cmim w=10u l=10u
-XCAp96 ap outp cap_cmim w=10u l=10u
-XCAp97 ap outp cap_cmim w=10u l=10u
-XCAp98 ap outp cap_cmim w=10u l=10u
-XCAp99 ap outp cap_cmim w=10u l=10u
-XCAp100 ap outp cap_cmim w=10u l=10u
-XCAp101 ap outp cap_cmim w=10u l=10u
-XCAp102 ap outp cap_cmim w=10u l=10u
-XCAp103 ap outp cap_cmim w=10u l=10u
-XCAp104 ap outp cap_cmim w=10u l=10u
-XCAp105 ap outp cap_cmim w=10u l=10u
-XCAp106 ap outp cap_cmim w=10u l=10u
-XCAp107 ap outp cap_cmim w=10u l=10u
-XCAp108 ap outp cap_cmim w=10u l=10u
+XCAp2 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp3 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp4 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp5 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp6 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp7 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp8 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp9 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp10 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp11 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp12 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp13 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp14 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp15 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp16 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp17 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp18 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp19 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp20 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp21 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp22 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp23 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp24 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp25 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp26 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp27 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp28 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp29 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp30 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp31 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp32 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp33 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp34 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp35 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp36 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp37 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp38 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp39 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp40 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp41 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp42 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp43 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp44 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp45 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp46 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp47 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp48 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp49 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp50 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp51 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp52 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp53 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp54 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp55 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp56 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp57 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp58 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp59 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp60 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp61 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp62 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp63 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp64 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp65 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp66 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp67 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp68 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp69 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp70 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp71 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp72 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp73 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp74 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp75 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp76 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp77 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp78 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp79 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp80 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp81 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp82 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp83 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp84 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp85 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp86 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp87 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp88 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp89 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp90 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp91 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp92 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp93 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp94 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp95 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp96 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp97 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp98 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp99 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp100 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp101 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp102 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp103 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp104 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp105 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp106 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp107 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAp108 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCGp1 outp vss cap_cmim w=10u l=10u  $ Cb trim to vss: 1 unit
 * --- half n: O = outn, A = an ---
 XMT1n outn pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 1st unit of 2*I_F
@@ -205,144 +205,144 @@ XMT2n outn pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68
 XM1n  an inn outn outn sg13_lv_pmos W=32u L=2u ng=4 ad=10.88p as=10.88p pd=16.68u ps=16.68u  $ follower unit, own n-well tied to its source
 XMSn  an nbias vss vss sg13_lv_nmos W=2u L=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ unit sink of I_F at A
 XM2na outn an m2n1 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2: 8 short segments in series (see header)
-XM2nb m2n1 an m2n2 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2nc m2n2 an m2n3 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2nd m2n3 an m2n4 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2ne m2n4 an m2n5 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2nf m2n5 an m2n6 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2ng m2n6 an m2n7 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
-XM2nh m2n7 an vss vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u
+XM2nb m2n1 an m2n2 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2nc m2n2 an m2n3 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2nd m2n3 an m2n4 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2ne m2n4 an m2n5 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2nf m2n5 an m2n6 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2ng m2n6 an m2n7 vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
+XM2nh m2n7 an vss vss sg13_lv_nmos W=4u L=0.2u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ M2 segment: short L carries the halo V_T (header)
 XCAn1 an outn cap_cmim w=10u l=10u  $ Ca: 108 units
-XCAn2 an outn cap_cmim w=10u l=10u
-XCAn3 an outn cap_cmim w=10u l=10u
-XCAn4 an outn cap_cmim w=10u l=10u
-XCAn5 an outn cap_cmim w=10u l=10u
-XCAn6 an outn cap_cmim w=10u l=10u
-XCAn7 an outn cap_cmim w=10u l=10u
-XCAn8 an outn cap_cmim w=10u l=10u
-XCAn9 an outn cap_cmim w=10u l=10u
-XCAn10 an outn cap_cmim w=10u l=10u
-XCAn11 an outn cap_cmim w=10u l=10u
-XCAn12 an outn cap_cmim w=10u l=10u
-XCAn13 an outn cap_cmim w=10u l=10u
-XCAn14 an outn cap_cmim w=10u l=10u
-XCAn15 an outn cap_cmim w=10u l=10u
-XCAn16 an outn cap_cmim w=10u l=10u
-XCAn17 an outn cap_cmim w=10u l=10u
-XCAn18 an outn cap_cmim w=10u l=10u
-XCAn19 an outn cap_cmim w=10u l=10u
-XCAn20 an outn cap_cmim w=10u l=10u
-XCAn21 an outn cap_cmim w=10u l=10u
-XCAn22 an outn cap_cmim w=10u l=10u
-XCAn23 an outn cap_cmim w=10u l=10u
-XCAn24 an outn cap_cmim w=10u l=10u
-XCAn25 an outn cap_cmim w=10u l=10u
-XCAn26 an outn cap_cmim w=10u l=10u
-XCAn27 an outn cap_cmim w=10u l=10u
-XCAn28 an outn cap_cmim w=10u l=10u
-XCAn29 an outn cap_cmim w=10u l=10u
-XCAn30 an outn cap_cmim w=10u l=10u
-XCAn31 an outn cap_cmim w=10u l=10u
-XCAn32 an outn cap_cmim w=10u l=10u
-XCAn33 an outn cap_cmim w=10u l=10u
-XCAn34 an outn cap_cmim w=10u l=10u
-XCAn35 an outn cap_cmim w=10u l=10u
-XCAn36 an outn cap_cmim w=10u l=10u
-XCAn37 an outn cap_cmim w=10u l=10u
-XCAn38 an outn cap_cmim w=10u l=10u
-XCAn39 an outn cap_cmim w=10u l=10u
-XCAn40 an outn cap_cmim w=10u l=10u
-XCAn41 an outn cap_cmim w=10u l=10u
-XCAn42 an outn cap_cmim w=10u l=10u
-XCAn43 an outn cap_cmim w=10u l=10u
-XCAn44 an outn cap_cmim w=10u l=10u
-XCAn45 an outn cap_cmim w=10u l=10u
-XCAn46 an outn cap_cmim w=10u l=10u
-XCAn47 an outn cap_cmim w=10u l=10u
-XCAn48 an outn cap_cmim w=10u l=10u
-XCAn49 an outn cap_cmim w=10u l=10u
-XCAn50 an outn cap_cmim w=10u l=10u
-XCAn51 an outn cap_cmim w=10u l=10u
-XCAn52 an outn cap_cmim w=10u l=10u
-XCAn53 an outn cap_cmim w=10u l=10u
-XCAn54 an outn cap_cmim w=10u l=10u
-XCAn55 an outn cap_cmim w=10u l=10u
-XCAn56 an outn cap_cmim w=10u l=10u
-XCAn57 an outn cap_cmim w=10u l=10u
-XCAn58 an outn cap_cmim w=10u l=10u
-XCAn59 an outn cap_cmim w=10u l=10u
-XCAn60 an outn cap_cmim w=10u l=10u
-XCAn61 an outn cap_cmim w=10u l=10u
-XCAn62 an outn cap_cmim w=10u l=10u
-XCAn63 an outn cap_cmim w=10u l=10u
-XCAn64 an outn cap_cmim w=10u l=10u
-XCAn65 an outn cap_cmim w=10u l=10u
-XCAn66 an outn cap_cmim w=10u l=10u
-XCAn67 an outn cap_cmim w=10u l=10u
-XCAn68 an outn cap_cmim w=10u l=10u
-XCAn69 an outn cap_cmim w=10u l=10u
-XCAn70 an outn cap_cmim w=10u l=10u
-XCAn71 an outn cap_cmim w=10u l=10u
-XCAn72 an outn cap_cmim w=10u l=10u
-XCAn73 an outn cap_cmim w=10u l=10u
-XCAn74 an outn cap_cmim w=10u l=10u
-XCAn75 an outn cap_cmim w=10u l=10u
-XCAn76 an outn cap_cmim w=10u l=10u
-XCAn77 an outn cap_cmim w=10u l=10u
-XCAn78 an outn cap_cmim w=10u l=10u
-XCAn79 an outn cap_cmim w=10u l=10u
-XCAn80 an outn cap_cmim w=10u l=10u
-XCAn81 an outn cap_cmim w=10u l=10u
-XCAn82 an outn cap_cmim w=10u l=10u
-XCAn83 an outn cap_cmim w=10u l=10u
-XCAn84 an outn cap_cmim w=10u l=10u
-XCAn85 an outn cap_cmim w=10u l=10u
-XCAn86 an outn cap_cmim w=10u l=10u
-XCAn87 an outn cap_cmim w=10u l=10u
-XCAn88 an outn cap_cmim w=10u l=10u
-XCAn89 an outn cap_cmim w=10u l=10u
-XCAn90 an outn cap_cmim w=10u l=10u
-XCAn91 an outn cap_cmim w=10u l=10u
-XCAn92 an outn cap_cmim w=10u l=10u
-XCAn93 an outn cap_cmim w=10u l=10u
-XCAn94 an outn cap_cmim w=10u l=10u
-XCAn95 an outn cap_cmim w=10u l=10u
-XCAn96 an outn cap_cmim w=10u l=10u
-XCAn97 an outn cap_cmim w=10u l=10u
-XCAn98 an outn cap_cmim w=10u l=10u
-XCAn99 an outn cap_cmim w=10u l=10u
-XCAn100 an outn cap_cmim w=10u l=10u
-XCAn101 an outn cap_cmim w=10u l=10u
-XCAn102 an outn cap_cmim w=10u l=10u
-XCAn103 an outn cap_cmim w=10u l=10u
-XCAn104 an outn cap_cmim w=10u l=10u
-XCAn105 an outn cap_cmim w=10u l=10u
-XCAn106 an outn cap_cmim w=10u l=10u
-XCAn107 an outn cap_cmim w=10u l=10u
-XCAn108 an outn cap_cmim w=10u l=10u
+XCAn2 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn3 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn4 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn5 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn6 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn7 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn8 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn9 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn10 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn11 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn12 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn13 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn14 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn15 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn16 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn17 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn18 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn19 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn20 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn21 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn22 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn23 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn24 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn25 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn26 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn27 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn28 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn29 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn30 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn31 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn32 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn33 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn34 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn35 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn36 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn37 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn38 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn39 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn40 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn41 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn42 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn43 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn44 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn45 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn46 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn47 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn48 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn49 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn50 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn51 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn52 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn53 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn54 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn55 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn56 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn57 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn58 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn59 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn60 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn61 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn62 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn63 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn64 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn65 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn66 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn67 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn68 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn69 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn70 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn71 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn72 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn73 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn74 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn75 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn76 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn77 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn78 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn79 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn80 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn81 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn82 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn83 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn84 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn85 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn86 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn87 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn88 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn89 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn90 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn91 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn92 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn93 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn94 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn95 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn96 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn97 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn98 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn99 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn100 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn101 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn102 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn103 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn104 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn105 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn106 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn107 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
+XCAn108 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCGn1 outn vss cap_cmim w=10u l=10u  $ Cb trim to vss: 1 unit
 * --- Cb, differential part: counts twice per side ---
 XCD1 outp outn cap_cmim w=10u l=10u  $ Cd: 23 units
-XCD2 outp outn cap_cmim w=10u l=10u
-XCD3 outp outn cap_cmim w=10u l=10u
-XCD4 outp outn cap_cmim w=10u l=10u
-XCD5 outp outn cap_cmim w=10u l=10u
-XCD6 outp outn cap_cmim w=10u l=10u
-XCD7 outp outn cap_cmim w=10u l=10u
-XCD8 outp outn cap_cmim w=10u l=10u
-XCD9 outp outn cap_cmim w=10u l=10u
-XCD10 outp outn cap_cmim w=10u l=10u
-XCD11 outp outn cap_cmim w=10u l=10u
-XCD12 outp outn cap_cmim w=10u l=10u
-XCD13 outp outn cap_cmim w=10u l=10u
-XCD14 outp outn cap_cmim w=10u l=10u
-XCD15 outp outn cap_cmim w=10u l=10u
-XCD16 outp outn cap_cmim w=10u l=10u
-XCD17 outp outn cap_cmim w=10u l=10u
-XCD18 outp outn cap_cmim w=10u l=10u
-XCD19 outp outn cap_cmim w=10u l=10u
-XCD20 outp outn cap_cmim w=10u l=10u
-XCD21 outp outn cap_cmim w=10u l=10u
-XCD22 outp outn cap_cmim w=10u l=10u
-XCD23 outp outn cap_cmim w=10u l=10u
+XCD2 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD3 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD4 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD5 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD6 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD7 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD8 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD9 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD10 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD11 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD12 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD13 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD14 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD15 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD16 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD17 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD18 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD19 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD20 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD21 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD22 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD23 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
 .ends sf_biquad

@@ -22,22 +22,22 @@
 .subckt thetasf vdd vss ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
 + done en_cal strobe cmp
 * logic boundary: the kit's smallest buffer on each line
-Xbc6 c6 code6 vdd vss sg13g2_buf_1
-Xbc5 c5 code5 vdd vss sg13g2_buf_1
-Xbc4 c4 code4 vdd vss sg13g2_buf_1
-Xbc3 c3 code3 vdd vss sg13g2_buf_1
-Xbc2 c2 code2 vdd vss sg13g2_buf_1
-Xbc1 c1 code1 vdd vss sg13g2_buf_1
-Xbc0 c0 code0 vdd vss sg13g2_buf_1
-Xbdn dn done vdd vss sg13g2_buf_1
-Xbec ec en_cal vdd vss sg13g2_buf_1
-Xbst st strobe vdd vss sg13g2_buf_1
-Xbcm cmp cmpi vdd vss sg13g2_buf_1
+Xbc6 c6 code6 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbc5 c5 code5 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbc4 c4 code4 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbc3 c3 code3 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbc2 c2 code2 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbc1 c1 code1 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbc0 c0 code0 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbdn dn done vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbec ec en_cal vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbst st strobe vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbcm cmp cmpi vdd vss sg13g2_buf_1  $ the kit's smallest buffer: the decision out to the logic
 * blocks
-Xbias vdd vss ibias en ec vref bias
-Xdac vdd vss ibias en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7
-Xbq vdd vss inp inn outp outn nbias sf_biquad
-Xrep vdd vss nbias ec vx vref vr1 vrk sf_replica
-Xsc vdd vss clk ec nbias vref vx sc_ref
-Xcmp vdd vss vrk vr1 st cmpi strongarm
+Xbias vdd vss ibias en ec vref bias  $ block: no size here, its devices are sized in subcircuit bias
+Xdac vdd vss ibias en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7  $ block: no size here, its devices are sized in subcircuit cs_dac7
+Xbq vdd vss inp inn outp outn nbias sf_biquad  $ block: no size here, its devices are sized in subcircuit sf_biquad
+Xrep vdd vss nbias ec vx vref vr1 vrk sf_replica  $ block: no size here, its devices are sized in subcircuit sf_replica
+Xsc vdd vss clk ec nbias vref vx sc_ref  $ block: no size here, its devices are sized in subcircuit sc_ref
+Xcmp vdd vss vrk vr1 st cmpi strongarm  $ block: no size here, its devices are sized in subcircuit strongarm
 .ends thetasf
