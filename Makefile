@@ -102,8 +102,30 @@ pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet) =="
 	@cat signoff/pending
 
-demo: deps cosim
-	signoff sim signoff/thetasf.toml cal --corner tt --samples 0
+# The demo: `cal` at tt (1.2 V, 27 C, 100 nA) on the whole circuit, the drawn core extracted
+# and the search logic acting, into build/demo; it builds what the run simulates (the Python
+# venv, the logic's co-simulation library, the drawn core and its extraction: `make pex`), then
+# prints the calibration's result from the run's own files (post.log, run.log). About 7
+# minutes of one core. A figure that the run did not write fails the target.
+DEMO := build/demo
+demo: deps cosim pex
+	signoff sim signoff/thetasf.toml cal --corner tt --samples 0 --out $(DEMO)
+	@r=$(DEMO)/spec/cal/tt; \
+	get() { sed -n "s/^$$1 *= *\([^ ]*\).*/\1/p" "$$r/$$2" 2>/dev/null | tail -1; }; \
+	code=$$(get code post.log); fc=$$(get fc_khz post.log); idd=$$(get idd_ua post.log); \
+	ten=$$(get t_en run.log); tdone=$$(get t_done run.log); tcal=$$(get t_cal_us run.log); \
+	for v in code fc idd ten tdone tcal; do \
+	  [ -n "$${!v}" ] || { echo "demo: the run wrote no $$v (in $$r): no result"; exit 1; }; \
+	done; \
+	echo; \
+	echo "== thetasf demo: the calibration at tt (1.2 V, 27 C, ibias 100 nA), run in $$r"; \
+	echo "   (whole circuit on transistors, sf_biquad and sf_replica extracted, the search logic acting)"; \
+	awk -v ten="$$ten" -v tdone="$$tdone" -v tcal="$$tcal" -v code="$$code" -v fc="$$fc" -v idd="$$idd" 'BEGIN { \
+	  printf "   done:              high at %.1f us (en rose at %.1f us)\n", tdone * 1e6, ten * 1e6; \
+	  printf "   calibration time:  %.1f us, en rise to done rise\n", tcal; \
+	  printf "   code:              %d of 0..127\n", code; \
+	  printf "   cut-off (-3 dB):   %.2f kHz after calibration (target 100 kHz)\n", fc; \
+	  printf "   supply current:    %.2f uA after calibration (vdd, ibias excluded)\n", idd }'
 
 # Design review R7 (outside CI): a 0.5 us en dropout mid-bit, between two clock edges, at
 # 120.7 us (bit 5's settling); the search restarts from the reset state and converges.

@@ -31,12 +31,15 @@ cut-offs and the parameters.
 At tt also: the code that puts the model nearest 100 kHz at 27 C (all 128 codes on the model),
 frozen; the block runs again at 0 .. 70 C (tt process, ibias held at the corner's 100 nA, the
 frozen code as the reference code, 27 C too); the model at each temperature; drift_pct = the
-largest |fc(T) - fc(27 C)| / fc(27 C) over the sweep.
+largest |fc(T) - fc(27 C)| / fc(27 C) over the sweep. Likewise for a calibration at 0 C and at
+70 C (design review R18): the model's code nearest 100 kHz at that temperature, frozen, over the
+same sweep: drift_cal0_pct, drift_cal70_pct (largest change against the calibration's own
+temperature) and drift_cal0_end_pct, drift_cal70_end_pct (signed, at the range's other end).
 
 Writes into $SIGNOFF_DIR: model_ac.csv and tran_ac.csv (|H| in dB at each code, 1 kHz..1 MHz),
 and at tt model_codes.csv (the model's cut-off at every code, 27 C) and model_drift.csv (the
-model's cut-off over temperature at the frozen code). Exits non-zero when a run fails or a
-figure cannot be read.
+model's cut-off over temperature at the frozen code, and at the codes of 0 and 70 C). Exits
+non-zero when a run fails or a figure cannot be read.
 """
 
 from __future__ import annotations
@@ -70,6 +73,7 @@ REF_CODE = 64                 # the op at which the code-independent parameters 
 VICM = 0.40                   # input common mode (sf_biquad's header)
 F_AC = 100e3                  # frequency of the capacitance and conductance readings
 DRIFT_TEMPS = (0, 10, 20, 27, 40, 50, 60, 70)
+DRIFT_CAL_TEMPS = (0, 70)       # the calibrations at the range's ends (design review R18)
 F_TARGET = 100e3
 
 
@@ -407,7 +411,14 @@ def main() -> int:
 
 
 def drift(cell: Cell, p27: dict) -> None:
-    """The code nearest 100 kHz at 27 C on the model, frozen; the model from 0 to 70 C."""
+    """The code nearest 100 kHz on the model at each calibration temperature (27, 0 and 70 C),
+    frozen; the model from 0 to 70 C at each frozen code.
+
+    The block runs at each temperature take 27 C's code as their reference code (as before);
+    the codes found at 0 and 70 C run on those same parameters (the model's law carries the
+    code, as in the agreement at codes 0..127). A calibration at CAL C is the search at CAL C:
+    the model's code nearest 100 kHz at CAL C, then held while the temperature moves.
+    """
     all_codes = list(range(128))
     fcs, _ = model_run("codes", 27.0, p27, all_codes)
     code = mp.nearest_code(fcs, F_TARGET)
@@ -416,23 +427,41 @@ def drift(cell: Cell, p27: dict) -> None:
         w.writerow(["code", "fc_khz"])
         for c in all_codes:
             w.writerow([c, f"{fcs[c] / 1e3:.4f}"])
+    pts = {t: params_at(f"t{t}", float(t), cell, code, (0, 127)) for t in DRIFT_TEMPS}
+    # the calibrations at the ends of the range: the model's code nearest 100 kHz there
+    cal = {27: code}
+    for tc in DRIFT_CAL_TEMPS:
+        fc_tc, _ = model_run(f"codes_t{tc}", float(tc), pts[tc], all_codes)
+        cal[tc] = mp.nearest_code(fc_tc, F_TARGET)
+    codes = sorted(set(cal.values()))
     rows = []
     for t in DRIFT_TEMPS:
-        pt = params_at(f"t{t}", float(t), cell, code, (0, 127))
-        f, _ = model_run(f"drift_t{t}", float(t), pt, [code])
-        rows.append((t, f[code], pt))
-    worst = mp.worst_drift({t: f for t, f, _ in rows}, 27)
+        f, _ = model_run(f"drift_t{t}", float(t), pts[t], codes)
+        rows.append((t, {tc: f[cal[tc]] for tc in cal}, pts[t]))
+    worst = mp.worst_drift({t: f[27] for t, f, _ in rows}, 27)
+    worst_cal = {tc: mp.worst_drift({t: f[tc] for t, f, _ in rows}, tc) for tc in DRIFT_CAL_TEMPS}
     with open(os.path.join(RUN, "model_drift.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["temp_c", "code", "fc_khz", "i_u_na", "n1", "n2", "k1", "k2"])
+        w.writerow(["temp_c", "code", "fc_khz", "i_u_na", "n1", "n2", "k1", "k2"]
+                   + [x for tc in DRIFT_CAL_TEMPS for x in (f"code_cal{tc}", f"fc_khz_cal{tc}")])
         for t, f, pt in rows:
-            w.writerow([t, code, f"{f / 1e3:.4f}", f"{pt['I_u'] * 1e9:.5g}", f"{pt['n1']:.5g}",
-                        f"{pt['n2']:.5g}", f"{pt['k1']:.5g}", f"{pt['k2']:.5g}"])
+            w.writerow([t, code, f"{f[27] / 1e3:.4f}", f"{pt['I_u'] * 1e9:.5g}",
+                        f"{pt['n1']:.5g}", f"{pt['n2']:.5g}", f"{pt['k1']:.5g}", f"{pt['k2']:.5g}"]
+                       + [x for tc in DRIFT_CAL_TEMPS for x in (cal[tc], f"{f[tc] / 1e3:.4f}")])
     print(f"code_27c = {code}")
     print(f"fc_model_khz_27c = {fcs[code] / 1e3:.4f}")
     for t, f, _ in rows:
-        print(f"fc_drift_khz_t{t} = {f / 1e3:.4f}")
+        print(f"fc_drift_khz_t{t} = {f[27] / 1e3:.4f}")
     print(f"drift_pct = {worst:.3f}")
+    # the same with the code found by a calibration at 0 C and at 70 C; the signed change at
+    # the other end of the range (fc(70 C) against fc(0 C) for cal0, and the reverse)
+    fc_at = {t: f for t, f, _ in rows}
+    for tc, other in zip(DRIFT_CAL_TEMPS, DRIFT_CAL_TEMPS[::-1]):
+        print(f"code_cal{tc} = {cal[tc]}")
+        for t in DRIFT_TEMPS:
+            print(f"fc_cal{tc}_khz_t{t} = {fc_at[t][tc] / 1e3:.4f}")
+        print(f"drift_cal{tc}_end_pct = {(fc_at[other][tc] / fc_at[tc][tc] - 1) * 100:.3f}")
+        print(f"drift_cal{tc}_pct = {worst_cal[tc]:.3f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,11 @@ Prints, as "name = number":
                   hold is the worst min slack
   derate_pct      the smallest on-chip-variation derate, early or late, on cell or net delays,
                   in the SDC that the flow wrote at its end (6_final.sdc)
+  idle_power_nw   the logic's own power after done (inputs and flops static, only the clock
+                  running at 1 MHz: flow/corner_reports.tcl), the larger of the flow's
+                  corners (6_final_power_idle_CORNER.rpt, report_power's total)
+  idle_current_na the same as a supply current: each corner's power over its supply (the
+                  report's Supply line, the Liberty's nom_voltage), the larger of the corners
 
 A missing report, a report section that is not there, or a line that can't be read is an
 error: the script then prints why and exits 1.
@@ -195,6 +200,34 @@ def derate_pct(text):
     return min(pct)
 
 
+def idle_power(text, corner):
+    """(total power in W, supply in V) of one corner's idle power report: its header (Corner,
+    Supply) and report_power's table, whose Total row must be the sum of its three parts."""
+    m = re.search(r"^Corner: (\S+)$", text, re.MULTILINE)
+    if not m or m.group(1) != corner:
+        raise FlowReportError(f"{corner} idle power report: no 'Corner: {corner}' line")
+    m = re.search(r"^Supply: (\S+) V\b", text, re.MULTILINE)
+    if not m:
+        raise FlowReportError(f"{corner} idle power report: no 'Supply: ... V' line")
+    volts = _num(m.group(1), f"{corner} supply")
+    if not 0.5 < volts < 2.0:
+        raise FlowReportError(f"{corner} idle power report: supply {volts} V")
+    if not re.search(r"Power \(Watts\)", text):
+        raise FlowReportError(f"{corner} idle power report: no table in watts")
+    found = re.findall(r"^Total\s+(.*)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise FlowReportError(f"{corner} idle power report: {len(found)} Total lines")
+    tok = found[0].split()
+    if len(tok) != 5 or not tok[4].endswith("%"):
+        raise FlowReportError(f"{corner} idle power report: unread Total line {found[0]!r}")
+    internal, switching, leakage, total = (_num(t, f"{corner} power") for t in tok[:4])
+    if min(internal, switching, leakage) < 0 or not total > 0:
+        raise FlowReportError(f"{corner} idle power report: a negative or zero power")
+    if abs(internal + switching + leakage - total) > 1e-3 * total:
+        raise FlowReportError(f"{corner} idle power report: Total is not the sum of its parts")
+    return total, volts
+
+
 def _read(path):
     if not os.path.isfile(path):
         raise FlowReportError(f"missing report: {path}")
@@ -227,16 +260,22 @@ def figures(work):
 
     derate = derate_pct(_read(os.path.join(res, "6_final.sdc")))
 
+    idle = {c: idle_power(_read(os.path.join(rep, f"6_final_power_idle_{c}.rpt")), c)
+            for c in CORNERS}
+
     out = {
         "violations": drt + ant + elec + drc,
         "setup_slack_ns": min(setups),
         "hold_slack_ns": min(holds),
         "derate_pct": derate,
+        "idle_power_nw": max(p for p, _ in idle.values()) * 1e9,
+        "idle_current_na": max(p / v for p, v in idle.values()) * 1e9,
     }
     notes = (f"routing DRC {drt}, antenna {ant}, slew/cap/fanout {elec}, KLayout DRC {drc} "
              f"(and {density} density or coverage items set aside); setup slack "
              + ", ".join(f"{c} {s:.4f}" for c, s in zip(CORNERS, setups)) + " ns; hold slack "
-             + ", ".join(f"{c} {h:.4f}" for c, h in zip(CORNERS, holds)) + " ns")
+             + ", ".join(f"{c} {h:.4f}" for c, h in zip(CORNERS, holds)) + " ns; idle power "
+             + ", ".join(f"{c} {p * 1e9:.1f} nW at {v:g} V" for c, (p, v) in idle.items()))
     try:
         metrics = json.loads(_read(os.path.join(log, "6_report.json")))
         notes += (f"; {metrics['finish__design__instance__count__stdcell']} cells, "
@@ -258,7 +297,8 @@ def main(argv):
         print(f"flow figures: {e}", file=sys.stderr)
         return 1
     print(f"flow: {notes}")
-    for name in ("violations", "setup_slack_ns", "hold_slack_ns", "derate_pct"):
+    for name in ("violations", "setup_slack_ns", "hold_slack_ns", "derate_pct", "idle_power_nw",
+                 "idle_current_na"):
         v = out[name]
         print(f"{name} = {v}" if isinstance(v, int) else f"{name} = {v:.4f}")
     return 0

@@ -77,6 +77,34 @@ LYRDB_CLEAN = """<?xml version="1.0" encoding="utf-8"?>
 """
 
 
+IDLE_ROWS = [  # report_power's rows (internal, switching, leakage) of the fast corner's report
+    ("Sequential", 1.547507e-06, 0.0, 2.251500e-08),  # of a flow run on this machine
+    ("Combinational", 0.0, 0.0, 6.572994e-08),
+    ("Clock", 2.434144e-07, 2.122225e-07, 6.321276e-09),
+    ("Macro", 0.0, 0.0, 0.0),
+    ("Pad", 0.0, 0.0, 0.0),
+]
+IDLE_TOTAL = 2.097710e-06
+
+
+def idle_rpt(corner, volts, scale=1.0, total=None):
+    """An idle power report as flow/corner_reports.tcl writes it: its header, then report_power
+    (-digits 6) with every power times scale; total replaces the Total row's sum."""
+    rows = [(g, *(scale * x for x in r)) for g, *r in IDLE_ROWS]
+    parts = [sum(r[k] for r in rows) for k in (1, 2, 3)]
+    tot = sum(parts) if total is None else total
+    body = "".join(f"{g:<20} {a:.6e} {b:.6e} {c:.6e} {a + b + c:.6e}  {100 * (a + b + c) / tot:4.1f}%\n"
+                   for g, a, b, c in rows)
+    return (f"Corner: {corner}\n"
+            f"Supply: {volts} V (nom_voltage of sg13g2_stdcell_{corner}.lib)\n"
+            "Activity: inputs and register outputs static, clk from its SDC definition\n"
+            "Group                    Internal    Switching      Leakage        Total\n"
+            "                            Power        Power        Power        Power (Watts)\n"
+            + "-" * 72 + "\n" + body + "-" * 72 + "\n"
+            f"Total                {parts[0]:.6e} {parts[1]:.6e} {parts[2]:.6e} {tot:.6e} 100.0%\n"
+            "                            85.4%        10.1%         4.5%\n")
+
+
 def path(kind, corner, slack):
     """One path of report_checks -format full_clock_expanded, cut to the lines that matter."""
     verdict = "MET" if slack >= 0 else "VIOLATED"
@@ -226,9 +254,35 @@ def test_derate_garbled_fails():
         ff.derate_pct("set_timing_derate -early 0.95 [get_cells u1]\n")
 
 
+# --- idle power after done ---------------------------------------------------------------------
+
+def test_idle_power_known_answer():
+    p, v = ff.idle_power(idle_rpt("fast", 1.32), "fast")
+    assert p == pytest.approx(2.097710e-06)
+    assert v == pytest.approx(1.32)
+
+
+def test_idle_power_garbled_fails():
+    good = idle_rpt("fast", 1.32)
+    with pytest.raises(FlowReportError):  # another corner's report
+        ff.idle_power(good, "slow")
+    with pytest.raises(FlowReportError):  # no supply line
+        ff.idle_power(good.replace("Supply: 1.32 V", "Supply:"), "fast")
+    with pytest.raises(FlowReportError):  # the table cut off before its Total row
+        ff.idle_power(good[: good.index("Total ")], "fast")
+    with pytest.raises(FlowReportError):  # a Total that is not the sum of its parts
+        ff.idle_power(idle_rpt("fast", 1.32, total=3.0e-06), "fast")
+    with pytest.raises(FlowReportError):  # a number that does not read
+        ff.idle_power(good.replace("1.790921e-06", "n/a"), "fast")
+    with pytest.raises(FlowReportError):  # not in watts
+        ff.idle_power(good.replace("(Watts)", "(mW)"), "fast")
+    with pytest.raises(FlowReportError):  # an empty report
+        ff.idle_power("", "fast")
+
+
 # --- a whole run's folder --------------------------------------------------------------------
 
-def write_run(root, slow, fast, lyrdb=LYRDB_CLEAN, drop=None):
+def write_run(root, slow, fast, lyrdb=LYRDB_CLEAN, drop=None, idle=(1.0, 1.0)):
     sub = os.path.join(ff.PLATFORM, ff.DESIGN, ff.VARIANT)
     files = {
         ("logs", "5_2_route.log"): ROUTE_LOG.replace("= 2.", "= 0.").replace(
@@ -241,6 +295,8 @@ def write_run(root, slow, fast, lyrdb=LYRDB_CLEAN, drop=None):
         ("reports", "6_final_timing_slow.rpt"): timing("slow", *slow),
         ("reports", "6_final_timing_fast.rpt"): timing("fast", *fast),
         ("results", "6_final.sdc"): SDC,
+        ("reports", "6_final_power_idle_slow.rpt"): idle_rpt("slow", 1.08, scale=idle[0]),
+        ("reports", "6_final_power_idle_fast.rpt"): idle_rpt("fast", 1.32, scale=idle[1]),
         ("logs", "6_report.json"): json.dumps({
             "finish__design__instance__count__stdcell": 124,
             "finish__design__instance__area__stdcell": 2082.93,
@@ -261,7 +317,30 @@ def test_run_worst_over_corners_in_both_orders(tmp_path):
     for run in ("a", "b"):
         out, _ = ff.figures(str(tmp_path / run))
         assert out == {"violations": 0, "setup_slack_ns": 498.5, "hold_slack_ns": 0.125,
-                       "derate_pct": pytest.approx(5.0)}
+                       "derate_pct": pytest.approx(5.0),
+                       "idle_power_nw": pytest.approx(IDLE_TOTAL * 1e9),
+                       "idle_current_na": pytest.approx(IDLE_TOTAL / 1.08 * 1e9)}
+
+
+def test_run_idle_worst_corner_in_both_orders(tmp_path):
+    # the larger power at one corner, the larger current at the other (its lower supply)
+    write_run(tmp_path / "a", ([1.0], [1.0]), ([1.0], [1.0]), idle=(1.0, 1.1))
+    write_run(tmp_path / "b", ([1.0], [1.0]), ([1.0], [1.0]), idle=(1.1, 1.0))
+    out, notes = ff.figures(str(tmp_path / "a"))
+    assert out["idle_power_nw"] == pytest.approx(1.1 * IDLE_TOTAL * 1e9, rel=1e-5)
+    assert out["idle_current_na"] == pytest.approx(IDLE_TOTAL / 1.08 * 1e9, rel=1e-5)
+    assert "slow" in notes and "at 1.32 V" in notes
+    out, _ = ff.figures(str(tmp_path / "b"))
+    assert out["idle_power_nw"] == pytest.approx(1.1 * IDLE_TOTAL * 1e9, rel=1e-5)
+    assert out["idle_current_na"] == pytest.approx(1.1 * IDLE_TOTAL / 1.08 * 1e9, rel=1e-5)
+
+
+def test_run_missing_idle_report_fails(tmp_path, capsys):
+    write_run(tmp_path, ([1.0], [1.0]), ([1.0], [1.0]), drop="6_final_power_idle_slow.rpt")
+    with pytest.raises(FlowReportError):
+        ff.figures(str(tmp_path))
+    assert ff.main(["figures.py", str(tmp_path)]) == 1
+    assert "idle_power_nw =" not in capsys.readouterr().out
 
 
 def test_run_counts_drc_but_not_density(tmp_path):
