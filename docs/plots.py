@@ -140,12 +140,29 @@ def fig_noise(out: str) -> None:
 
 
 def fig_drift(out: str) -> None:
+    """The model's cut-off over 0..70 C with the code frozen by a calibration at 0, 27 and 70 C
+    (the model bench's model_drift.csv at tt: fc_khz is 27 C's, fc_khz_calT the others)."""
     m = model_csv(os.path.join(out, "spec", "model", "tt", MODEL_DRIFT_CSV))
-    fig, ax = plt.subplots(figsize=(6.4, 3.4))
-    ax.plot(m["temp_c"], m["fc_khz"], marker="o")
-    ax.set_xlabel("temperature (C), code frozen at 27 C's")
+    curves = [("fc_khz_cal0", "code_cal0", 0, "tab:blue"),
+              ("fc_khz", "code", 27, "tab:green"),
+              ("fc_khz_cal70", "code_cal70", 70, "tab:red")]
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for col, code_col, tc, colour in curves:
+        if col not in m or code_col not in m:
+            raise SystemExit(f"plots: {MODEL_DRIFT_CSV} has no {col} or {code_col}")
+        f, t = m[col], m["temp_c"]
+        at = np.isclose(t, tc)
+        if not at.any():
+            raise SystemExit(f"plots: {MODEL_DRIFT_CSV} has no row at {tc} C")
+        ax.plot(t, f, marker="o", ms=3, color=colour,
+                label=f"calibrated at {tc} C (code {int(m[code_col][0])})")
+        ax.plot(t[at], f[at], marker="s", ms=7, mfc="none", color=colour)
+    ax.axhspan(94, 106, color="0.9", zorder=0, label="94..106 kHz")
+    ax.set_xlabel("temperature (C); code frozen at the calibration's")
     ax.set_ylabel("model cut-off (kHz)")
+    ax.set_title("model, tt, ibias 100 nA held (the model bench)", fontsize=9)
     ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7)
     savefig(fig, "fig_drift.png")
 
 

@@ -22,12 +22,12 @@ through the kit's sg13g2_buf_1 cells.
 |---|---|---|---|---|
 | vdd, vss | both | supply | 1.14..1.32 V | one supply for the analog and the logic |
 | ibias | thetasf | input (current) | 100 nA +-20 % into the pin | bias reference, from a PMOS mirror of the chip |
-| en | both | input | CMOS | high: on and calibrate; low: power down, asynchronous reset of the logic |
+| en | both | input | CMOS | high: on and calibrate; low: power down (outputs not driven), asynchronous reset of the logic |
 | clk | both | input | CMOS, 1 MHz, 50 % | reference clock of the cut-off (sc_ref) and the logic's clock |
 | inp, inn | thetasf | input | common mode 0.40 V, 200 mVpp differential | filter input, driven through 10 kOhm per side |
 | outp, outn | thetasf | output | common mode V_ICM + V_SG (0.685 V at tt: `core_dc`, extracted, the run named under Figures) | filter output, 0.5 pF + one gate per side |
 | code[6:0] | logic -> thetasf | output / input | CMOS | DAC code |
-| done | logic -> thetasf | output / input | CMOS | calibration finished; switches in the DAC's half-LSB cell |
+| done | logic -> thetasf | output / input | CMOS | calibration finished: the output is valid from here on; switches in the DAC's half-LSB cell |
 | en_cal | logic -> thetasf | output / input | CMOS | powers the replica, SC resistor and comparator while calibrating |
 | strobe | logic -> thetasf | output / input | CMOS | comparator clock |
 | cmp | thetasf -> logic | output / input | CMOS | comparator decision (1 = gm too high for the trial code) |
@@ -57,6 +57,64 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
 - **A calibration takes 273.5 us** from the rise of en to the rise of done (272 clocks after a
   two-flop synchroniser; `cal` at every corner, the run named under Figures). The code is frozen after done until en falls; every rise of en starts
   a new search from the reset state; an en dropout of any length restarts it.
+- **The output is not valid until done.** From the rise of en until done rises the search
+  sweeps the live filter's bias through its trial codes, 32 clocks each, and the cut-off moves
+  with them. In `make demo` (`cal` at tt, whole circuit, sf_biquad and sf_replica extracted,
+  other blocks schematic, logic acting; a fresh clone of branch wt-docs at a4ddc25), en rises
+  at 5 us: code 64 through the 48-clock wait and the first trial (to 86.5 us), then 32, 48,
+  56, 52, 54, 53, and 52 frozen when done rises at 278.5 us. On the model (tt, 27 C, the
+  `model` bench, same branch; done high) those codes put the cut-off between about 83.7 kHz
+  (code 32) and 109.0 kHz (code 64); the first trial is always 64 and the second 32 or 96, and over the
+  whole range, codes 0 to 127, the model's cut-off runs from 57.5 to 156.5 kHz. The output
+  common mode comes up from its en-low level (0.44 V) to 0.68 V within 5 us of en (same run)
+  and steps with each trial code. The calibration trace plot shows the codes at each corner.
+  Take no sample before done, and let the filter settle after it (step settling 6..22 us,
+  `step`, the table below).
+- **The cut-off drifts with temperature after done** (model, tt, ibias held at 100 nA: the
+  `model` bench on branch wt-docs at a4ddc25). The code is frozen at done, and the cut-off
+  then follows U_T = kT/q: about -0.35 %/C near 0 C and -0.29 %/C near 70 C.
+
+  | calibrated at | code | 0 C | 27 C | 70 C | largest change over 0..70 C |
+  |---|---|---|---|---|---|
+  | 0 C | 41 | 100.07 kHz | 91.07 kHz | 79.67 kHz | -20.4 % (at 70 C; `drift_cal0`) |
+  | 27 C | 53 | 110.45 kHz | 100.58 kHz | 88.08 kHz | -12.4 % (at 70 C; `drift_0_70C`) |
+  | 70 C | 70 | 124.91 kHz | 113.86 kHz | 99.83 kHz | +25.1 % (at 0 C; `drift_cal70`) |
+
+  Re-enable (cycle en: a new calibration, 273.5 us with the output not valid) whenever the die
+  temperature has moved by more than the system's budget allows since the last calibration:
+  10 C of change moves the cut-off by 2.9 to 3.5 %, and 17 to 20 C by 6 %, the half-width of
+  the 94..106 kHz window that the calibration itself is judged in. The drift plot shows the three
+  calibrations.
+- **While en is low** the filter is powered down and its outputs are not driven: the followers
+  and their current sources are off, and each output rests near the input common mode at a
+  level set by leakage, behind a high impedance. The logic is in reset (code 64, done low), the
+  ibias pin is held at vss by the power-down switch (1.6..2.7 mV), so the chip's ibias current,
+  if its mirror keeps running, flows into vss. From the `en_low` bench (whole circuit, sf_biquad
+  and sf_replica extracted, other blocks schematic; en low, the logic's outputs in reset, clk
+  running, inputs at 0.40 V through 10 kOhm; branch wt-docs at a4ddc25):
+
+  | en low | slow | tt | fast |
+  |---|---|---|---|
+  | outp, outn (both sides alike) | 469 mV | 442 mV | 401 mV |
+  | outp's impedance at 1 Hz / 100 kHz | 596 MOhm / 740 kOhm | 15.7 MOhm / 781 kOhm | 4.2 MOhm / 824 kOhm |
+  | current drawn by the inputs from their source | 0.7 pA | 3.7 pA | 24.9 pA |
+  | vdd current, ibias excluded (`en_low_current`) | 2.0 nA | 12.7 nA | 171 nA |
+
+  The vdd current with en low is leakage: the same deck run by hand with clk held low gives
+  12.60 nA at tt, and with each block on its own supply, at fast, the largest shares are sc_ref
+  58.5 nA, the eleven logic-boundary buffers 42.4 nA and cs_dac7 34.7 nA. A load that draws current from an
+  output while en is low moves it accordingly (1 nA moves it by 4 to 600 mV): sample nothing
+  until done.
+- **The search logic keeps drawing current after done while clk runs.** After done no flop
+  changes state until en falls, but the clock still reaches the 21 flops: with the inputs and
+  the flops static and clk at 1 MHz, the flow's power report of the routed logic (the `flow`
+  bench, stock OpenROAD flow, wires extracted; branch wt-docs at a4ddc25) gives 1446 nW at its
+  slow corner (1.08 V, 125 C: 1.34 uA) and 2098 nW at its fast corner (1.32 V, -40 C: 1.59 uA;
+  `logic_idle_current`), three quarters of it in the flops' clock pins and a fifth in the clock
+  tree. This is outside the supply current of the table below (2.27 uA at tt, the analog
+  macro's vdd alone): with clk running, the logic adds about 60..70 % to it. The analog side
+  needs no clock after done (sc_ref is off), and the frozen code needs none either: the chip
+  may stop clk after done, and must run it again before the next rise of en.
 - **clk must run without a gap while calibrating** (from the rise of en until done). While the
   clock stops, the switched-capacitor resistor stops and the replica node drifts; the logic
   keeps its count and the bits already decided (the `logic` bench's clock-stop case), but the
@@ -94,7 +152,9 @@ cs_dac7 and bias schematic):
 With the code frozen at 27 C's (53 on the model, 100.39 kHz), the model gives 110.45 kHz at 0 C
 and 88.08 kHz at 70 C (ibias held at 100 nA): the cut-off follows U_T = kT/q when the chip's
 ibias does not track temperature (drift 12.4 %, the stretch row's limit 15 %). The calibration
-at each enable removes it.
+at each enable removes it. Against the calibration's own temperature the drift is larger:
+-20.4 % at 70 C after a calibration at 0 C, +25.1 % at 0 C after one at 70 C (the `model` bench
+on branch wt-docs at a4ddc25; the power-up section's table, and how often to re-enable).
 
 ## The search logic
 
@@ -163,6 +223,6 @@ Made by `make datasheet` (`docs/plots.py`) from the run folders of the run named
 | ![step](fig_step.png) | Step response to a 40 mV differential input step, codes 0 and 127 (`step`). |
 | ![cal](fig_cal_trace.png) | Calibration trace: the code against time in the `cal` run at each corner. |
 | ![noise](fig_noise.png) | Input-referred noise density at the calibrated code (`filter`, .noise estimate). |
-| ![drift](fig_drift.png) | The model's cut-off over temperature with the code frozen at 27 C's (`model`, tt). |
+| ![drift](fig_drift.png) | The model's cut-off over temperature with the code frozen by a calibration at 0, 27 and 70 C (`model`, tt; this plot from the bench's run on branch wt-docs at a4ddc25). |
 | ![sf_biquad](sf_biquad.png) | The drawn biquad (sf_biquad), from its GDS (`make views`). |
 | ![sf_replica](sf_replica.png) | The drawn replica (sf_replica), from its GDS (`make views`). |

@@ -259,6 +259,40 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    calibrating and states this cost; the logic bench's clock-stop case shows that the logic itself
    keeps its count and its decided bits across a gap.
 
+## Documentation and demo (design review R17, R18)
+
+1. **`make demo` stopped at once in a fresh clone** (R17): "extracted of sf_biquad: there is no
+   file build/pex/sf_biquad.spice". Cause: the target built the venv and the co-simulation
+   library (`deps cosim`) but not the drawn core's extraction, which `cal` simulates
+   (signoff/thetasf.toml takes sf_biquad and sf_replica from `make pex`'s netlists); a tree that
+   had run `make check` or `make pex` before held them, so it passed there. Fix: `demo: deps
+   cosim pex` (pex draws the core first), `cal` at tt into build/demo, then the result printed
+   from the run's own post.log and run.log (done's time, the calibration time, the code, the
+   cut-off, the supply current); a figure missing from them fails the target. Shown by a fresh
+   clone of branch wt-docs at a4ddc25 run as `env -i PATH="$PATH" HOME=$(mktemp -d) make demo`
+   (no PDK_ROOT, PYTHON_EXE or FLOW_HOME: the Makefile's defaults): it built the venv, the
+   co-simulation library, the layout and its extraction, ran `cal` and printed done high at
+   278.5 us (en at 5.0 us), calibration time 273.5 us, code 52, 99.27 kHz, 2.27 uA; exit 0,
+   6 min 19 s elapsed on one core.
+2. **What the datasheet left out** (R18; no limit involved, stated in the datasheet's power-up
+   section, each figure with its run): the output is not valid until done (the trial codes of
+   the `make demo` run above, 64 to 32 and back up to 52); the drift against the calibration's
+   own temperature (the `model` bench's drift part now also freezes the codes found at 0 and
+   70 C: -20.4 % at 70 C after a calibration at 0 C, +25.1 % at 0 C after one at 70 C, tt, on
+   branch wt-docs at a4ddc25); the state while en is low (the new `en_low` bench, 13 s a
+   corner); the logic's current after done (the flow's idle power report, below).
+3. **The search logic draws 1.34..1.59 uA after done while clk runs**, outside the 2.27 uA of
+   the supply-current row (the `flow` bench on branch wt-docs at a4ddc25: 1446 nW at 1.08 V,
+   125 C; 2098 nW at 1.32 V, -40 C; inputs and flops static, clk at 1 MHz). Cause: 21 flops and
+   their clock tree keep switching at 1 MHz with nothing left to do. Not mended here (an RTL
+   change: a clock gate that closes at done); the datasheet states it and lets the chip stop
+   clk after done. Listed under Open.
+4. **With en low the IP still draws 171 nA at fast** (2.0 nA slow, 12.7 nA tt; `en_low`,
+   branch wt-docs at a4ddc25, whole circuit, drawn core extracted), against 0 uA that the plan
+   gives bias with en low: leakage, at fast mostly sc_ref (58.5 nA), the eleven logic-boundary
+   buffers (42.4 nA) and cs_dac7 (34.7 nA), from a hand run of the same deck with each block on
+   its own supply. Stated in the datasheet; not mended (no row judges it).
+
 ## Open (not yet mended)
 
 - **G over corners** is 3.69 (tt), 3.78 (slow, +2.3 %) and 3.62 (fast, -2.0 %) against a
@@ -280,3 +314,7 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
   `make mc` at fd0c296), 96.80..103.60 kHz, every sample within 90..110 kHz. The ranked
   contributors (`mirrors`: sc_ref's copy of I_F and the filter's sinks, 0.67 % each; the
   comparator 0.48 %) give ~1.04 % in quadrature; the rest is not broken down by a run yet.
+- **The logic's clock after done** (design review R18 (d)): 1.34..1.59 uA at the flow's corners
+  while clk runs after done (Documentation and demo, item 3), of which the reports' leakage is
+  95 nW (fast) and 157 nW (slow): a clock gate that closes at done would remove most of the
+  rest. An RTL change, not made with the datasheet.
