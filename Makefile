@@ -2,7 +2,8 @@
 #   make check   the check that CI runs: dependencies, the co-simulation library, the drawn
 #                core (layout) and the kit's KLayout LVS on it, `signoff run` whole on each
 #                configuration in signoff/, the pending list, pytest
-#   make demo    the calibration at typical: prints the code and the cut-off
+#   make demo    the calibration at typical (builds what it simulates): prints done, the
+#                calibration time, the code, the cut-off and the supply current
 SHELL := /bin/bash
 VENV  := build/venv
 PY    := $(VENV)/bin/python

@@ -165,7 +165,9 @@ flow's slow, 1.08 V / 125 C, and fast, 1.32 V / -40 C, Liberty corners, 5 % dera
 takes clk at 1 MHz, inputs and outputs with half a period of budget each, en's removal check
 waived (a synchronised asynchronous reset; recovery timed). The routed block's KLayout DRC has
 no violation apart from 15 density and coverage items on its unfilled die, left to the chip's
-fill.
+fill. After done, with clk running and its state static, it draws 1446 nW (1.08 V, 125 C)
+and 2098 nW (1.32 V, -40 C) by the flow's power report (the `flow` bench on branch wt-docs at
+a4ddc25; the power-up section).
 
 ## Figures
 
