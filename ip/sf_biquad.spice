@@ -198,7 +198,6 @@ XCAp105 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 10
 XCAp106 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCAp107 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCAp108 ap outp cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
-XCGp1 outp vss cap_cmim w=10u l=10u  $ Cb trim to vss: 1 unit
 * --- half n: O = outn, A = an ---
 XMT1n outn pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 1st unit of 2*I_F
 XMT2n outn pm vdd vdd sg13_lv_pmos W=3u L=10u ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top source, 2nd unit
@@ -320,7 +319,6 @@ XCAn105 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 10
 XCAn106 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCAn107 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCAn108 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
-XCGn1 outn vss cap_cmim w=10u l=10u  $ Cb trim to vss: 1 unit
 * --- Cb, differential part: counts twice per side ---
 XCD1 outp outn cap_cmim w=10u l=10u  $ Cd: 23 units
 XCD2 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
@@ -344,5 +342,10 @@ XCD19 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23
 XCD20 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
 XCD21 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
 XCD22 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD23 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+* --- neutralisation of the follower's gate feedthrough (design review R14): per side a dummy of
+* M1 (the same 8u x 2u finger, own n-well) with its gate on the OTHER input and its source, drain
+* and well on THIS side's output, so that it injects into O the opposite of what M1's gate
+* capacitance carries from this side's input ---
+XMNp  outp inn outp outp sg13_lv_pmos W=24u L=2u ng=3 ad=8.16p as=8.16p pd=16.68u ps=16.68u  $ neutraliser of side p: 3 of M1's 4 fingers (size from the bench, header)
+XMNn  outn inp outn outn sg13_lv_pmos W=24u L=2u ng=3 ad=8.16p as=8.16p pd=16.68u ps=16.68u  $ neutraliser of side n: 3 of M1's 4 fingers (size from the bench, header)
 .ends sf_biquad

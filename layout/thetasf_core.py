@@ -369,21 +369,23 @@ def draw_sf_biquad(ly):
         track_x["ap" if p else "an"].append(X(c) + 2.5)
         m4_line(X(c) - 3.0, y_row8, "outp" if p else "outn")
     # Cd block (columns -1..1), Cg_p at (-1, 8), Cg_n at (1, 8), inner dummies at (+-1, 0)
+    y_row7 = _mim_ll(0, 7)[1] + 5.0
     tm1(0, 0, 9)
-    m5(0, 0, 8)
+    m5(0, 0, 7)
+    m5(0, 8, 9)                                     # (0, 8): a dummy, its bottom plate on its top's net (outp)
     stub(0, 135.0)
     m4_line(2.5, 132.2, "outp")                     # Cd top plates (their dummy tie)
-    m4_line(-3.0, y_row8, "outn")
+    m4_line(-3.0, y_row7, "outn")                   # Cd bottom plates
     tm1(-1, 1, 9)
     m5(-1, 1, 7)
+    m5(-1, 8, 9)                                    # (-1, 8): a dummy on outp (Cg_p until R14)
     stub(-1, 135.0)
-    m4_line(-15.0, y_row8, "vss")                  # Cg_p bottom plate
     tm1(1, 1, 7)
     m5(1, 1, 7)
-    tm1(1, 8, 9)                                    # Cg_n top plate and its dummy: outn
+    tm1(1, 8, 9)                                    # (1, 8) and its top dummy: outn
+    m5(1, 8, 9)                                     # (1, 8): a dummy on outn (Cg_n until R14)
     stub(1, 135.0)
     m4_line(14.5, 132.2, "outn")
-    m4_line(9.0, y_row8, "vss")                     # Cg_n bottom plate
     for r in range(1, 8):
         yc = _mim_ll(0, r)[1] + 5.0
         for s in (-1, 1):
@@ -443,8 +445,22 @@ def _devices(d, drops):
         drops.append(("a" + s, m["t1"][0], m["bar1"], "Metal4"))
         _ntap_well(d, [m], [(x, m["y1"]) for x in m["t0"]], m["y1"] + 1.0)
 
+    # ---- the neutralisers (design review R14), one either side of the M1 row, mirrored about
+    # x = 0: MNn (gate inp, on outn) left of M1p's left half, MNp (gate inn, on outp) right of its
+    # right half; each W=24u ng=3 (three of M1's 8u x 2u fingers) in an n-well of its own, 4 um
+    # from M1's. Source, drain and well are one net: every stripe is joined to the tap strip.
+    for s, g, x0 in (("n", "inp", -15.77 - 4.0 - 0.6 - 7.44), ("p", "inn", 15.77 + 4.0 + 0.6)):
+        m = mos(d, "pmos", x0, y, 24, 2, 3)
+        gate_bar(d, m, top=False)
+        drops.append((g, m["fingers"][0][0] + 1.0, m["gy"], "Metal1"))
+        yb = m["y0"] + 0.25 * m["fw"]
+        d.via(m["t0"][0], yb, "Metal1", "Metal2")
+        drops.append(("out" + s, m["t0"][0], yb, "Metal2"))
+        _ntap_well(d, [m], [(x, m["y1"]) for x in m["t0"] + m["t1"]], m["y1"] + 1.0)
+    x_m1_lo, x_m1_hi = -15.77 - 4.0 - 8.64, 15.77 + 4.0 + 8.64     # the row's outer well edges
+
     # ---- left of M1: NMOS unit sinks (MB, MSp, MR, MSn), M2p and M2n chains, one ptap strip
-    x = -15.77 - 3.0 - (7 * 3.4 + 2.62)
+    x = x_m1_lo - 3.0 - (7 * 3.4 + 2.62)
     chains = {}
     for side in ("n", "p"):
         segs = [mos(d, "nmos", x + 3.4 * k, y, 4, 0.2, 4) for k in range(8)]
@@ -486,7 +502,7 @@ def _devices(d, drops):
     _ptap(d, sk[0]["x0"], x_chain_hi, vss_stripes, y + 3.0)
 
     # ---- right of M1: PMOS mirror (MPB MT1p MT1n MPD MT2n MT2p MQ) in one vdd well
-    x = 15.77 + 4.0 + 0.6
+    x = x_m1_hi + 4.0 + 0.6
     pm_ = []
     for name, w, gn, dn in (("pb", 3, "pmb", "pmb"), ("t1p", 3, "pm", "outp"), ("t1n", 3, "pm", "outn"),
                             ("pd", 3, "pm", "pm"), ("t2n", 3, "pm", "outn"), ("t2p", 3, "pm", "outp"),
