@@ -8,19 +8,21 @@ its own through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in $SIGNOFF_DIR, one threa
   op       sf_biquad (the netlist's: extracted once drawn) fed by cs_dac7 and bias at the
            reference code, loaded as below, inputs at V_ICM = 0.40 V: the node voltages.
   devices  the follower M1, the feedback stack M2 and the unit sink at A of each side, copied
-           from the netlist as it holds them, each alone with its terminals held at the op's
+           from the netlist as it holds them (and the neutraliser of each side, design review
+           R14, where the cell has one), each alone with its terminals held at the op's
            voltages: their currents I1, I2 (k1 = I1/I_F, k2 = I2/I_F); a gate sweep of M1 and
            of M2, whose n_eff = I/(U_T*dI/dV_G) over the currents of codes 0..127 gives n and
            I_spec of the moderate-inversion law; at 100 kHz, M1's gate capacitance to O (Cgs1)
-           and to A (Cgd1), the sink's conductance at A (gA); the value of one cap_cmim unit of
+           and to A (Cgd1), the neutraliser's gate capacitance to O (Cn: its drain, source and
+           well are all O), the sink's conductance at A (gA); the value of one cap_cmim unit of
            each size the cell uses and of the bench load (0.5 pF cap_cmim and a next-stage gate,
            as benches/fixture.spice's tb_load) at the output's voltage. Corner-aware: the
            header's cap corner sets the units.
   netlist  the capacitors that sf_biquad's netlist holds, by the nodes they join: Ca (A to O),
            Cb (O to ground in differential mode: to AC-ground nodes, twice the O-O' coupling,
            and the load), CA0 (A to AC-ground nodes and twice the A-A' coupling); the wiring
-           capacitance from the input to O and A adds to Cgs1 and Cgd1. Sides p and n are
-           averaged (each printed).
+           capacitance from the input to O and A adds to Cgs1 and Cgd1, and from the other
+           side's input to O to Cn. Sides p and n are averaged (each printed).
 Then the model (build/model/thetasf_biquad.osdi, `make model`) and the transistor biquad
 (sf_biquad fed by cs_dac7 and bias, the code through the DAC, done high, 10 kOhm per input side,
 tb_load on each output) run .ac at codes 0, 48, 64 and 127. The -3 dB point of each comes from
@@ -161,8 +163,9 @@ def op_run(tag: str, header: str, cell: Cell, code: int) -> dict:
     """Node voltages of sf_biquad at its operating point (fed by the DAC at code, loaded)."""
     nodes = set()
     for s in cell.sets.values():
-        for key in ("m1", "m2", "sink"):
-            nodes.update(cell.external(s[key]))
+        for key in ("m1", "m2", "sink", "neut"):
+            if s[key]:
+                nodes.update(cell.external(s[key]))
     nodes.discard("vss")
     probes = {n: (n if n in cell.sub.ports else f"xdut.{n}") for n in sorted(nodes)}
     ctl = alter_code(code, DONE) + "op\n"
@@ -199,10 +202,13 @@ def device_run(tag: str, header: str, cell: Cell, v: dict, i_range: dict, ut: fl
         return names
 
     for s, t in Cell.SIDES.items():
-        for key in ("m1", "m2", "sink"):
+        other = Cell.SIDES["n" if s == "p" else "p"]
+        for key in ("m1", "m2", "sink", "neut"):
+            if not cell.sets[s][key]:             # a cell without neutralisers: Cn is 0
+                continue
             sub, ext = cell.wrapper(f"{key}{s}_dev", cell.sets[s][key])
             parts.append(sub)
-            gate = {"m1": t["i"], "m2": t["a"], "sink": None}[key]
+            gate = {"m1": t["i"], "m2": t["a"], "sink": None, "neut": other["i"]}[key]
             acn = gate if key != "sink" else t["a"]          # AC on the gate (sink: on A)
             names = hold(f"{key}{s}", ext, ac=acn)
             parts.append(f"X{key}{s} {' '.join(names[n] for n in ext)} {key}{s}_dev\n")
@@ -213,7 +219,10 @@ def device_run(tag: str, header: str, cell: Cell, v: dict, i_range: dict, ut: fl
                 (f"i2_{s}", f"-i(vm2{s}_{t['o']})", "op"),            # M2's current from O
                 (f"cgo_{s}", f"imag(i(vm1{s}_{t['o']}))/{w:.9g}", "ac"),   # M1's gate to O (and well)
                 (f"cga_{s}", f"imag(i(vm1{s}_{t['a']}))/{w:.9g}", "ac"),   # M1's gate to A
-                (f"ga_{s}", f"-real(i(vsink{s}_{t['a']}))", "ac")):        # the sink's conductance at A
+                (f"ga_{s}", f"-real(i(vsink{s}_{t['a']}))", "ac"),         # the sink's conductance at A
+                (f"cn_{s}", f"imag(i(vneut{s}_{t['o']}))/{w:.9g}", "ac")):  # the neutraliser's gate to O
+            if name.startswith("cn_") and not cell.sets[s]["neut"]:
+                continue
             keys.append(name)
             line = f"let {name} = {expr}\necho \"{name} = $&{name}\"\n"
             if kind == "op":
@@ -246,6 +255,8 @@ def device_run(tag: str, header: str, cell: Cell, v: dict, i_range: dict, ut: fl
     if bad:
         raise RuntimeError(f"devices run: {bad} not positive: {[r[k] for k in bad]}")
     res = dict(r)
+    for s in Cell.SIDES:
+        res.setdefault(f"cn_{s}", 0.0)
     res["units"] = {size: r[f"cu{k}"] for k, size in enumerate(sorted(cell.unit_sizes()))}
     # slope factors from the sweeps: n and I_spec over the currents of codes 0..127
     for s, t in Cell.SIDES.items():
@@ -286,6 +297,7 @@ def params_at(tag: str, temp: float, cell: Cell, ref_code: int, law_codes) -> di
             n1=d[f"n_m1{s}"], Is1=d[f"is_m1{s}"], n2=d[f"n_m2{s}"], Is2=d[f"is_m2{s}"],
             Ca=c["Ca"], Cb=c["Cb"], CA0=c["CA0"],
             Cgs1=d[f"cgo_{s}"] + c["Cio"], Cgd1=d[f"cga_{s}"] + c["Cia"],
+            Cn=d[f"cn_{s}"] + c["Cion"],
             gA=d[f"ga_{s}"], vsg=v[Cell.SIDES[s]["o"]] - VICM, left_out=c["left_out"],
             fit1=d[f"fit_m1{s}"], fit2=d[f"fit_m2{s}"])
     p["side"] = side
@@ -297,7 +309,7 @@ def params_at(tag: str, temp: float, cell: Cell, ref_code: int, law_codes) -> di
 
 
 MODEL_KEYS = ("I_u", "N0", "k1", "k2", "n1", "Is1", "n2", "Is2", "Ca", "Cb", "CA0", "Cgs1",
-              "Cgd1", "gA", "vsg")
+              "Cgd1", "Cn", "gA", "vsg")
 
 
 # ------------------------------------------------------------------------------------------
@@ -366,6 +378,7 @@ def print_params(p: dict) -> None:
         "k1": p["k1"], "k2": p["k2"], "n1": p["n1"], "is1_ua": p["Is1"] * 1e6,
         "n2": p["n2"], "is2_ua": p["Is2"] * 1e6, "ca_pf": p["Ca"] * 1e12, "cb_pf": p["Cb"] * 1e12,
         "ca0_ff": p["CA0"] * 1e15, "cgs1_ff": p["Cgs1"] * 1e15, "cgd1_ff": p["Cgd1"] * 1e15,
+        "cn_ff": p["Cn"] * 1e15,
         "ga_ns": p["gA"] * 1e9, "vsg_v": p["vsg"], "c_load_ff": p["c_load"] * 1e15,
         "c_left_out_ff": p["left_out"] * 1e15,
         "inv_fit_resid_pct": max(p["side"][s][k] for s in ("p", "n") for k in ("fit1", "fit2")) * 100,

@@ -14,7 +14,12 @@ capacitances of a half circuit in differential mode:
   Cb  = O to every AC-ground node (supplies, bias nets) + 2 x (O to the other side's O) + load;
   CA0 = A to every AC-ground node + 2 x (A to the other side's A);
   Cio, Cia = the input to O and to A (wiring; the follower's own gate capacitance is measured);
+  Cion = the other side's input to O (wiring; the neutraliser's own gate capacitance is measured);
 a coupling to the other side's node of another role is not in the model (left_out).
+The neutraliser of a side (design review R14) is a PMOS with its gate on the other side's input
+and its drain and source on this side's output; a cell may have none (its set is then empty).
+A PMOS gated by an input that is neither a follower (its drain or source on A) nor a neutraliser
+fails with NetlistError.
 """
 
 from __future__ import annotations
@@ -211,14 +216,22 @@ class BiquadNetlist:
             raise NetlistError(f"{name}'s ports are {self.sub.ports}, not {self.PORTS}")
         self.sets = {}
         for s, t in self.SIDES.items():
-            m1 = self.sub.devices("sg13_lv_pmos", g=t["i"])
+            u = self.SIDES["n" if s == "p" else "p"]
+            m1 = self.sub.devices("sg13_lv_pmos", g=t["i"], d=t["a"])
             m2 = self.sub.devices("sg13_lv_nmos", g=t["a"])
             sink = self.sub.devices("sg13_lv_nmos", g="nbias", d=t["a"])
             top = [m for m in m2 if t["o"] in (m.d, m.s)]
             if not m1 or not m2 or len(sink) != 1 or not top:
                 raise NetlistError(f"side {s}: follower, feedback stack or sink at A not found "
                                    f"({len(m1)}, {len(m2)}, {len(sink)}, {len(top)})")
-            self.sets[s] = dict(m1=m1, m2=m2, sink=sink)
+            neut = [m for m in self.sub.devices("sg13_lv_pmos", g=u["i"])
+                    if m.d == t["o"] and m.s == t["o"]]
+            self.sets[s] = dict(m1=m1, m2=m2, sink=sink, neut=neut)
+        known = {id(m) for st in self.sets.values() for m in st["m1"] + st["neut"]}
+        for m in self.sub.mos:
+            if m.model == "sg13_lv_pmos" and m.g in ("inp", "inn") and id(m) not in known:
+                raise NetlistError(f"{m.name}: a PMOS gated by {m.g} that is neither a follower "
+                                   f"nor a neutraliser: {m.line!r}")
         # nodes that carry the signal: inputs, outputs, A, and the feedback stacks' inner nodes
         self.signal = {"inp", "inn", "outp", "outn", "ap", "an"}
         for s in self.SIDES:
@@ -248,7 +261,7 @@ class BiquadNetlist:
         return sorted(sizes)
 
     def caps(self, side: str, unit: dict, c_load: float) -> dict:
-        """Ca, Cb, CA0, Cio, Cia and left_out of one side (farads); unit: (w, l) -> farads."""
+        """Ca, Cb, CA0, Cio, Cia, Cion and left_out of one side (farads); unit: (w, l) -> farads."""
         t = self.SIDES[side]
         u = self.SIDES["n" if side == "p" else "p"]
         sub = self.sub
@@ -270,5 +283,6 @@ class BiquadNetlist:
             CA0=to_ground(t["a"]) + 2 * between(t["a"], u["a"]),
             Cio=between(t["i"], t["o"]),
             Cia=between(t["i"], t["a"]),
-            left_out=between(t["a"], u["o"]) + between(t["i"], u["o"]) + between(t["i"], u["a"]),
+            Cion=between(u["i"], t["o"]),
+            left_out=between(t["a"], u["o"]) + between(t["i"], u["a"]),
         )

@@ -12,14 +12,16 @@
 //   U_T = k*T/q, T from $temperature
 //   gm = I/(n*U_T) * 2/(1 + sqrt(1 + 4*I/I_spec))                   n, I_spec for M1 and M2
 //   node A:  gm1*(vO - vin) = s*Ca*(vA - vO) + s*CA0*vA + gA*vA + s*Cgd1*(vA - vin)
-//   node O:  gm1*(vO - vin) + gm2*vA + s*Ca*(vO - vA) + s*Cb*vO + s*Cgs1*(vO - vin) = 0
-// With CA0 = gA = Cgs1 = Cgd1 = 0 and I << I_spec this is the header's
+//   node O:  gm1*(vO - vin) + gm2*vA + s*Ca*(vO - vA) + s*Cb*vO + s*Cgs1*(vO - vin)
+//            + s*Cn*(vO + vin) = 0
+// With CA0 = gA = Cgs1 = Cgd1 = Cn = 0 and I << I_spec this is the header's
 //   H(s) = vO/vin = 1/(1 + s*Ca/gm1 + s^2*Ca*Cb/(gm1*gm2)).
 // The added terms, each taken from a block run by the model bench: the moderate-inversion
 // factor of gm (gm/I falls as the code raises I), CA0 (A to ground: wiring and the coupling to
 // the other side's A), gA (the unit sink's output conductance at A), Cgs1 and Cgd1 (the
 // follower's gate capacitance to O, its source and well, and to A, its drain: the input's
-// feedforward). Left out: M1's own output conductance (its well is its source) and the
+// feedforward), Cn (the neutraliser's gate capacitance, from the other side's input, -vin, to
+// O: it cancels most of the feedforward, design review R14). Left out: M1's own output conductance (its well is its source) and the
 // conductance at O (the top sources and M2), both small against gm1 in this cell, and any
 // body effect of M1 (the model holds its well at its source).
 //
@@ -51,13 +53,15 @@ module thetasf_biquad(inp, inn, outp, outn);
     parameter real n2 = 1.5 from [0.5:inf);
     parameter real Is2 = 1 from (0:inf);
     // a half circuit's capacitances: A to O (Ca), O to ground in differential mode with the
-    // load (Cb), A to ground (CA0), the follower's gate to O (Cgs1) and to A (Cgd1);
+    // load (Cb), A to ground (CA0), the follower's gate to O (Cgs1) and to A (Cgd1), the other
+// input to O (Cn: the neutraliser's gate);
     // the conductance from A to ground (gA)
     parameter real Ca = 16.4e-12 from (0:inf);
     parameter real Cb = 7.7e-12 from (0:inf);
     parameter real CA0 = 0 from [0:inf);
     parameter real Cgs1 = 0 from [0:inf);
     parameter real Cgd1 = 0 from [0:inf);
+    parameter real Cn = 0 from [0:inf);
     parameter real gA = 0 from [0:inf);
     // output common mode over the input's (the follower's V_SG)
     parameter real vsg = 0.28;
@@ -76,9 +80,10 @@ module thetasf_biquad(inp, inn, outp, outn);
         // node A, currents leaving it: Ca, CA0, gA, Cgd1, less M1's drain current gm1*(vO - vin)
         I(a) <+ ddt(Ca*(V(a) - V(o))) + ddt(CA0*V(a)) + gA*V(a) + ddt(Cgd1*(V(a) - vin))
                 - gm1*(V(o) - vin);
-        // node O, currents leaving it: M1 (to A), M2 (to ground), Ca, Cb, Cgs1
+        // node O, currents leaving it: M1 (to A), M2 (to ground), Ca, Cb, Cgs1, Cn (to the
+        // other input, at -vin)
         I(o) <+ gm1*(V(o) - vin) + gm2*V(a) + ddt(Ca*(V(o) - V(a))) + ddt(Cb*V(o))
-                + ddt(Cgs1*(V(o) - vin));
+                + ddt(Cgs1*(V(o) - vin)) + ddt(Cn*(V(o) + vin));
         V(outp) <+ vicm + vsg + V(o);
         V(outn) <+ vicm + vsg - V(o);
     end

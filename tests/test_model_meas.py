@@ -103,6 +103,36 @@ def test_device_sets_and_wrapper():
     assert cell.external(cell.sets["n"]["m1"]) == ["an", "inn", "outn"]
 
 
+# The same cell with a neutraliser per side (gate on the other input, drain, source and well on
+# this side's output) and wiring from the other input to each output.
+BIQUAD_NEUT = BIQUAD.replace(".ends sf_biquad\n", """X10 outp inn outp outp sg13_lv_pmos w=24u l=2u ng=3
+X11 outn inp outn outn sg13_lv_pmos w=24u l=2u ng=3
+Cw11 inn outp 4f
+.ends sf_biquad
+""")
+
+
+def test_neutralisers():
+    assert nl.BiquadNetlist(BIQUAD).sets["p"]["neut"] == []
+    cell = nl.BiquadNetlist(BIQUAD_NEUT)
+    assert [m.name for m in cell.sets["p"]["neut"]] == ["x10"]
+    assert [m.name for m in cell.sets["n"]["neut"]] == ["x11"]
+    assert [m.name for m in cell.sets["p"]["m1"]] == ["x1"]          # the neutraliser is not M1
+    assert cell.external(cell.sets["p"]["neut"]) == ["inn", "outp"]
+    c = cell.caps("p", UNIT, 0.5e-12)
+    assert c["Cion"] == pytest.approx(4e-15)
+    assert c["Cio"] == pytest.approx(1e-14)
+    assert c["left_out"] == pytest.approx(3e-15)
+    assert cell.caps("n", UNIT, 0.5e-12)["Cion"] == pytest.approx(0.0)
+
+
+def test_neutraliser_on_its_own_input_fails():
+    # the slip of the planted fault: the gates on their own side's input
+    bad = BIQUAD_NEUT.replace("X10 outp inn outp outp", "X10 outp inp outp outp")
+    with pytest.raises(nl.NetlistError, match="neither a follower nor a neutraliser"):
+        nl.BiquadNetlist(bad)
+
+
 def test_missing_unit_value_fails():
     cell = nl.BiquadNetlist(BIQUAD)
     with pytest.raises(nl.NetlistError, match="no value"):
