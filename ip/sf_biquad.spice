@@ -8,7 +8,7 @@
 *   top PMOS source 2*I_F (XMT1p, XMT2p) from vdd into O;
 *   M1 (follower unit): source O, gate inp, drain A, bulk O;  unit sink of I_F at A (XMSp);
 *   M2 (NMOS feedback): drain O, gate A, source vss, carries the remaining I_F;
-*   Ca from A to O;  Cb at O = 2*Cd (Cd between outp and outn) + Cg (to vss) + load.
+*   Ca from A to O;  Cb at O = 2*Cd (Cd between outp and outn) + load (+ the neutraliser, below).
 * Node equations, small signal, gds neglected, i1 = gm1*(vO - vin) from O to A:
 *   A:  gm1*(vO - vin) = s*Ca*(vA - vO)            (the sink at A is a current source)
 *   O:  gm1*(vO - vin) + gm2*vA + s*Ca*(vO - vA) + s*Cb*vO = 0
@@ -24,13 +24,29 @@
 * Design (tt, I_F = 248 nA; measured op: I1 = 252 nA, I2 = 255 nA):
 *   gm1 = 7.56 uS, gm2 = I2/(n2*U_T) = 6.6 uS (gm2/gm1 = 0.87)
 *   Ca = 108 units cap_cmim 10u x 10u (151.6 fF each) = 16.37 pF per side
-*   Cb = 2*Cd + Cg + load = 2*3.49 pF (Cd: 23 units) + 0.15 pF (Cg: 1 unit) + 0.50 pF + 0.02 pF
-*      (bench load: 0.5 pF cap_cmim and a next-stage gate) = 7.66 pF;  C1/C2 = Ca/Cb = 2.14
+*   Cb = 2*Cd + load + Cn = 2*3.34 pF (Cd: 22 units) + 0.50 pF + 0.02 pF (bench load: 0.5 pF
+*      cap_cmim and a next-stage gate) + 0.19 pF (the neutraliser's gate, below) = 7.39 pF
 *   Cb/Ca set on the transistor bench (biquad_ac, at the I_F giving 100 kHz: 248 / 245.5 / 260 nA
 *   at tt / slow / fast) to Q = 0.714 (tt), 0.715 (slow), 0.700 (fast): centred in +-1.5 %;
-*   gA (unit-sink gds at A, 75 nS) lowers Q by about 0.5*gA/gm1 = 0.5 %.
-*   Cb is mostly differential: the common mode sees Cb_cm = Cg + load = 0.67 pF, so its Q is
-*   sqrt(0.67*gm1/(16.4*gm2)) = 0.22 (overdamped), and the MIM total stays 241 units (0.024 mm^2).
+*   gA (unit-sink gds at A, 75 nS) lowers Q by about 0.5*gA/gm1 = 0.5 %. The neutralisers (R14)
+*   raised biquad_ac's Q by 3.6 % (schematic, tt, 250 nA: 0.716 -> 0.742): their gate adds
+*   about 0.19 pF to Cb, and the feedthrough they cancel had put a pair of zeros near 0.6 MHz that
+*   flattened |H| near f0. Cb re-centred by 0.45 pF: Cg (1 unit to vss a side) and one Cd unit
+*   made dummies: Q 0.721 (schematic, tt); extracted 0.728 / 0.726 / 0.717 at tt / slow / fast
+*   (before R14: 0.723 / 0.723 / 0.710).
+*   Cb is mostly differential: the common mode sees Cb_cm = load = 0.52 pF, so its Q is
+*   sqrt(0.52*gm1/(16.4*gm2)) = 0.19 (overdamped); 238 MIM units active (0.024 mm^2).
+* Stopband (design review R14): M1's gate capacitance (Cgs1 + Cgd1, 0.21 pF at tt) carries the
+*   input to O against Cb + CA0: a floor of -32.5 dB from 5 to 30 MHz (extracted, tt). Per side a
+*   neutraliser XMN, a PMOS of M1's finger (8u x 2u) with its gate on the OTHER input and its
+*   drain, source and well on THIS side's output, injects the opposite current. Sized on the
+*   stopband bench (benches/stopband.sp, the whole circuit at the code nearest 100 kHz, schematic,
+*   tt), worst attenuation from 1 to 30 MHz below the DC gain: no neutraliser 32.4 dB (extracted);
+*   2 fingers (16u) 40.3 dB (under-cancelled: floor 40.4 dB at 10 MHz); 3 fingers (24u) 43.3 dB
+*   (at 1 MHz; >= 53.4 dB from 3 to 30 MHz); 4 fingers (32u, M1's whole width) 37.0 dB
+*   (over-cancelled: M1's Cgd goes to A, not to O). 3 fingers kept: drawn and extracted 43.1 /
+*   42.4 / 43.5 dB at tt / slow / fast, >= 50 dB from 3 to 100 MHz. A slight under-cancellation
+*   leaves a zero pair above 1 MHz that deepens the response there.
 * M2, 8 x (W=4u ng=4 L=0.2u) in series: a single long NMOS in weak inversion has V_GS = 0.13 V at
 *   ff/70 C, below the unit sink's V_dsat (0.17 V at ff): the sink at A would leave saturation
 *   (its gds triples; Q -5 %). A long device in moderate inversion (W=1u L=8u, V_GS = V_nbias) keeps
@@ -320,28 +336,28 @@ XCAn106 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 10
 XCAn107 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 XCAn108 an outn cap_cmim w=10u l=10u  $ Ca unit: 10u x 10u MIM, the one unit; 108 units (16.37 pF): Ca = gm1/(w0*Q)
 * --- Cb, differential part: counts twice per side ---
-XCD1 outp outn cap_cmim w=10u l=10u  $ Cd: 23 units
-XCD2 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD3 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD4 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD5 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD6 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD7 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD8 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD9 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD10 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD11 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD12 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD13 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD14 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD15 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD16 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD17 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD18 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD19 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD20 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD21 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
-XCD22 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 23 units, counted twice in Cb
+XCD1 outp outn cap_cmim w=10u l=10u  $ Cd: 22 units
+XCD2 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD3 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD4 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD5 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD6 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD7 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD8 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD9 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD10 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD11 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD12 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD13 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD14 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD15 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD16 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD17 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD18 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD19 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD20 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD21 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
+XCD22 outp outn cap_cmim w=10u l=10u  $ Cd unit: 10u x 10u MIM, the one unit; 22 units, counted twice in Cb
 * --- neutralisation of the follower's gate feedthrough (design review R14): per side a dummy of
 * M1 (the same 8u x 2u finger, own n-well) with its gate on the OTHER input and its source, drain
 * and well on THIS side's output, so that it injects into O the opposite of what M1's gate

@@ -166,14 +166,15 @@ def write(ly, cell, outdir):
 #   right half is the left half mirrored with p and n exchanged, and within the left half the p
 #   and n columns have equal sums of x (also with the 4 um extra space, G_X, at each p/n boundary,
 #   placed mirror-symmetrically): the centroids of Ca_p and Ca_n are both at x = 0, so a linear
-#   gradient in x changes neither. Cd (23 units) is the centre column (9) and rows 1..7 of the two
-#   next columns (7 + 7): its centroid is the array's centre too, so a linear gradient in x or y
-#   leaves Ca/Cb unchanged on both sides. Cg_p and Cg_n (1 unit each) sit at (-1, 8) and (+1, 8),
-#   mirrored: a y gradient moves both alike; an x gradient moves them oppositely by one pitch
-#   (12 um), which changes Cb_p against Cb_n by 2 x 0.15/7.66 of it (2 ppm at 1 %/mm).
+#   gradient in x changes neither. Cd (22 units) is rows 0..7 of the centre column (8) and rows
+#   1..7 of the two next columns (7 + 7): its centroid is the array's centre in x, and 0.18 of a
+#   pitch (2.2 um) below Ca's in y, so a linear gradient of 1 %/mm in y changes Cd against Ca by
+#   22 ppm (before, with 23 units, it cancelled).
 #   Dummies: the ring (vss, plates merged); the top row's dummies are shorted to their column's A
 #   (its top plate runs through them to the channel), (0, 9) and (-1, 9) to outp, (1, 9) to outn;
-#   (-1, 0) and (1, 0) inside the array are vss. Shorted dummies leave the LVS match.
+#   (-1, 0) and (1, 0) inside the array are vss; (0, 8) and (-1, 8) are shorted to outp, (1, 8) to
+#   outn, their bottom plates joined to the dummy above them (Cg_p, Cg_n and one Cd unit until the
+#   neutralisers of design review R14 re-centred Cb). Shorted dummies leave the LVS match.
 #   The columns come in groups of three and six (not p n n p ...) and the p/n boundaries have G_X of
 #   extra space: the side coupling of the thick TopMetal1 plates is about 0.1 fF/um, and the finer
 #   pattern gave 142 fF from ap to an and 147 fF from outp to outn (extraction, first cut); this
@@ -189,6 +190,12 @@ def write(ly, cell, outdir):
 #   The centroids coincide (x = 0): a linear x gradient cancels; all sit at one y, so a linear y
 #   gradient moves both alike. Each well is tied to its own source (outp, outn) by an ntap1 strip
 #   on the source stripes; the wells are 4 um apart (different nets).
+# - The neutralisers MNn and MNp (design review R14; three of M1's 8u x 2u fingers each, own
+#   n-well on their output): MNn (gate inp, on outn) | M1p | M1n | M1p | MNp (gate inn, on outp),
+#   in M1's row, mirrored about x = 0, each beside an outer half of M1p, 4 um from it. The
+#   differential feedthrough goes as (C_M1p + C_M1n) - (C_MNp + C_MNn): the neutralisers' pair
+#   has its centroid on M1's (x = 0) and all sit at one y, so a linear gradient of the gate
+#   capacitance in x or y cancels in it; it moves C_MNp against C_MNn, which is common mode.
 # - Top sources: MPB MT1p MT1n MPD MT2n MT2p MQ in one n-well at vdd: MT1p/MT2p and MT1n/MT2n
 #   both have their centroid on MPD, the reference: a linear x gradient cancels in each side's 2:1
 #   mirror; one y for all.
