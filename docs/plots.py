@@ -70,22 +70,46 @@ def savefig(fig, name: str) -> None:
     print(f"wrote docs/{name}")
 
 
+def stopband_ac(path: str) -> tuple[np.ndarray, np.ndarray]:
+    """The stopband bench's response file: frequency (Hz) and |H| (dB), one line a point."""
+    try:
+        data = np.loadtxt(need(path), skiprows=1)
+    except ValueError as exc:
+        raise SystemExit(f"plots: {path}: {exc}") from None
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 10:
+        raise SystemExit(f"plots: {path} holds no response")
+    return data[:, 0], data[:, 1]
+
+
+def stopband_code(path: str) -> int:
+    """The code that the stopband bench used, from its run log ('code = N', once)."""
+    with open(need(path)) as fh:
+        m = re.findall(r"^code = (\d+)\s*$", fh.read(), re.M)
+    if len(m) != 1:
+        raise SystemExit(f"plots: {path} prints the code {len(m)} times, not once")
+    return int(m[0])
+
+
 def fig_response(out: str) -> None:
-    """Differential gain after calibration at each corner (filter pass 2, the calibrated code)
-    against the uncalibrated filter (code 64, the model bench's transistor run)."""
+    """Differential gain at each corner from 1 kHz to 100 MHz, down to the stopband's floor (the
+    stopband bench: the whole circuit at the code nearest 100 kHz), against the uncalibrated
+    filter (code 64, the model bench's transistor run, to 1 MHz)."""
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    lo = 0.0
     for c in CORNERS:
-        p = raw(os.path.join(out, "spec", "filter", c, "pass2_ac.raw"))
-        f = np.real(p["frequency"])
-        g = 20 * np.log10(np.abs(p["v(outp)"] - p["v(outn)"]))
-        ax.semilogx(f, g, color=COLOURS[c], label=f"{c}, after calibration")
+        d = os.path.join(out, "spec", "stopband", c)
+        f, g = stopband_ac(os.path.join(d, "stopband_ac.txt"))
+        code = stopband_code(os.path.join(d, "run.log"))
+        ax.semilogx(f, g, color=COLOURS[c], label=f"{c}, code {code} (nearest 100 kHz)")
+        lo = min(lo, float(np.min(g)))
         m = model_csv(os.path.join(out, "spec", "model", c, MODEL_AC_CSV))
         ax.semilogx(m["f_hz"], m["mag_db_c64"], color=COLOURS[c], ls="--",
                     label=f"{c}, code 64 (before calibration)")
     ax.axhline(-3, color="grey", lw=0.6)
+    ax.axhline(-40, color="grey", lw=0.6, ls=":")
     ax.axvline(100e3, color="grey", lw=0.6)
-    ax.set_xlim(1e3, 1e6)
-    ax.set_ylim(-40, 3)
+    ax.set_xlim(1e3, 1e8)
+    ax.set_ylim(10 * math.floor(lo / 10) - 5, 3)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
     ax.grid(True, which="both", lw=0.3)

@@ -32,6 +32,23 @@ Attempts at a limit that is still missed are recorded with their figures under "
    M2): Q = 0.714/0.715/0.700 at tt/slow/fast, +-0.2 % over vdd; cost 0.24 uA and 6 uVrms.
 5. **Cascode headroom at ss/0 C/1.14 V** was 44 mV with W = 2 um mirror PMOS units. Fix:
    W = 3 um: 74 mV.
+6. **The stopband floored at -32.5 dB (design review R14).** The follower's gate capacitance
+   (0.21 pF at tt) carries the input to O against Cb + CA0: worst attenuation from 1 to 30 MHz
+   32.4 dB below the DC gain (`stopband`, extracted, tt, code 52, on a81e6b8, before the
+   fix). Fix: per side a neutraliser, a PMOS of M1's 8u x 2u finger with its gate on the other
+   input and drain, source and well on this side's output. Attempts (`stopband`, schematic, tt,
+   the code nearest 100 kHz): 2 fingers (16u) 40.3 dB, under-cancelled (floor 40.4 dB at
+   10 MHz); 4 fingers (32u, M1's width) 37.0 dB, over-cancelled (at 1 MHz: M1's Cgd goes to A,
+   not to O); 3 fingers (24u) 43.3 dB (at 1 MHz; >= 53.4 dB from 3 to 30 MHz), kept (branch
+   wt-stopband). Drawn and extracted (0f38553): 43.1 / 42.4 / 43.5 dB at tt / slow / fast (1 to 100 MHz the same, the worst at
+   1 MHz).
+7. **The neutralisers raised Q.** `biquad_ac` (tt, 250 nA) went from Q 0.716 to 0.742 on the
+   schematic (0.723 to 0.748 extracted): their gate adds about 0.19 pF to Cb, and the cancelled
+   feedthrough had put a pair of zeros near 0.6 MHz that flattened |H| near f0. Fix: Cb less
+   0.45 pF: Cg (1 unit to vss a side) and one Cd unit made shorted dummies: Q 0.721 (schematic,
+   tt), 0.728 / 0.726 / 0.717 extracted at tt / slow / fast (0.723 / 0.723 / 0.710 before R14).
+   The cut-off at a given I_F still rose about 2.3 % (the flattening is gone): `cal` at tt gave
+   code 52, 101.59 kHz (99.27 kHz before); C_sc (13 units, a unit 7.7 %) is left as it is.
 
 ## cs_dac7 and bias
 
