@@ -48,9 +48,9 @@ Attempts at a limit that is still missed are recorded with their figures under "
    0.45 pF: Cg (1 unit to vss a side) and one Cd unit made shorted dummies: Q 0.721 (schematic,
    tt), 0.728 / 0.726 / 0.717 extracted at tt / slow / fast (0.723 / 0.723 / 0.710 before R14).
    The cut-off at a given I_F still rose about 2.3 % (the flattening is gone; it goes as
-   gm1/Ca, which Cb does not set): `cal` (extracted sf_biquad, the circuit of 0f38553, branch wt-stopband)
-   gave 101.59 / 103.32 / 102.47 kHz at tt / slow / fast (codes 52 / 83 / 37), against
-   99.27 / 101.10 / 99.98 kHz before. C_sc is left at 13 units: one unit is 7.7 % of the
+   gm1/Ca, which Cb does not set): `cal` (extracted sf_biquad, the circuit of 0f38553, branch
+   wt-stopband) gave 101.59 / 103.32 / 102.47 kHz at tt / slow / fast (codes 52 / 83 / 37),
+   against 99.27 / 101.10 / 99.98 kHz before. C_sc is left at 13 units: one unit is 7.7 % of the
    cut-off, and 12 would put tt near 93.8 kHz.
 
 ## cs_dac7 and bias
