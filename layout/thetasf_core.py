@@ -166,14 +166,15 @@ def write(ly, cell, outdir):
 #   right half is the left half mirrored with p and n exchanged, and within the left half the p
 #   and n columns have equal sums of x (also with the 4 um extra space, G_X, at each p/n boundary,
 #   placed mirror-symmetrically): the centroids of Ca_p and Ca_n are both at x = 0, so a linear
-#   gradient in x changes neither. Cd (23 units) is the centre column (9) and rows 1..7 of the two
-#   next columns (7 + 7): its centroid is the array's centre too, so a linear gradient in x or y
-#   leaves Ca/Cb unchanged on both sides. Cg_p and Cg_n (1 unit each) sit at (-1, 8) and (+1, 8),
-#   mirrored: a y gradient moves both alike; an x gradient moves them oppositely by one pitch
-#   (12 um), which changes Cb_p against Cb_n by 2 x 0.15/7.66 of it (2 ppm at 1 %/mm).
+#   gradient in x changes neither. Cd (22 units) is rows 0..7 of the centre column (8) and rows
+#   1..7 of the two next columns (7 + 7): its centroid is the array's centre in x, and 0.18 of a
+#   pitch (2.2 um) below Ca's in y, so a linear gradient of 1 %/mm in y changes Cd against Ca by
+#   22 ppm (before, with 23 units, it cancelled).
 #   Dummies: the ring (vss, plates merged); the top row's dummies are shorted to their column's A
 #   (its top plate runs through them to the channel), (0, 9) and (-1, 9) to outp, (1, 9) to outn;
-#   (-1, 0) and (1, 0) inside the array are vss. Shorted dummies leave the LVS match.
+#   (-1, 0) and (1, 0) inside the array are vss; (0, 8) and (-1, 8) are shorted to outp, (1, 8) to
+#   outn, their bottom plates joined to the dummy above them (Cg_p, Cg_n and one Cd unit until the
+#   neutralisers of design review R14 re-centred Cb). Shorted dummies leave the LVS match.
 #   The columns come in groups of three and six (not p n n p ...) and the p/n boundaries have G_X of
 #   extra space: the side coupling of the thick TopMetal1 plates is about 0.1 fF/um, and the finer
 #   pattern gave 142 fF from ap to an and 147 fF from outp to outn (extraction, first cut); this
@@ -189,6 +190,12 @@ def write(ly, cell, outdir):
 #   The centroids coincide (x = 0): a linear x gradient cancels; all sit at one y, so a linear y
 #   gradient moves both alike. Each well is tied to its own source (outp, outn) by an ntap1 strip
 #   on the source stripes; the wells are 4 um apart (different nets).
+# - The neutralisers MNn and MNp (design review R14; three of M1's 8u x 2u fingers each, own
+#   n-well on their output): MNn (gate inp, on outn) | M1p | M1n | M1p | MNp (gate inn, on outp),
+#   in M1's row, mirrored about x = 0, each beside an outer half of M1p, 4 um from it. The
+#   differential feedthrough goes as (C_M1p + C_M1n) - (C_MNp + C_MNn): the neutralisers' pair
+#   has its centroid on M1's (x = 0) and all sit at one y, so a linear gradient of the gate
+#   capacitance in x or y cancels in it; it moves C_MNp against C_MNn, which is common mode.
 # - Top sources: MPB MT1p MT1n MPD MT2n MT2p MQ in one n-well at vdd: MT1p/MT2p and MT1n/MT2n
 #   both have their centroid on MPD, the reference: a linear x gradient cancels in each side's 2:1
 #   mirror; one y for all.
@@ -369,21 +376,23 @@ def draw_sf_biquad(ly):
         track_x["ap" if p else "an"].append(X(c) + 2.5)
         m4_line(X(c) - 3.0, y_row8, "outp" if p else "outn")
     # Cd block (columns -1..1), Cg_p at (-1, 8), Cg_n at (1, 8), inner dummies at (+-1, 0)
+    y_row7 = _mim_ll(0, 7)[1] + 5.0
     tm1(0, 0, 9)
-    m5(0, 0, 8)
+    m5(0, 0, 7)
+    m5(0, 8, 9)                                     # (0, 8): a dummy, its bottom plate on its top's net (outp)
     stub(0, 135.0)
     m4_line(2.5, 132.2, "outp")                     # Cd top plates (their dummy tie)
-    m4_line(-3.0, y_row8, "outn")
+    m4_line(-3.0, y_row7, "outn")                   # Cd bottom plates
     tm1(-1, 1, 9)
     m5(-1, 1, 7)
+    m5(-1, 8, 9)                                    # (-1, 8): a dummy on outp (Cg_p until R14)
     stub(-1, 135.0)
-    m4_line(-15.0, y_row8, "vss")                  # Cg_p bottom plate
     tm1(1, 1, 7)
     m5(1, 1, 7)
-    tm1(1, 8, 9)                                    # Cg_n top plate and its dummy: outn
+    tm1(1, 8, 9)                                    # (1, 8) and its top dummy: outn
+    m5(1, 8, 9)                                     # (1, 8): a dummy on outn (Cg_n until R14)
     stub(1, 135.0)
     m4_line(14.5, 132.2, "outn")
-    m4_line(9.0, y_row8, "vss")                     # Cg_n bottom plate
     for r in range(1, 8):
         yc = _mim_ll(0, r)[1] + 5.0
         for s in (-1, 1):
@@ -443,8 +452,22 @@ def _devices(d, drops):
         drops.append(("a" + s, m["t1"][0], m["bar1"], "Metal4"))
         _ntap_well(d, [m], [(x, m["y1"]) for x in m["t0"]], m["y1"] + 1.0)
 
+    # ---- the neutralisers (design review R14), one either side of the M1 row, mirrored about
+    # x = 0: MNn (gate inp, on outn) left of M1p's left half, MNp (gate inn, on outp) right of its
+    # right half; each W=24u ng=3 (three of M1's 8u x 2u fingers) in an n-well of its own, 4 um
+    # from M1's. Source, drain and well are one net: every stripe is joined to the tap strip.
+    for s, g, x0 in (("n", "inp", -15.77 - 4.0 - 0.6 - 7.44), ("p", "inn", 15.77 + 4.0 + 0.6)):
+        m = mos(d, "pmos", x0, y, 24, 2, 3)
+        gate_bar(d, m, top=False)
+        drops.append((g, m["fingers"][0][0] + 1.0, m["gy"], "Metal1"))
+        yb = m["y0"] + 0.25 * m["fw"]
+        d.via(m["t0"][0], yb, "Metal1", "Metal2")
+        drops.append(("out" + s, m["t0"][0], yb, "Metal2"))
+        _ntap_well(d, [m], [(x, m["y1"]) for x in m["t0"] + m["t1"]], m["y1"] + 1.0)
+    x_m1_lo, x_m1_hi = -15.77 - 4.0 - 8.64, 15.77 + 4.0 + 8.64     # the row's outer well edges
+
     # ---- left of M1: NMOS unit sinks (MB, MSp, MR, MSn), M2p and M2n chains, one ptap strip
-    x = -15.77 - 3.0 - (7 * 3.4 + 2.62)
+    x = x_m1_lo - 3.0 - (7 * 3.4 + 2.62)
     chains = {}
     for side in ("n", "p"):
         segs = [mos(d, "nmos", x + 3.4 * k, y, 4, 0.2, 4) for k in range(8)]
@@ -486,7 +509,7 @@ def _devices(d, drops):
     _ptap(d, sk[0]["x0"], x_chain_hi, vss_stripes, y + 3.0)
 
     # ---- right of M1: PMOS mirror (MPB MT1p MT1n MPD MT2n MT2p MQ) in one vdd well
-    x = 15.77 + 4.0 + 0.6
+    x = x_m1_hi + 4.0 + 0.6
     pm_ = []
     for name, w, gn, dn in (("pb", 3, "pmb", "pmb"), ("t1p", 3, "pm", "outp"), ("t1n", 3, "pm", "outn"),
                             ("pd", 3, "pm", "pm"), ("t2n", 3, "pm", "outn"), ("t2p", 3, "pm", "outp"),
