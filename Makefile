@@ -13,7 +13,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
-.PHONY: check demo restart-run clock-gap-run crossings mc deps cosim layout pex lvs-klayout views test signoff pending clean model datasheet flow logic-bench
+.PHONY: check demo restart-run clock-gap-run crossings hot-seeds mc deps cosim layout pex lvs-klayout views test signoff pending clean model datasheet flow logic-bench
 
 check: deps cosim layout pex lvs-klayout model signoff pending test
 
@@ -124,18 +124,25 @@ clock-gap-run: deps cosim pex
 
 # Crossings of the specification's ranges (outside CI): each block's shortest bench and `cal`
 # at corners that cross the locked ones (crossings/thetasf_crossings.toml), ibias at 80 and
-# 120 nA where the bench takes it (dac, bias_op, cal; the others are fed by bench currents);
-# the block benches first, then the cal runs (the DAC's range first). Five runs, each in its
-# own folder; then one table, build/crossings/table.md, from their values.csv. Fails if a run
-# failed; a missed row is shown in the table. 10 cal runs and 6 replica runs; XJ runs at a time
-# (2 by default, for a two-core machine).
+# 120 nA where the bench takes it (dac, bias_op, cal; the others are fed by bench currents), and
+# the skew crossings (design review R16: sf and fs MOS at the hot, 80 nA, wcs end and the cold,
+# 120 nA, bcs end, each at 1.14 and 1.32 V). The code's sigma at every cal point (design review
+# R15): `mirrors` with MIR_SAMPLES fixed-seed samples there and `offset` (the comparator) with
+# as many at tt. The cal runs last, those that push the code furthest first (the skew and the
+# DAC range's ends). Each run in its own folder; then one table, build/crossings/table.md, from
+# their values.csv, with each code's 3 sigma margins to both ends of 0..127 (crossings/table.py).
+# Fails if a run failed, a margin is under 3 sigma or a cut-off outside 94..106 kHz; a missed
+# row is shown in the table. 18 cal runs; XJ runs at a time (2 by default, for a two-core machine).
 XCFG   := crossings/thetasf_crossings.toml
 XOUT   := build/crossings
 XJ     ?= 2
 XSIM   := signoff sim $(XCFG) --samples 0 -j $(XJ)
 XING   := ss_hv,ff_lv,ss_bcs,ff_wcs
+XSKEW  := sf_hot_lv,sf_hot_hv,fs_hot_lv,fs_hot_hv,sf_cold_lv,sf_cold_hv,fs_cold_lv,fs_cold_hv
 XIB    := --at ibias=80e-9,120e-9
-XRUNS  := ibias fixed dac_range dac_range-cal cal
+MIR_SAMPLES ?= 20
+XMIR   := signoff sim $(XCFG) mirrors --samples $(MIR_SAMPLES) --schematic -j $(XJ)
+XRUNS  := ibias fixed dac_range skew skew-cal dac_range-cal cal
 crossings: deps cosim pex
 	mkdir -p $(XOUT)
 	@echo "== dac bias_op at $(XING), ibias 80 and 120 nA"
@@ -145,11 +152,31 @@ crossings: deps cosim pex
 	@echo "== every block bench at dac_hi, dac_lo"
 	-$(XSIM) dac bias_op biquad_window biquad_ac replica comparator --corner dac_hi,dac_lo \
 	  --out $(XOUT)/dac_range > $(XOUT)/dac_range.log 2>&1
+	@echo "== dac bias_op at $(XSKEW)"
+	-$(XSIM) dac bias_op --corner $(XSKEW) --out $(XOUT)/skew > $(XOUT)/skew.log 2>&1
+	@echo "== mirrors, $(MIR_SAMPLES) samples, at every cal point; offset, $(MIR_SAMPLES) samples, at tt"
+	-$(XMIR) --corner $(XING) $(XIB) --out $(XOUT)/mirrors_ibias > $(XOUT)/mirrors_ibias.log 2>&1
+	-$(XMIR) --corner dac_hi,dac_lo,$(XSKEW) --out $(XOUT)/mirrors > $(XOUT)/mirrors.log 2>&1
+	-signoff sim $(XCFG) offset --corner tt --samples $(MIR_SAMPLES) -j $(XJ) --out $(XOUT)/offset > $(XOUT)/offset.log 2>&1
+	@echo "== cal at $(XSKEW)"
+	-$(XSIM) cal --corner $(XSKEW) --out $(XOUT)/skew-cal > $(XOUT)/skew-cal.log 2>&1
 	@echo "== cal at dac_hi, dac_lo"
 	-$(XSIM) cal --corner dac_hi,dac_lo --out $(XOUT)/dac_range-cal > $(XOUT)/dac_range-cal.log 2>&1
 	@echo "== cal at $(XING), ibias 80 and 120 nA"
 	-$(XSIM) cal --corner $(XING) $(XIB) --out $(XOUT)/cal > $(XOUT)/cal.log 2>&1
-	$(PY) crossings/table.py $(XOUT) $(XRUNS)
+	$(PY) crossings/table.py $(XOUT) $(XRUNS) --offset offset --mirrors mirrors,mirrors_ibias
+
+# `cal` with 8 fixed seeds (draw HOT_SEED: HOT_SEED*10000 + 1..8) at the hottest, lowest-bias
+# crossing, the one whose code is highest (HOT; design review R15); every sample's code, cut-off
+# and range flag, each within 94..106 kHz (crossings/seeds.py; fails on a miss or a failed
+# sample). MC_J runs at a time.
+HOT      ?= sf_hot_lv
+HOT_SEED ?= 2
+hot-seeds: deps cosim pex
+	mkdir -p $(XOUT)
+	-signoff sim $(XCFG) cal --corner $(HOT) --samples 8 --seed $(HOT_SEED) -j $(MC_J) \
+	  --out $(XOUT)/hot_seeds > $(XOUT)/hot_seeds.log 2>&1
+	$(PY) crossings/seeds.py $(XOUT)/hot_seeds 8
 
 # Mismatch run (outside CI): `cal` at tt, MC_SAMPLES fixed-seed samples of draw MC_SEED (signoff
 # seeds sample i of draw K with K*10000 + i: draw 1 is 10001..10024, CI's draw 0 is 1..8), and

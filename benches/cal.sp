@@ -1,7 +1,7 @@
 thetasf cal: the whole circuit on transistors with the search logic acting
 * en rises at 5 us; the logic (thetasf_sar, Verilator through d_cosim) calibrates; after done
 * a nine-tone input (20 kHz grid) gives the -3 dB point (benches/cal_post.py), the supply
-* current is averaged over the same window.
+* current is averaged over the same window, and the logic's range flag (rail) is read there.
 .include benches/fixture.spice
 .include ip/thetasf.spice
 
@@ -30,13 +30,14 @@ Xbclk clk clks vddb 0 sg13g2_buf_1
 Ven ens 0 PWL(0 0 {ten} 0 {ten+2n} {vdd} {tdrop} {vdd} {tdrop+2n} 0 {tdrop+0.5u} 0 {tdrop+0.502u} {vdd})
 Xben en ens vddb 0 sg13g2_buf_1
 
-* the search logic: one input vector {clk en cmp}, one output vector, MSB first
+* the search logic: one input vector {clk en cmp}, one output vector, MSB first; rail, the range
+* flag (high with done when the search ended at code 0 or 127), goes to the bench alone
 aad [clk en cmp] [d_clk d_en d_cmp] tb_adc
 .model tb_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-asar [d_clk d_en d_cmp] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe] sar
+asar [d_clk d_en d_cmp] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail] sar
 .model sar d_cosim simulation="$ROOT/build/cosim/thetasf_sar_cosim.so"
-ada [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe]
-+ [code6 code5 code4 code3 code2 code1 code0 done en_cal strobe] tb_dac
+ada [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail]
++ [code6 code5 code4 code3 code2 code1 code0 done en_cal strobe rail] tb_dac
 .model tb_dac dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * input: nine tones (20 kHz grid) around 0.40 V, through 10 kOhm per side
@@ -66,7 +67,7 @@ Xln outn 0 tb_load
 * run moves by at most 36 uV (0.03 LSB; the failure notes, section Simulation).
 .options method=gear chgtol=1e-13
 .save v(inp) v(inn) v(outp) v(outn) v(en) v(done) v(code6) v(code5) v(code4) v(code3)
-+ v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.dn) v(xip.nbias)
++ v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.dn) v(xip.nbias) v(rail)
 .control
 set num_threads=1
 tran 100n $&tstop_c

@@ -1,6 +1,7 @@
 """Post script of the cal bench: the -3 dB point, the supply current and the code, after done.
 
-Reads cal.raw (written by benches/cal.sp) in $SIGNOFF_DIR and prints fc_khz, idd_ua, code.
+Reads cal.raw (written by benches/cal.sp) in $SIGNOFF_DIR and prints fc_khz, idd_ua, code and
+range_flag (the logic's rail output in the window: 1 when the search ended at code 0 or 127).
 Exits non-zero, printing nothing, when the run cannot give them.
 """
 
@@ -36,11 +37,17 @@ def main() -> int:
     codes = sum((b > vdd / 2).astype(int) << i for i, b in enumerate(bits))
     if codes.min() != codes.max():
         raise fc.MeasureError("the code moved after done")
+    rail = plot["v(rail)"][sel] > vdd / 2
+    if rail.min() != rail.max():
+        raise fc.MeasureError("the range flag moved after done")
+    if bool(rail[0]) != (int(codes[0]) in (0, 127)):
+        raise fc.MeasureError(f"the range flag is {int(rail[0])} at code {int(codes[0])}")
     print(f"fc_khz = {fit.f3db / 1e3:.4f}")
     print(f"q_fit = {fit.q:.4f}")
     print(f"dc_gain_fit = {fit.k:.4f}")
     print(f"idd_ua = {idd * 1e6:.4f}")
     print(f"code = {int(codes[0])}")
+    print(f"range_flag = {int(rail[0])}")
     return 0
 
 

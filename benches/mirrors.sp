@@ -1,5 +1,5 @@
 mirrors: each copy of I_F over the nbias diode's current, for the mismatch ranking (design review R12)
-* The IP's blocks at a fixed code (code 50, done high: tt's calibrated state), en and en_cal high,
+* The IP's blocks at a fixed code (code 42, done high: about tt's calibrated state with N0 = 56), en and en_cal high,
 * clk held low; the SC resistor's DC equivalent, a bench resistor rsc (1/(f_clk*C_sc), C_sc =
 * 1.93 pF at tt) from vx to vref, so that sc_ref's copy of I_F, vx, vref and the replica sit near
 * their balance. One .op a sample; run with `signoff sim crossings/thetasf_crossings.toml mirrors
@@ -23,7 +23,16 @@ mirrors: each copy of I_F over the nbias diode's current, for the mismatch ranki
 * from XMPD and XMR); f_-3dB goes as f0*Q = gm1/Ca to first order, so I_2 moves Q, not f_c:
 *   q_p_pct, q_n_pct  -50*ln(I_2/I_1) on each side;  i2_i1_p, i2_i1_n  the ratios themselves
 * Ratios printed too: sink_p, sink_n, ref_top (XMR), sc_copy, rep1, repk (each over I_d).
-.param code=50 rsc=518k vicm=0.40
+* The DAC and bias (design review R15): I_F at the fixed code over the ibias pin's diode current,
+* split into the NMOS copy of the pin's diode (bias XMd against cs_dac7's XMcp) and the PMOS
+* reference against the unit sources (XMpr against the N0 + code + 1/2 units):
+*   dac_copy_pct  100*ln(I_cp/I_diode) (I_cp over its nominal: the copy ratio's systematic part
+*                 is left in, its sigma is the mismatch), dac_units_pct 100*ln(I_d/I_cp),
+*   dac_if_pct    their sum, 100*ln(I_d/I_diode): I_F's share at a fixed code
+*   code_pct      the code's shift in % of (N0 + code): the loop asks for fc_sc_pct + fc_rep_pct
+*                 more I_F (sc_ref's copy and the replica set the balance), the DAC gives
+*                 dac_if_pct more at each code: code_pct = fc_sc_pct + fc_rep_pct - dac_if_pct
+.param code=42 rsc=518k vicm=0.40
 .include benches/fixture.spice
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -69,6 +78,9 @@ let isc = abs(@n.xsc.xpo.nsg13_lv_pmos[ids])
 let ir1 = abs(@n.xrep.xpo1.nsg13_lv_pmos[ids])
 let irk = abs(@n.xrep.xpok.nsg13_lv_pmos[ids])
 let ir = i(vsc)
+let idio = @n.xbias.xmd.nsg13_lv_nmos[ids]
+let icp = @n.xdac.xmcp.nsg13_lv_nmos[ids]
+let ipr = abs(@n.xdac.xmpr.nsg13_lv_pmos[ids])
 let id_na = id*1e9
 let isc_chk = ir/isc
 let sink_p = i1p/id
@@ -88,6 +100,12 @@ let fc_rep_pct = 100*ln(erep/(1.287*ut*ln(64)))
 let fc_repcopy_pct = 100*ln(rep1/repk)/ln(64)
 let fc_mirrors_pct = fc_sink_pct + fc_sc_pct + fc_rep_pct
 let q_p_pct = -50*ln(i2_i1_p)
+let dac_copy_pct = 100*ln(icp/idio)
+let dac_units_pct = 100*ln(id/icp)
+let dac_if_pct = 100*ln(id/idio)
+let code_pct = fc_sc_pct + fc_rep_pct - dac_if_pct
+let idio_na = idio*1e9
+let ipr_icp = ipr/icp
 let q_n_pct = -50*ln(i2_i1_n)
 let vx_v = v(vx)
 let vref_v = v(vref)
@@ -112,6 +130,12 @@ echo "fc_rep_pct = $&fc_rep_pct"
 echo "fc_repcopy_pct = $&fc_repcopy_pct"
 echo "fc_mirrors_pct = $&fc_mirrors_pct"
 echo "q_p_pct = $&q_p_pct"
+echo "idio_na = $&idio_na"
+echo "ipr_icp = $&ipr_icp"
+echo "dac_copy_pct = $&dac_copy_pct"
+echo "dac_units_pct = $&dac_units_pct"
+echo "dac_if_pct = $&dac_if_pct"
+echo "code_pct = $&code_pct"
 echo "q_n_pct = $&q_n_pct"
 .endc
 .end

@@ -1,6 +1,22 @@
 """The crossings table: one line a crossing point, the block benches' figures beside it.
 
 Usage: python crossings/table.py OUT RUN [RUN ...]
+       python crossings/table.py OUT RUN [RUN ...] --offset OFFSET --mirrors MIRRORS[,MIRRORS...]
+
+With --offset and --mirrors (run names under OUT), a second table (design review R15): each crossing's calibrated code beside its
+3 sigma margin, in codes, to both ends of 0..127, and its cut-off against 94..106 kHz. The code's
+sigma at a crossing, in % of I_F, is computed from that crossing's own runs:
+  - OUT/MIRRORS/spec/mirrors/POINT_sample_*/run.log (the first MIRRORS run that holds the point): `code_pct` of benches/mirrors.sp at the
+    same point (crossing and ibias), one value a mismatch sample: the DAC and bias (I_F at a fixed
+    code) against what the loop asks for (sc_ref's copy and the replica); its sample sigma;
+  - OUT/OFFSET/spec/offset/*sample*/run.log: `fc_shift_pct` of benches/offset.sp (the comparator's
+    offset, which moves the balance, hence the code, as it moves the cut-off), at tt: its sample
+    sigma, added in quadrature (taken at tt alone: a transient a sample);
+and turned into codes with the DAC at the same point: sigma_codes = sigma_pct/100 * (N0 + code +
+1/2), N0 = I(code 0)/LSB from the dac bench's i_code0_na and lsb_na (rows x_dac_i0, x_dac_lsb).
+margin_lo = code/sigma_codes, margin_hi = (127 - code)/sigma_codes; a margin under 3 or a cut-off
+outside 94..106 kHz is bold and listed, and fails the target, as does a point with no mirrors
+samples (at least 8) or no dac figures.
 
 Reads OUT/RUN/spec/values.csv, which `signoff sim` leaves in each run folder, and the rows'
 limits from the configuration (crossings/thetasf_crossings.toml and what it includes). Writes
@@ -10,7 +26,9 @@ table (bold, and listed under it) and does not fail the target.
 """
 
 import csv
+import math
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -25,10 +43,13 @@ COLUMNS = [
     ("cal", "x_code", "code"),
     ("cal", "x_q_fit", "Q fit"),
     ("cal", "x_idd", "idd uA"),
+    ("cal", "x_range_flag", "rail"),
     ("dac", "dac_span_low", "span lo"),
     ("dac", "dac_span_high", "span hi"),
     ("dac", "x_dac_i48", "I48 nA"),
     ("dac", "x_dac_dnl", "DNL LSB"),
+    ("dac", "x_dac_i0", "I0 nA"),
+    ("dac", "x_dac_lsb", "LSB nA"),
     ("bias_op", "x_bias_vref", "vref V"),
     ("bias_op", "x_bias_nref", "nref V"),
     ("replica", "replica_sign_change", "sign ch."),
@@ -62,6 +83,40 @@ def read_config(path, seen=None):
     return rows
 
 
+FC_LOW, FC_HIGH = 94.0, 106.0   # the cut-off after calibration, kHz (issue 12's crossings)
+MARGIN_MIN = 3.0                # sigmas of the code to each end of 0..127
+MIN_SAMPLES = 8
+
+
+def figures_of(log):
+    """Every `name = number` line of a run.log, name -> float."""
+    found = {}
+    for m in re.finditer(r"^(\w+) = (\S+)$", Path(log).read_text(), re.M):
+        try:
+            found[m[1]] = float(m[2])
+        except ValueError:
+            pass
+    return found
+
+
+def sample_sigma(folder_glob_root, pattern, figure):
+    """Sample sigma of one figure over the run.logs of the sample folders that match; (sigma, n)."""
+    values = []
+    for log in sorted(Path(folder_glob_root).glob(pattern + "/run.log")):
+        found = figures_of(log)
+        if figure in found:
+            values.append(found[figure])
+    if len(values) < 2:
+        return None, len(values)
+    return statistics.stdev(values), len(values)
+
+
+def code_margins(code, n0, sigma_pct):
+    """(sigma in codes, margin to code 0 in sigmas, margin to code 127 in sigmas)."""
+    sigma_codes = sigma_pct / 100.0 * (n0 + code + 0.5)
+    return sigma_codes, code / sigma_codes, (127 - code) / sigma_codes
+
+
 def folder_name(where):
     """The run folder that signoff names after a point (its bench.outcome)."""
     return re.sub(r"[^\w.+-]", "_", where)
@@ -77,6 +132,19 @@ def point_of(where):
 
 
 def main(argv):
+    argv = list(argv)
+    margins = {}
+    for option in ("--offset", "--mirrors"):
+        if option in argv:
+            i = argv.index(option)
+            if i + 1 >= len(argv):
+                print(f"table: {option} takes a run name", file=sys.stderr)
+                return 2
+            margins[option[2:]] = argv[i + 1]
+            del argv[i:i + 2]
+    if margins and len(margins) != 2:
+        print("table: --offset and --mirrors go together", file=sys.stderr)
+        return 2
     out, runs = Path(argv[1]), argv[2:]
     limits = read_config(CONFIG)
     values = {}      # (crossing, ibias) -> row -> [(value, other conditions)]
@@ -153,6 +221,8 @@ def main(argv):
         lines.append(f"| {crossing} | {ibias or '-'} | " + " | ".join(cells) + " |")
     lines += ["", "Limits: " + "; ".join(f"{row} {limit_text(row)}" for _, row, _ in COLUMNS if limit_text(row)) + ".",
               "", "## Misses", ""] + (misses or ["none"])
+    if margins:
+        lines += margin_table(out, margins, values, keys, failed)
     if failed:
         lines += ["", "## Failed runs", ""] + [f"- {f}" for f in dict.fromkeys(failed)]
     text = "\n".join(lines) + "\n"
@@ -162,6 +232,70 @@ def main(argv):
         print(f"crossings: {len(dict.fromkeys(failed))} run(s) failed", file=sys.stderr)
         return 1
     return 0
+
+
+def margin_table(out, margins, values, keys, failed):
+    """The code's 3 sigma margins and the cut-off at every crossing with a cal run (R15)."""
+    mirror_runs = [out / run / "spec" / "mirrors" for run in margins["mirrors"].split(",")]
+    offset = out / margins["offset"] / "spec" / "offset"
+    cmp_sigma, cmp_n = sample_sigma(offset, "*sample*", "fc_shift_pct")
+    if cmp_sigma is None or cmp_n < MIN_SAMPLES:
+        failed.append(f"{margins['offset']}: {cmp_n} offset samples with fc_shift_pct in {offset} (at least {MIN_SAMPLES})")
+        cmp_sigma = None
+    lines = ["", "## The code's margins (design review R15)", "",
+             "sigma of the code in % of I_F: the DAC and bias against what the loop asks for (`mirrors`,",
+             "code_pct, mismatch samples at the same point) and the comparator's offset (`offset`,",
+             f"fc_shift_pct at tt: sigma {'%.3f' % cmp_sigma if cmp_sigma is not None else 'missing'} % over {cmp_n} samples) in quadrature; in codes",
+             "times N0 + code + 1/2, N0 = I0/LSB of the `dac` bench at the same point. Margins in sigmas",
+             f"to code 0 and to code 127 (at least {MARGIN_MIN:g}); cut-off {FC_LOW:g}..{FC_HIGH:g} kHz.",
+             "",
+             "| crossing | ibias nA | code | rail | fc kHz | N0 | mirrors samples | sigma % | sigma codes | to 0 (sigmas) | to 127 (sigmas) | 3 sigma codes lo..hi |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for crossing, ibias in keys:
+        got = values.get((crossing, ibias), {})
+        if "x_code" not in got:
+            continue
+        code = got["x_code"][0][0]
+        fc_khz = got.get("fc_cal", [(math.nan, "")])[0][0]
+        rail = got.get("x_range_flag", [(math.nan, "")])[0][0]
+        dac = values.get((crossing, ibias), {})
+        label = f"{crossing}{', ibias ' + ibias + ' nA' if ibias else ''}"
+        if "x_dac_i0" not in dac or "x_dac_lsb" not in dac:
+            failed.append(f"margins: {label}: no dac figures (x_dac_i0, x_dac_lsb) at this point")
+            continue
+        n0 = dac["x_dac_i0"][0][0] / dac["x_dac_lsb"][0][0]
+        point = folder_name(crossing + (f" ibias={float(ibias) * 1e-9:g}" if ibias else ""))
+        dac_sigma, n = None, 0
+        for mirrors in mirror_runs:
+            dac_sigma, n = sample_sigma(mirrors, f"{point}_sample_*", "code_pct")
+            if n:
+                break
+        if dac_sigma is None or n < MIN_SAMPLES or cmp_sigma is None:
+            failed.append(f"margins: {label}: {n} mirrors samples with code_pct "
+                          f"({', '.join(str(m) for m in mirror_runs)}: {point}_sample_*)")
+            continue
+        sigma_pct = math.hypot(dac_sigma, cmp_sigma)
+        sigma_codes, lo, hi = code_margins(code, n0, sigma_pct)
+        cells = [f"{code:.0f}", f"{rail:.0f}", f"{fc_khz:.2f}", f"{n0:.1f}", str(n), f"{sigma_pct:.2f}",
+                 f"{sigma_codes:.2f}", f"{lo:.1f}", f"{hi:.1f}",
+                 f"{code - 3 * sigma_codes:.1f}..{code + 3 * sigma_codes:.1f}"]
+        if lo < MARGIN_MIN:
+            cells[7] = f"**{cells[7]}**"
+            misses.append(f"- {label}: code {code:.0f} is {lo:.2f} sigma from code 0")
+        if hi < MARGIN_MIN:
+            cells[8] = f"**{cells[8]}**"
+            misses.append(f"- {label}: code {code:.0f} is {hi:.2f} sigma from code 127")
+        if not FC_LOW <= fc_khz <= FC_HIGH:
+            cells[2] = f"**{cells[2]}**"
+            misses.append(f"- {label}: cut-off {fc_khz:.2f} kHz outside {FC_LOW:g}..{FC_HIGH:g}")
+        if rail != 0:
+            cells[1] = f"**{cells[1]}**"
+            misses.append(f"- {label}: range flag {rail:.0f} (the search ended at an end of the range)")
+        lines.append(f"| {crossing} | {ibias or '-'} | " + " | ".join(cells) + " |")
+    lines += ["", "### Margin misses", ""] + (misses or ["none"])
+    failed.extend(m[2:] for m in misses)
+    return lines
 
 
 if __name__ == "__main__":

@@ -33,14 +33,14 @@ XMi2 enb en vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 * ibias diode, self-cascoded: 2 fingers of the DAC's copy device (bottom W=1u L=8u, top W=10u
 * L=1u, common gate = the pin), 50 nA each. The top device (W/L 10) holds the bottom's V_DS
 * at ~0.1 V here and in every copy, so a copy's drain voltage barely moves its current
-XMd xd ibias vss vss sg13_lv_nmos w=2u l=8u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u  $ bottom: 2 fingers of the 1u x 8u copy unit, 50 nA each
+XMd xd ibias vss vss sg13_lv_nmos w=2u l=32u ng=2 ad=0.68p as=0.68p pd=2.68u ps=2.68u  $ bottom: 2 fingers of the 1u x 8u copy unit, 50 nA each
 XMdc ibias ibias xd vss sg13_lv_nmos w=20u l=1u ng=2 ad=6.8p as=6.8p pd=20.68u ps=20.68u  $ top: 2 fingers W/L 10, bottom V_DS ~0.1 V
 * power-down: en low shorts the pin (ibias) to vss. Small W*L: with en low its gate (at vdd) tunnels several
 * nA/um^2 at ff/70 C (13 nA idle at fast with 0.5u x 4u); W/L 0.15 keeps its off-leakage out of ibias at 70 C
 XMoff ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15: off-leak out of ibias; small W*L: gate tunnels
 * vref branch: one finger copy (ibias/2), switched by en_cal
-XMc1 yc ibias vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one finger of the diode: ibias/2
-XMc1c c1 ibias yc vss sg13_lv_nmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ top: one W/L 10 finger, bottom V_DS ~0.1 V
+XMc1 yc ibias vss vss sg13_lv_nmos w=1u l=32u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one finger of the diode: ibias/2
+XMc1c c1 ibias yc vss sg13_lv_nmos w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u  $ top: W/L 2, small: its drain c1 swings 0 -> 0.9 V as en_cal closes XMcs (R16)
 XMcs pv en_cal c1 vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ L=4u as XMi1: off with en_cal low, a short L leaks
 * PMOS 1:8 mirror: diode 1 finger, output 8 equal fingers (accuracy irrelevant: vref is only a level)
 XMpv pv pv vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one finger: the 1 of the 1:8 mirror

@@ -1,6 +1,6 @@
 * cs_dac7: 7-bit current-steering DAC for the follower bias I_F, output into the nbias diode
 *
-* I_F = I_u*(N0 + code + 0.5*done), N0 = 66. Current steering (first reference, section 3: a
+* I_F = I_u*(N0 + code + 0.5*done), N0 = 56. Current steering (first reference, section 3: a
 * 7-bit current-steering DAC), here with PMOS unit sources steered by PMOS switch pairs either
 * into the nbias diode or to vss: every unit's drain sees nearly the same voltage whatever the
 * code, and the shared gate node pr gets no switching kick (a switched-off unit runs into vss).
@@ -8,30 +8,42 @@
 * 14 mV (fast, 70 C), below 4 U_T, so its current would follow its V_DS; the PMOS unit W=1u L=8u
 * sits at V_SG ~ 0.25 V, and PMOS matches better (A_VT 2.2 mV*um against 3.9).
 *
-* Chain: nref (bias: ibias into 2 self-cascoded NMOS fingers) -> XMcp/XMcpc, four such fingers:
-* 2*ibias -> PMOS reference diode XMpr (100 fingers) -> unit sources W=1u L=8u (fingers).
-* I_u = 2*ibias/100 (2.1 nA at tt); at code 48 I_F/ibias = 2.50 at tt (2.47 slow, 2.53 fast).
-* Why 2*ibias in the reference (first cut: ibias/2 into 25 fingers): pr carries the gates of
-* ~300 unit fingers (~10 pF) and starts at vdd (en low holds every unit off); at ibias/2 it
-* slewed ~25 us and nbias settled ~40 us after en, too late for the replica start-up row (40 us,
-* benches/startup.sp). Four times the current slews it four times faster for +0.15 uA.
-* THE ONE SIZE that sets I_F/ibias: XMpr's finger width (now 0.97 um; w = 100 x finger width,
-* ng=100): I_F/ibias is inversely proportional to it, 1 % per 10 nm of finger width.
-* N0 = 66 (not 70): the unit sink that reads nbias at a fixed V_DS (0.4 V in benches/dac.sp)
-* compresses the span by its output conductance (nbias moves 60 mV over the codes); with a copy at
-* the diode's own V_DS the DAC spans (N0..N0+127)/(N0+48) exactly. N0 = 66 gives 0.59..1.67 as read.
+* Chain: nref (bias: ibias into 2 self-cascoded NMOS fingers 1u x 32u) -> XMcp/XMcpc, three such
+* fingers: 1.5*ibias -> PMOS reference diode XMpr (75 fingers 0.80u x 8u) -> unit sources W=1u
+* L=8u (fingers). I_u = 1.5*ibias/75 x (1u/0.80u) = 2.5 nA at tt (dac bench: LSB 2.48 nA, code 48
+* 266 nA, I_F/ibias 2.66).
+* Why 1.5*ibias in the reference: pr carries the gates of ~260 unit fingers (~8 pF) and is held
+* at vss with en low; the reference diode pulls it up with its full strong-inversion current, and
+* its last approach goes as C_pr/gm_pr: at ibias/2 (a first cut) nbias settled ~40 us after en,
+* too late for the replica start-up row (40 us); 2*ibias (the previous cut) cost 0.05 uA more
+* than 1.5*ibias, which the wider span's units now take (replica start-up at slow: 30 us).
+* THE ONE SIZE that sets I_F/ibias: XMpr's finger width (now 0.80 um; w = 75 x finger width,
+* ng=75): I_F/ibias is inversely proportional to it, 1.25 % per 10 nm of finger width.
+*
+* Span (design review R15): the search found code 123..126 of 127 at the hot, 80 nA, wcs end
+* (126 with sf MOS at 1.14 V) and 12 at the cold, 120 nA, bcs end with fs MOS (N0 = 66, I_u 2.1 nA),
+* while sigma of the code was 2.5 % of I_F (`mirrors`, tt, 20 samples: I_F at a fixed code from
+* the DAC and bias 2.84 %, of which the pin's diode against the DAC's copy 2.77 %). With the
+* diode and copy sized for matching (below) the code's sigma is 1.24 % (the same run after), and
+* the comparator's 0.48 % (`offset`) adds in quadrature: 1.33 %. The needed I_F runs from
+* 0.65 to 1.56 of code 48's current (those two ends at today's unit); N0 = 56 units and
+* I_u x 1.17 put both ends ~9 sigma inside 0..127 (codes ~10 and ~104), with room for crossings
+* beyond those two. DAC supply at tt, code 48: 1.5*ibias + 183.5*I_u = 0.61 uA (dac bench).
+* The LSB is 1/(N0 + code) of I_F: 1.5 % at code 10, 0.63 % at code 104 (+-0.5 LSB after the
+* half-unit cell: within +-0.8 % of the cut-off).
 *
 * Matching: unit W*L = 8 um^2, sigma(V_T) = 2.2/sqrt(8) = 0.78 mV, sigma(I_u)/I_u =
 * 0.78 mV/(n*U_T = 34 mV) = 2.3 %; the worst step (63 -> 64) compares 64 units with 63:
 * sigma(DNL) = sqrt(127) x 2.3 % = 0.26 LSB. Kit mismatch (mos_tt_mismatch), 8 fixed seeds:
-* worst |DNL| over 128 codes 0.18..0.57 LSB. Cells are repeated fingers of the unit (ng), and
-* each cell's switches are the same number of unit switch fingers, so all units run at the same
-* current density and drain voltage (systematic DNL 0.015 LSB).
+* worst |DNL| over 128 codes 0.18..0.57 LSB (N0 = 66 cut; the steps do not depend on N0).
+* Cells are repeated fingers of the unit (ng), and each cell's switches are the same number of
+* unit switch fingers, so all units run at the same current density and drain voltage
+* (systematic DNL 0.015 LSB).
 * Half-unit cell (done): two units in series (one unit of double length), half the current.
 *
 * en low: the header XMhd opens (every unit and the reference off) and XMpd holds pr at vss,
 * XMnoff pulls nbias to vss, the always-on block's switch opens; nref is already at vss (bias). Static CMOS inverters make the bits' complements.
-* Supply at tt, code 48: 2*ibias (copy) + 193.5*I_u (units, steered or dumped) = 0.61 uA.
+* Supply at tt, code 48: 1.5*ibias (copy) + 183.5*I_u (units, steered or dumped) = 0.61 uA.
 * Junction areas: ad=as=W*0.34u, pd=ps=2*(W/ng+0.34u).
 .subckt cs_dac7 vdd vss nref en code6 code5 code4 code3 code2 code1 code0 done nbias
 * inverters (static): enb, complements. NMOS W/L 0.15 (this kit's lv NMOS leaks nA at V_GS = 0
@@ -54,21 +66,24 @@ XMi_cb6_n cb6 code6 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd
 XMi_cb6_p cb6 code6 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
 XMi_doneb_n doneb done vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
 XMi_doneb_p doneb done vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
-* NMOS copy of nref: four fingers of bias's two-finger self-cascoded diode -> 2*ibias. The top device
-* (W/L 10) shields the bottom one, whose V_DS stays ~0.1 V as in the diode: without it the
-* copy's V_DS (0.9 V against the diode's 0.21 V) gave +27 % at tt, -1.9/+2.8 % over corners
-XMcp y_cp nref vss vss sg13_lv_nmos w=4u l=8u ng=4 ad=1.36p as=1.36p pd=2.68u ps=2.68u  $ 4 fingers of the 1u x 8u diode finger: 2*ibias
-XMcpc pr nref y_cp vss sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=20.68u ps=20.68u  $ 4 fingers W/L 10: bottom V_DS ~0.1 V
-* PMOS reference diode: 100 fingers of the unit; THE size that sets I_F/ibias (finger width)
-XMpr pr pr vdu vdd sg13_lv_pmos w=97u l=8u ng=100 ad=32.98p as=32.98p pd=2.62u ps=2.62u  $ 100 fingers: width 0.97u sets I_F/ibias, 1 %/10 nm
+* NMOS copy of nref: three fingers of bias's two-finger self-cascoded diode -> 1.5*ibias. The top
+* device (W/L 10) shields the bottom one, whose V_DS stays as in the diode: without it the
+* copy's V_DS (0.9 V against the diode's 0.21 V) gave +27 % at tt, -1.9/+2.8 % over corners.
+* The bottom finger 1u x 32u (R15; was 1u x 8u): the pin's diode against this copy was 2.77 % of
+* I_F's sigma (mirrors, tt, 20 samples); four times the area and a quarter of the W/L (moderate
+* inversion: lower gm/I) gave 1.06 % in the same run
+XMcp y_cp nref vss vss sg13_lv_nmos w=3u l=32u ng=3 ad=1.02p as=1.02p pd=2.68u ps=2.68u  $ 3 fingers of the diode's 1u x 32u finger: 1.5*ibias; 96 um^2 for matching
+XMcpc pr nref y_cp vss sg13_lv_nmos w=30u l=1u ng=3 ad=10.2p as=10.2p pd=20.68u ps=20.68u  $ 3 fingers W/L 10, as the diode's top: the bottom's V_DS as in the diode
+* PMOS reference diode: 75 fingers of the unit's length; THE size that sets I_F/ibias (finger width)
+XMpr pr pr vdu vdd sg13_lv_pmos w=58.5u l=8u ng=75 ad=19.89p as=19.89p pd=2.24u ps=2.24u  $ 75 fingers: width 0.78u sets I_F/ibias (I_u 2.55 nA at tt), 1.3 %/10 nm
 * en low: the header opens (every unit and the reference off) and pr is held at vss, so at en's
 * rise pr starts below its operating point, where the reference diode pulls it up with its full
 * strong-inversion current (the replica start-up row: from vdd it slewed on 2*ibias alone)
 XMhd vdu enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ header of the whole array: ~1 uA at a few mV, shared by reference and units (no ratio error)
-XMpd pr enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pr to vss with en low; W/L 0.15: off-leakage out of the 2*ibias reference at 70 C
-* always-on block: N0 = 66 unit fingers, one switch finger per unit (open when en is low)
-XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=66u l=8u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u  $ N0 = 66 units 1u x 8u, 8 um^2 for matching
-XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=66u l=0.5u ng=66 ad=22.44p as=22.44p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger per unit
+XMpd pr enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pr to vss with en low; W/L 0.15: off-leakage out of the 1.5*ibias reference at 70 C
+* always-on block: N0 = 56 unit fingers, one switch finger per unit (open when en is low)
+XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=56u l=8u ng=56 ad=19.04p as=19.04p pd=2.68u ps=2.68u  $ N0 = 56 units 1u x 8u (R15: the span 0.55..1.73 of code 48)
+XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=56u l=0.5u ng=56 ad=19.04p as=19.04p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger per unit
 * binary cells: 2^b unit fingers; out switch (gate = complement) and dump switch (gate = bit),
 * each 2^b unit switch fingers W=1u L=0.5u, so the current density and V_SD match in every cell
 XMu_b6 z_b6 pr vdu vdd sg13_lv_pmos w=64u l=8u ng=64 ad=21.76p as=21.76p pd=2.68u ps=2.68u  $ bit 6: 64 units 1u x 8u, binary weight

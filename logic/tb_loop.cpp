@@ -2,7 +2,7 @@
 // self-checking. Built and run by logic/run.sh; prints one line a case and `failures = N`.
 //
 // The model of the loop, in units of one DAC LSB (I_u):
-//   I_F(code, done) = N0 + code + done/2, N0 = 66          (cs_dac7, the architecture's DAC)
+//   I_F(code, done) = N0 + code + done/2, N0 = 56          (cs_dac7, the architecture's DAC)
 //   error e = I_F(code, done) - I_target                     (> 0: gm too high)
 //   the replica node v follows e through a first-order lag of time constant TAU_US while clk
 //   runs (the SC resistor is clocked; the model steps half a clock at a time); while clk is
@@ -18,7 +18,8 @@
 // enable 2 edges after en rises, then W0 = 48 edges of wait and 7 bits of 32 edges, the strobe
 // high through phase 30 of each bit, done on edge 2 + 272 = 274 after en rises, en_cal high
 // from edge 3 until done, the code frozen after done until en falls. en low is an asynchronous
-// reset: code 64, done, en_cal and strobe low at once.
+// reset: code 64, done, en_cal, strobe and rail low at once. rail (the range flag) is high
+// exactly when done is high and the code is 0 or 127, checked on every edge of every search.
 //
 // Random initial states: Verilator's random reset of every variable (--x-initial unique,
 // randReset(2)) with fixed seeds, one model a seed.
@@ -52,7 +53,7 @@ constexpr int BOUND_RESET = 2;
 constexpr int BOUND_DONE = BOUND_RESET + DONE_EDGE;  // 276
 
 // --- the loop ----------------------------------------------------------------------------------
-constexpr double N0 = 66.0;
+constexpr double N0 = 56.0;
 // TAU_US: the replica's settling as one time constant, from the run
 //   signoff sim signoff/thetasf.toml replica --corner slow --samples 0
 // (a design run on commit 3a29233's circuit; sf_replica extracted, bias, sc_ref and the buffer
@@ -118,7 +119,12 @@ class Bench {
             dut_->strobe};
   }
   int outputs() const {
-    return (dut_->code << 3) | (dut_->done << 2) | (dut_->en_cal << 1) | dut_->strobe;
+    return (dut_->code << 4) | (dut_->done << 3) | (dut_->en_cal << 2) | (dut_->strobe << 1) |
+           dut_->rail;
+  }
+  // rail as specified: done and the code at an end of 0..127
+  bool rail_right() const {
+    return dut_->rail == (dut_->done && (dut_->code == 0 || dut_->code == 127));
   }
 
   double target = N0 + 48.25;
@@ -203,6 +209,8 @@ struct SearchResult {
   int code = -1;
   long done_edge = -1;  // edges after en's rise
   int timing_errors = 0;
+  int rail_errors = 0;  // edges on which rail differs from done && code at 0 or 127
+  bool rail = false;    // rail when done rose
 };
 
 SearchResult search_from_rise(Bench& b, long limit = 400) {
@@ -217,9 +225,11 @@ SearchResult search_from_rise(Bench& b, long limit = 400) {
     const bool en_cal_exp = k >= SYNC + 1 && k < DONE_EDGE;
     const bool done_exp = k >= DONE_EDGE;
     if (d.strobe != strobe_exp || d.en_cal != en_cal_exp || d.done != done_exp) ++r.timing_errors;
+    if (!b.rail_right()) ++r.rail_errors;
     if (d.done && r.done_edge < 0) {
       r.done_edge = b.edges - e0;
       r.code = d.code;
+      r.rail = d.rail;
       break;
     }
   }
@@ -257,7 +267,7 @@ void reset_and_rise(Bench& b) {
 
 // Every target code 0..127, a quarter and three quarters of an LSB above it.
 void case_targets() {
-  int wrong = 0, timing = 0, moved = 0, n = 0, worst_c = -1;
+  int wrong = 0, timing = 0, moved = 0, n = 0, worst_c = -1, rail_bad = 0, rail_set = 0;
   double worst = 0.0;
   for (int c = 0; c <= 127; ++c) {
     for (double f : {0.25, 0.75}) {
@@ -275,14 +285,20 @@ void case_targets() {
       if (r.timing_errors) ++timing;
       if (!frozen(b, 64)) ++moved;
       if (b.reach_fail) ++timing;
+      if (r.rail_errors) ++rail_bad;
+      // inside the range (codes 1..126) the flag is clear; at the end codes the search can't
+      // tell a target within the end code's LSB from one beyond it, and the flag is set
+      const bool rail_exp = c == 0 || c == 127;
+      if (r.rail != rail_exp) ++rail_bad;
+      if (r.rail) ++rail_set;
     }
   }
-  char info[200];
+  char info[300];
   std::snprintf(info, sizeof info,
                 "%d searches: %d off the half-LSB step (largest |I_F - I_target| %.2f LSB, target code %d), %d off the "
-                "sequence, %d not frozen",
-                n, wrong, worst, worst_c, timing, moved);
-  report("targets_0_127", wrong == 0 && timing == 0 && moved == 0, info);
+                "sequence, %d not frozen; rail set in %d (the targets of codes 0 and 127), %d with rail wrong",
+                n, wrong, worst, worst_c, timing, moved, rail_set, rail_bad);
+  report("targets_0_127", wrong == 0 && timing == 0 && moved == 0 && rail_bad == 0 && rail_set == 4, info);
 }
 
 // Targets beyond the DAC's ends: the search saturates at 0 and at 127.
@@ -296,9 +312,10 @@ void case_range_ends() {
     reset_and_rise(b);
     const SearchResult r = search_from_rise(b);
     if (r.code != right_code(t) || r.timing_errors || b.reach_fail) ++bad;
-    info += " " + std::to_string(r.code);
+    if (!r.rail || r.rail_errors) ++bad;  // the range flag set with done, and only then
+    info += " " + std::to_string(r.code) + "/rail " + std::to_string(r.rail);
   }
-  report("range_ends", bad == 0, info + " (right: 0 0 127 127)");
+  report("range_ends", bad == 0, info + " (right: 0 0 127 127, rail 1 each)");
 }
 
 // Random initial states of every flop, en high from the start (no reset).
@@ -405,7 +422,7 @@ void case_en_dropout() {
     const bool over_edge = bit <= 2;
     if (over_edge) b.half();  // clock low: the dropout will hold the next rising edge
     b.set_en(false);
-    if (b.outputs() != (64 << 3)) ++bad;  // code 64, done, en_cal, strobe low at once
+    if (b.outputs() != (64 << 4)) ++bad;  // code 64, done, en_cal, strobe, rail low at once
     b.half();        // 0.5 us later
     b.set_en(true);  // en back high, between edges
     const SearchResult r = search_from_rise(b);
@@ -492,7 +509,7 @@ void case_en_cycle() {
   b.target = N0 + 110.75;
   b.half();  // clock low
   b.set_en(false);
-  const bool reset_at_once = b.outputs() == (64 << 3);
+  const bool reset_at_once = b.outputs() == (64 << 4);
   b.clocks(3);
   b.set_en(true);
   const SearchResult r2 = search_from_rise(b);
@@ -500,6 +517,43 @@ void case_en_cycle() {
                   !r2.timing_errors && !b.reach_fail;
   report("en_cycle_new_search", ok,
          "codes " + std::to_string(r1.code) + " then " + std::to_string(r2.code) + " (right: 20, 110)");
+}
+
+// The range flag cleared by en low (design review R15): a search that ends above the range
+// (rail high), then en low between edges: rail falls at once with done; the next search, to a
+// target inside, ends with rail low; then one below the range sets it again.
+void case_rail_en() {
+  Bench b(1, false);
+  b.target = N0 + 150.0;
+  reset_and_rise(b);
+  const SearchResult r1 = search_from_rise(b);
+  const bool high_after = b.dut().rail && frozen(b, 20) && b.dut().rail;
+  b.half();  // clock low
+  b.set_en(false);
+  const bool cleared = !b.dut().rail && b.outputs() == (64 << 4);
+  int low_while_en_low = 0;
+  for (long k = 0; k < 6; ++k) {
+    b.half();
+    if (b.dut().rail) ++low_while_en_low;
+  }
+  b.target = N0 + 63.25;
+  b.set_en(true);
+  const SearchResult r2 = search_from_rise(b);
+  b.clocks(4);
+  b.half();
+  b.set_en(false);
+  b.target = N0 - 3.0;
+  b.clocks(3);
+  b.set_en(true);
+  const SearchResult r3 = search_from_rise(b);
+  const bool ok = r1.code == 127 && r1.rail && high_after && cleared && low_while_en_low == 0 &&
+                  r2.code == 63 && !r2.rail && r3.code == 0 && r3.rail && !r1.rail_errors &&
+                  !r2.rail_errors && !r3.rail_errors && !b.reach_fail;
+  report("rail_cleared_by_en", ok,
+         "codes/rail " + std::to_string(r1.code) + "/" + std::to_string(r1.rail) + ", en low: rail " +
+             std::to_string(cleared ? 0 : 1) + ", then " + std::to_string(r2.code) + "/" +
+             std::to_string(r2.rail) + ", " + std::to_string(r3.code) + "/" + std::to_string(r3.rail) +
+             " (right: 127/1, rail 0, 63/0, 0/1)");
 }
 
 }  // namespace
@@ -518,6 +572,7 @@ int main(int argc, char** argv) {
   case_clock_stop();
   case_done_hold();
   case_en_cycle();
+  case_rail_en();
   std::printf("failures = %d\n", g_failures);
   return 0;
 }

@@ -1,17 +1,17 @@
 // tb_reset: the Icarus reset test of the search logic (rtl/thetasf_sar.sv).
 // en is held low and the clock stopped (held low, never toggling) from time 0; en goes from
 // unknown to low at time 0, as at power-up, and nothing else moves. At 10 us every output bit
-// (code[6:0], done, en_cal, strobe) is read: one that is X or Z counts in unknown_outputs.
-// The values are printed too (the reset state is code 64, done, en_cal and strobe low).
+// (code[6:0], done, en_cal, strobe, rail) is read: one that is X or Z counts in unknown_outputs.
+// The values are printed too (the reset state is code 64, done, en_cal, strobe and rail low).
 `timescale 1ns / 1ps
 module tb_reset;
   logic clk, en, cmp;
   wire [6:0] code;
-  wire done, en_cal, strobe;
+  wire done, en_cal, strobe, rail;
 
   thetasf_sar dut (
       .clk(clk), .en(en), .cmp(cmp),
-      .code(code), .done(done), .en_cal(en_cal), .strobe(strobe)
+      .code(code), .done(done), .en_cal(en_cal), .strobe(strobe), .rail(rail)
   );
 
   initial begin
@@ -20,14 +20,15 @@ module tb_reset;
     cmp = 1'b0;
   end
 
-  logic [9:0] outs;
+  logic [10:0] outs;
   integer i, unknown;
   initial begin
     #10000;
-    outs = {code, done, en_cal, strobe};
+    outs = {code, done, en_cal, strobe, rail};
     unknown = 0;
-    for (i = 0; i < 10; i = i + 1) if (outs[i] === 1'bx || outs[i] === 1'bz) unknown = unknown + 1;
-    $display("reset outputs: code %b, done %b, en_cal %b, strobe %b", code, done, en_cal, strobe);
+    for (i = 0; i < 11; i = i + 1) if (outs[i] === 1'bx || outs[i] === 1'bz) unknown = unknown + 1;
+    $display("reset outputs: code %b, done %b, en_cal %b, strobe %b, rail %b", code, done, en_cal,
+             strobe, rail);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

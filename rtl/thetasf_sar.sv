@@ -19,6 +19,13 @@
 // whole calibration from the reset state, and no power-up state survives en low.
 // Without a clock the reset leaves code 64 and done low: the filter works uncalibrated.
 //
+// rail (design review R15): high with done when the search ended at code 0 or 127, the DAC's
+// ends, where the target may lie beyond the range (a search whose every trial said "too high"
+// ends at 0, one whose every trial said "too low" at 127; the search can't tell a target beyond
+// an end from one within that end code's own LSB, so both set it). It is combinational on the
+// frozen code and done (no flop of its own): low while searching and at once with en low, and
+// the list of reachable states below is unchanged by it.
+//
 // States that the search can't reach from reset (design review R10). With en high from
 // power-up (no reset) the flops may start anywhere. The states reachable from reset are,
 // with t the count since the synchronised enable:
@@ -53,10 +60,14 @@ module thetasf_sar #(
     output logic [6:0] code,    // DAC code
     output logic       done,    // calibration finished; switches in the half-LSB cell
     output logic       en_cal,  // powers the replica, SC resistor and comparator
-    output logic       strobe   // comparator clock
+    output logic       strobe,  // comparator clock
+    output logic       rail     // with done: the search ended at code 0 or 127 (range end)
 );
 
   localparam int TEND = W0 + 7 * TBIT;  // edges from the synchronised enable to done
+
+  // The range flag: done and the code at either end of 0..127.
+  assign rail = done && ((code == 7'd0) || (code == 7'd127));
 
   // Two-flop synchroniser of en (both flops reset by en low, and cleared with the rest
   // when the state is not one that the search reaches from reset).
