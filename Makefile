@@ -127,9 +127,12 @@ clock-gap-run: deps cosim pex
 # 120 nA where the bench takes it (dac, bias_op, cal; the others are fed by bench currents), and
 # the skew crossings (design review R16: sf and fs MOS at the hot, 80 nA, wcs end and the cold,
 # 120 nA, bcs end, each at 1.14 and 1.32 V). The code's sigma at every cal point (design review
-# R15): `mirrors` with MIR_SAMPLES fixed-seed samples there and `offset` (the comparator) with
-# as many at tt. The cal runs last, those that push the code furthest first (the skew and the
-# DAC range's ends). Each run in its own folder; then one table, build/crossings/table.md, from
+# R15): `mirrors` with MIR_SAMPLES fixed-seed samples there, at the code found there
+# (crossings/mirrors_at_codes.py), and `offset` (the comparator) with
+# as many at tt. The cal runs that push the code furthest come first (the skew crossings and the
+# DAC range's ends, with what their margins need), then the other cal runs, then the block
+# benches (design review R15, part 4: the crossings that push the code furthest first, when
+# time runs short). Each run in its own folder; then one table, build/crossings/table.md, from
 # their values.csv, with each code's 3 sigma margins to both ends of 0..127 (crossings/table.py).
 # Fails if a run failed, a margin is under 3 sigma or a cut-off outside 94..106 kHz; a missed
 # row is shown in the table. 18 cal runs; XJ runs at a time (2 by default, for a two-core machine).
@@ -141,30 +144,30 @@ XING   := ss_hv,ff_lv,ss_bcs,ff_wcs
 XSKEW  := sf_hot_lv,sf_hot_hv,fs_hot_lv,fs_hot_hv,sf_cold_lv,sf_cold_hv,fs_cold_lv,fs_cold_hv
 XIB    := --at ibias=80e-9,120e-9
 MIR_SAMPLES ?= 20
-XMIR   := signoff sim $(XCFG) mirrors --samples $(MIR_SAMPLES) --schematic -j $(XJ)
+XMIR   := $(PY) crossings/mirrors_at_codes.py $(XOUT) $(MIR_SAMPLES) $(XJ)
 XRUNS  := ibias fixed dac_range skew skew-cal dac_range-cal cal
 crossings: deps cosim pex
 	mkdir -p $(XOUT)
-	@echo "== dac bias_op at $(XING), ibias 80 and 120 nA"
-	-$(XSIM) dac bias_op --corner $(XING) $(XIB) --out $(XOUT)/ibias > $(XOUT)/ibias.log 2>&1
-	@echo "== biquad_window biquad_ac replica comparator at $(XING)"
-	-$(XSIM) biquad_window biquad_ac replica comparator --corner $(XING) --out $(XOUT)/fixed > $(XOUT)/fixed.log 2>&1
-	@echo "== every block bench at dac_hi, dac_lo"
-	-$(XSIM) dac bias_op biquad_window biquad_ac replica comparator --corner dac_hi,dac_lo \
-	  --out $(XOUT)/dac_range > $(XOUT)/dac_range.log 2>&1
-	@echo "== dac bias_op at $(XSKEW)"
-	-$(XSIM) dac bias_op --corner $(XSKEW) --out $(XOUT)/skew > $(XOUT)/skew.log 2>&1
-	@echo "== mirrors, $(MIR_SAMPLES) samples, at every cal point; offset, $(MIR_SAMPLES) samples, at tt"
-	-$(XMIR) --corner $(XING) $(XIB) --out $(XOUT)/mirrors_ibias > $(XOUT)/mirrors_ibias.log 2>&1
-	-$(XMIR) --corner dac_hi,dac_lo,$(XSKEW) --out $(XOUT)/mirrors > $(XOUT)/mirrors.log 2>&1
-	-signoff sim $(XCFG) offset --corner tt --samples $(MIR_SAMPLES) -j $(XJ) --out $(XOUT)/offset > $(XOUT)/offset.log 2>&1
 	@echo "== cal at $(XSKEW)"
 	-$(XSIM) cal --corner $(XSKEW) --out $(XOUT)/skew-cal > $(XOUT)/skew-cal.log 2>&1
 	@echo "== cal at dac_hi, dac_lo"
 	-$(XSIM) cal --corner dac_hi,dac_lo --out $(XOUT)/dac_range-cal > $(XOUT)/dac_range-cal.log 2>&1
-	@echo "== cal at $(XING), ibias 80 and 120 nA"
+	@echo "== dac bias_op at $(XSKEW)"
+	-$(XSIM) dac bias_op --corner $(XSKEW) --out $(XOUT)/skew > $(XOUT)/skew.log 2>&1
+	@echo "== mirrors, $(MIR_SAMPLES) samples, at those cal points and codes; offset, $(MIR_SAMPLES) samples, at tt"
+	-$(XMIR) skew-cal dac_range-cal > $(XOUT)/mirrors.log 2>&1
+	-signoff sim $(XCFG) offset --corner tt --samples $(MIR_SAMPLES) -j $(XJ) --out $(XOUT)/offset > $(XOUT)/offset.log 2>&1
+	@echo "== cal at $(XING), ibias 80 and 120 nA; mirrors at those points and codes"
 	-$(XSIM) cal --corner $(XING) $(XIB) --out $(XOUT)/cal > $(XOUT)/cal.log 2>&1
-	$(PY) crossings/table.py $(XOUT) $(XRUNS) --offset offset --mirrors mirrors,mirrors_ibias
+	-$(XMIR) cal >> $(XOUT)/mirrors.log 2>&1
+	@echo "== dac bias_op at $(XING), ibias 80 and 120 nA"
+	-$(XSIM) dac bias_op --corner $(XING) $(XIB) --out $(XOUT)/ibias > $(XOUT)/ibias.log 2>&1
+	@echo "== every block bench at dac_hi, dac_lo"
+	-$(XSIM) dac bias_op biquad_window biquad_ac replica comparator --corner dac_hi,dac_lo \
+	  --out $(XOUT)/dac_range > $(XOUT)/dac_range.log 2>&1
+	@echo "== biquad_window biquad_ac replica comparator at $(XING)"
+	-$(XSIM) biquad_window biquad_ac replica comparator --corner $(XING) --out $(XOUT)/fixed > $(XOUT)/fixed.log 2>&1
+	$(PY) crossings/table.py $(XOUT) $(XRUNS) --offset offset --mirrors mirrors
 
 # `cal` with 8 fixed seeds (draw HOT_SEED: HOT_SEED*10000 + 1..8) at the hottest, lowest-bias
 # crossing, the one whose code is highest (HOT; design review R15); every sample's code, cut-off

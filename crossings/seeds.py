@@ -2,8 +2,8 @@
 
 Usage: python crossings/seeds.py OUT N
 
-Reads each sample's run.log (OUT/spec/cal/*_sample_SEED/run.log, where the cal bench's post
-script prints fc_khz, code and range_flag) and prints one line a seed, then the code's and the
+Reads each sample's post.log and run.log (OUT/spec/cal/*_sample_SEED/: the cal bench's post
+script prints fc_khz, code and range_flag into post.log) and prints one line a seed, then the code's and the
 cut-off's spread. Writes the same to OUT/seeds.md. Exits 1 when fewer than N samples ran, when a
 sample left no figures (a failed run), or when a cut-off is outside 94..106 kHz or the range
 flag is set.
@@ -27,8 +27,11 @@ def main(argv):
              "| seed | code | fc kHz | rail |", "|---|---|---|---|"]
     bad, codes, fcs = [], [], []
     for seed, folder in runs:
-        log = folder / "run.log"
-        found = figures_of(log) if log.exists() else {}
+        log = folder / "post.log"
+        found = {}
+        for name in ("run.log", "post.log"):
+            if (folder / name).exists():
+                found.update(figures_of(folder / name))
         if not all(k in found for k in ("fc_khz", "code", "range_flag")):
             bad.append(f"seed {seed}: no figures (failed run, see {log})")
             lines.append(f"| {seed} | | | |")

@@ -1,14 +1,16 @@
 """The crossings table: one line a crossing point, the block benches' figures beside it.
 
 Usage: python crossings/table.py OUT RUN [RUN ...]
-       python crossings/table.py OUT RUN [RUN ...] --offset OFFSET --mirrors MIRRORS[,MIRRORS...]
+       python crossings/table.py OUT RUN [RUN ...] --offset OFFSET --mirrors MIRRORS
 
-With --offset and --mirrors (run names under OUT), a second table (design review R15): each crossing's calibrated code beside its
-3 sigma margin, in codes, to both ends of 0..127, and its cut-off against 94..106 kHz. The code's
-sigma at a crossing, in % of I_F, is computed from that crossing's own runs:
-  - OUT/MIRRORS/spec/mirrors/POINT_sample_*/run.log (the first MIRRORS run that holds the point): `code_pct` of benches/mirrors.sp at the
-    same point (crossing and ibias), one value a mismatch sample: the DAC and bias (I_F at a fixed
-    code) against what the loop asks for (sc_ref's copy and the replica); its sample sigma;
+With --offset and --mirrors (names under OUT), a second table (design review R15): each
+crossing's calibrated code beside its 3 sigma margin, in codes, to both ends of 0..127, and its
+cut-off against 94..106 kHz. The code's sigma at a crossing, in % of I_F, is computed from that
+crossing's own runs:
+  - OUT/MIRRORS/POINT/spec/mirrors/*_sample_*/run.log (crossings/mirrors_at_codes.py): `code_pct`
+    of benches/mirrors.sp at the same point (crossing and ibias) and at the code found there, one
+    value a mismatch sample: the DAC and bias (I_F at a fixed code) against what the loop asks
+    for (sc_ref's copy and the replica); its sample sigma;
   - OUT/OFFSET/spec/offset/*sample*/run.log: `fc_shift_pct` of benches/offset.sp (the comparator's
     offset, which moves the balance, hence the code, as it moves the cut-off), at tt: its sample
     sigma, added in quadrature (taken at tt alone: a transient a sample);
@@ -236,7 +238,7 @@ def main(argv):
 
 def margin_table(out, margins, values, keys, failed):
     """The code's 3 sigma margins and the cut-off at every crossing with a cal run (R15)."""
-    mirror_runs = [out / run / "spec" / "mirrors" for run in margins["mirrors"].split(",")]
+    mirror_root = out / margins["mirrors"]
     offset = out / margins["offset"] / "spec" / "offset"
     cmp_sigma, cmp_n = sample_sigma(offset, "*sample*", "fc_shift_pct")
     if cmp_sigma is None or cmp_n < MIN_SAMPLES:
@@ -244,7 +246,7 @@ def margin_table(out, margins, values, keys, failed):
         cmp_sigma = None
     lines = ["", "## The code's margins (design review R15)", "",
              "sigma of the code in % of I_F: the DAC and bias against what the loop asks for (`mirrors`,",
-             "code_pct, mismatch samples at the same point) and the comparator's offset (`offset`,",
+             "code_pct, mismatch samples at the same point and code) and the comparator's offset (`offset`,",
              f"fc_shift_pct at tt: sigma {'%.3f' % cmp_sigma if cmp_sigma is not None else 'missing'} % over {cmp_n} samples) in quadrature; in codes",
              "times N0 + code + 1/2, N0 = I0/LSB of the `dac` bench at the same point. Margins in sigmas",
              f"to code 0 and to code 127 (at least {MARGIN_MIN:g}); cut-off {FC_LOW:g}..{FC_HIGH:g} kHz.",
@@ -266,14 +268,10 @@ def margin_table(out, margins, values, keys, failed):
             continue
         n0 = dac["x_dac_i0"][0][0] / dac["x_dac_lsb"][0][0]
         point = folder_name(crossing + (f" ibias={float(ibias) * 1e-9:g}" if ibias else ""))
-        dac_sigma, n = None, 0
-        for mirrors in mirror_runs:
-            dac_sigma, n = sample_sigma(mirrors, f"{point}_sample_*", "code_pct")
-            if n:
-                break
+        mirrors = mirror_root / point / "spec" / "mirrors"
+        dac_sigma, n = sample_sigma(mirrors, "*_sample_*", "code_pct")
         if dac_sigma is None or n < MIN_SAMPLES or cmp_sigma is None:
-            failed.append(f"margins: {label}: {n} mirrors samples with code_pct "
-                          f"({', '.join(str(m) for m in mirror_runs)}: {point}_sample_*)")
+            failed.append(f"margins: {label}: {n} mirrors samples with code_pct in {mirrors}")
             continue
         sigma_pct = math.hypot(dac_sigma, cmp_sigma)
         sigma_codes, lo, hi = code_margins(code, n0, sigma_pct)

@@ -9,16 +9,16 @@
 * sits at V_SG ~ 0.25 V, and PMOS matches better (A_VT 2.2 mV*um against 3.9).
 *
 * Chain: nref (bias: ibias into 2 self-cascoded NMOS fingers 1u x 32u) -> XMcp/XMcpc, three such
-* fingers: 1.5*ibias -> PMOS reference diode XMpr (75 fingers 0.80u x 8u) -> unit sources W=1u
-* L=8u (fingers). I_u = 1.5*ibias/75 x (1u/0.80u) = 2.5 nA at tt (dac bench: LSB 2.48 nA, code 48
-* 266 nA, I_F/ibias 2.66).
+* fingers: 1.5*ibias -> PMOS reference diode XMpr (75 fingers 0.78u x 8u) -> unit sources W=1u
+* L=8u (fingers). I_u = 1.5*ibias/75 x (1u/0.78u) = 2.56 nA at tt (dac bench: LSB 2.54 nA, code
+* 48 272 nA, I_F/ibias 2.72).
 * Why 1.5*ibias in the reference: pr carries the gates of ~260 unit fingers (~8 pF) and is held
 * at vss with en low; the reference diode pulls it up with its full strong-inversion current, and
 * its last approach goes as C_pr/gm_pr: at ibias/2 (a first cut) nbias settled ~40 us after en,
 * too late for the replica start-up row (40 us); 2*ibias (the previous cut) cost 0.05 uA more
 * than 1.5*ibias, which the wider span's units now take (replica start-up at slow: 30 us).
-* THE ONE SIZE that sets I_F/ibias: XMpr's finger width (now 0.80 um; w = 75 x finger width,
-* ng=75): I_F/ibias is inversely proportional to it, 1.25 % per 10 nm of finger width.
+* THE ONE SIZE that sets I_F/ibias: XMpr's finger width (now 0.78 um; w = 75 x finger width,
+* ng=75): I_F/ibias is inversely proportional to it, 1.3 % per 10 nm of finger width.
 *
 * Span (design review R15): the search found code 123..126 of 127 at the hot, 80 nA, wcs end
 * (126 with sf MOS at 1.14 V) and 12 at the cold, 120 nA, bcs end with fs MOS (N0 = 66, I_u 2.1 nA),
@@ -26,11 +26,12 @@
 * the DAC and bias 2.84 %, of which the pin's diode against the DAC's copy 2.77 %). With the
 * diode and copy sized for matching (below) the code's sigma is 1.24 % (the same run after), and
 * the comparator's 0.48 % (`offset`) adds in quadrature: 1.33 %. The needed I_F runs from
-* 0.65 to 1.56 of code 48's current (those two ends at today's unit); N0 = 56 units and
-* I_u x 1.17 put both ends ~9 sigma inside 0..127 (codes ~10 and ~104), with room for crossings
-* beyond those two. DAC supply at tt, code 48: 1.5*ibias + 183.5*I_u = 0.61 uA (dac bench).
-* The LSB is 1/(N0 + code) of I_F: 1.5 % at code 10, 0.63 % at code 104 (+-0.5 LSB after the
-* half-unit cell: within +-0.8 % of the cut-off).
+* 0.64 to 1.53 of code 48's current (N0 = 56 cut); N0 = 56 units and I_u x 1.19 (2.13 -> 2.54
+* nA, dac bench) put those two ends (the cal runs at fs/0 C/1.32 V/bcs/120 nA and sf/70 C/1.14 V/
+* wcs/80 nA gave codes 10 and 110 at I_u 2.48 nA) about 9 sigma inside 0..127 (codes ~8 and ~106),
+* with room for crossings beyond them. DAC supply at tt, code 48: 1.5*ibias + 183.5*I_u =
+* 0.62 uA (dac bench; 0.62 before). The LSB is 1/(N0 + code) of I_F: 1.5 % at code 8, 0.61 %
+* at code 106 (+-0.5 LSB after the half-unit cell: within +-0.8 % of the cut-off).
 *
 * Matching: unit W*L = 8 um^2, sigma(V_T) = 2.2/sqrt(8) = 0.78 mV, sigma(I_u)/I_u =
 * 0.78 mV/(n*U_T = 34 mV) = 2.3 %; the worst step (63 -> 64) compares 64 units with 63:
@@ -43,7 +44,7 @@
 *
 * en low: the header XMhd opens (every unit and the reference off) and XMpd holds pr at vss,
 * XMnoff pulls nbias to vss, the always-on block's switch opens; nref is already at vss (bias). Static CMOS inverters make the bits' complements.
-* Supply at tt, code 48: 1.5*ibias (copy) + 183.5*I_u (units, steered or dumped) = 0.61 uA.
+* Supply at tt, code 48: 1.5*ibias (copy) + 183.5*I_u (units, steered or dumped) = 0.62 uA.
 * Junction areas: ad=as=W*0.34u, pd=ps=2*(W/ng+0.34u).
 .subckt cs_dac7 vdd vss nref en code6 code5 code4 code3 code2 code1 code0 done nbias
 * inverters (static): enb, complements. NMOS W/L 0.15 (this kit's lv NMOS leaks nA at V_GS = 0
@@ -82,7 +83,7 @@ XMpr pr pr vdu vdd sg13_lv_pmos w=58.5u l=8u ng=75 ad=19.89p as=19.89p pd=2.24u 
 XMhd vdu enb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ header of the whole array: ~1 uA at a few mV, shared by reference and units (no ratio error)
 XMpd pr enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ pr to vss with en low; W/L 0.15: off-leakage out of the 1.5*ibias reference at 70 C
 * always-on block: N0 = 56 unit fingers, one switch finger per unit (open when en is low)
-XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=56u l=8u ng=56 ad=19.04p as=19.04p pd=2.68u ps=2.68u  $ N0 = 56 units 1u x 8u (R15: the span 0.55..1.73 of code 48)
+XMu_n0 z_n0 pr vdu vdd sg13_lv_pmos w=56u l=8u ng=56 ad=19.04p as=19.04p pd=2.68u ps=2.68u  $ N0 = 56 units 1u x 8u (R15: span 0.55..1.73 of code 48)
 XMo_n0 nbias enb z_n0 vdd sg13_lv_pmos w=56u l=0.5u ng=56 ad=19.04p as=19.04p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger per unit
 * binary cells: 2^b unit fingers; out switch (gate = complement) and dump switch (gate = bit),
 * each 2^b unit switch fingers W=1u L=0.5u, so the current density and V_SD match in every cell

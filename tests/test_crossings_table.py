@@ -54,10 +54,11 @@ def test_seeds_summary(tmp_path):
     for seed, (code, fc, rail) in {20001: (101, 99.5, 0), 20002: (97, 101.0, 0)}.items():
         run = tmp_path / "spec" / "cal" / f"sf_hot_lv_sample_{seed}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text(f"fc_khz = {fc}\ncode = {code}\nrange_flag = {rail}\n")
+        (run / "run.log").write_text("t_cal_us = 273.5\n")
+        (run / "post.log").write_text(f"fc_khz = {fc}\ncode = {code}\nrange_flag = {rail}\n")
     assert seeds.main(["seeds.py", str(tmp_path), "2"]) == 0
     assert seeds.main(["seeds.py", str(tmp_path), "3"]) == 1  # one sample missing
     bad = tmp_path / "spec" / "cal" / "sf_hot_lv_sample_20003"
     bad.mkdir()
-    (bad / "run.log").write_text("fc_khz = 93.9\ncode = 127\nrange_flag = 1\n")
+    (bad / "post.log").write_text("fc_khz = 93.9\ncode = 127\nrange_flag = 1\n")
     assert seeds.main(["seeds.py", str(tmp_path), "3"]) == 1

@@ -52,6 +52,24 @@ Attempts at a limit that is still missed are recorded with their figures under "
    tunnelling of the nref pull-down (gate at vdd), which also stole 2.3 % of ibias at 70 C.
    Fix: W=0.3u L=2u: 7 nA. The DAC's PMOS switch gates still leak 30 nA at fast with en low
    (2.2 nA at tt); leakage only, left as it is.
+6. **The DAC's range had no room for mismatch (design review R15).** The search used code
+   123..126 of 127 at the hot, 80 nA, wcs end and 12 at the cold, 120 nA, bcs end with fs MOS
+   (`make crossings` and the review's runs), while `mirrors` (tt, 20 fixed seeds, schematic,
+   branch wt-dac before the change, with the DAC and bias terms added to the bench) gave the
+   code a sigma of 2.50 % of I_F (code_pct: the DAC and bias at a fixed code, 2.84 %, against
+   what sc_ref's copy and the replica ask for). Cause, named by the same run: the pin's diode
+   (2 fingers 1u x 8u, 16 um^2, weak inversion) against the DAC's copy (4 fingers, 32 um^2),
+   2.77 % of the 2.84 %; the PMOS reference against the units 0.30 %. (The bench's own ibias
+   mirror adds 2.1 % to I_F in nA, id_na: the chip's mirror, not the IP's.) Fix: the diode's,
+   the copy's and the vref copy's bottom fingers 1u x 32u (four times the area, a quarter of
+   the W/L, moderate inversion), the copy three fingers (1.5*ibias) so that the wider span's
+   units fit the DAC's supply: diode against copy 1.06 %, I_F at a fixed code 1.19 %, the code
+   1.24 % (`mirrors`, the same 20 seeds); with the comparator's 0.48 % (`offset`) 1.33 %. The
+   span: N0 66 -> 56, the unit 2.13 -> 2.54 nA (XMpr 75 fingers of 0.78 um): span 0.549..1.735
+   (`dac`, tt), DAC supply 0.620 uA at code 48 (0.618 before). Attempt 1 (XMpr fingers 0.82 um,
+   then 0.80 um, LSB 2.48 nA): `cal` at fs/0 C/1.32 V/bcs/120 nA code 10, 97.48 kHz, and at
+   sf/70 C/1.14 V/wcs/80 nA code 110, 101.15 kHz (schematic, branch wt-dac): 10.9 sigma to code
+   0 but 7.6 sigma to 127; the unit 2 % larger (0.78 um) centres both at about 9 sigma.
 
 ## sf_replica, sc_ref, strongarm
 
@@ -111,6 +129,46 @@ Attempts at a limit that is still missed are recorded with their figures under "
    current. 32 us at slow (`signoff sim ... startup --corner slow`, schematic; the filter's
    common mode 15 us); the drawn replica: 25 / 32 / 14 us at tt / slow / fast (`startup`,
    sf_replica extracted).
+
+5. **`cal` stopped at a skew crossing (design review R16).** At fs MOS, 0 C, 1.32 V, bcs, 120 nA
+   (crossing fs_cold_hv; a81e6b8's circuit, schematic): "Timestep too small; time =
+   7.60614e-06, timestep = 1.25e-19: trouble with node ibias". The deck rerun by hand to 12 us
+   with the pin's and the vref branch's nodes saved: en_cal rises at 7.504 us (the logic's third
+   edge), XMcs closes, the copy's drain c1 swings from 0 to 0.97 V, and the pin jumps from
+   0.2252 to 0.2472 V (+22 mV: about 1.9x the current in every copy of ibias, decaying over
+   ~1 us); the run stopped 100 ns later, in that relaxation. One change at a time, chgtol=1e-13
+   kept: the vref branch held on (XMcs and XMpu gates at vdd): no kick, runs to 12 us; 1 pF on
+   the pin: runs; the branch's top device W=10u -> 1u x 0.5u: kick 3.5 mV, runs; ngspice's
+   default charge floor: the same 22 mV kick, runs; a 10 ns maximum step: runs. Cause: en_cal's
+   switch-on of the vref branch kicks the pin through the branch's top device's gate-drain
+   capacitance (its gate is the pin, W = 10 um), on a node of ~0.3 pF of weak-inversion gate
+   whose only restoring conductance is the diode's gm (~3 uS); with the charge floor at 1e-13
+   the step control stepped over the fast part of that relaxation and Newton failed. Fix,
+   in the circuit: the branch's top device 3u x 1u (kick 8.1 mV on the old diode; 1u x 0.5u took
+   vref -8 %, 2u x 0.2u -15 %, short-channel effects, so L stays 1 um; 3u x 1u moves vref -2 %),
+   and the pin's larger diode (failure 6 of cs_dac7 and bias: ~190 um^2 of gate): at fs_cold_hv
+   the kick is ~2 mV over the pin's own start-up ramp (0.267 -> 0.274 V, it now settles ~2.3 us
+   after en). chgtol=1e-13 (R13's mend) is kept. With the fix (branch wt-dac, schematic, chgtol=1e-13): `cal`
+   at every skew crossing simulated and calibrated (sf and fs at 70 C/80 nA/wcs and 0 C/120 nA/
+   bcs, 1.14 and 1.32 V: codes 99..107 and 9..13, 98.17..101.89 kHz), and the 8 CI samples at
+   tt (seeds 1..8) all simulated (97.67..103.39 kHz, codes 39..49; nominal tt code 43,
+   99.60 kHz, 2.28 uA).
+6. **A mismatch draw stopped at a metastable decision (seed 20004, `make hot-seeds`).** `cal` at
+   sf/70 C/1.14 V/wcs/80 nA with the 8 fixed seeds 20001..20008 (branch wt-dac, schematic,
+   chgtol=1e-13): 7 simulated (codes 101..112, 99.18..102.16 kHz); seed 20004 stopped at
+   244.651 us, "timestep too small ... cause unrecorded". Rerun by hand with the comparator's
+   nodes saved: it is bit 1's strobe (the rising clk edge at 244.5 us); vrk - vr1 was 7.5 mV,
+   near the comparator's threshold, the StrongARM's x1 and x2 sat together at ~0.35 V for ~40 ns
+   (metastable) and the run stopped 150 ns after the edge as x2 regenerated through 0.8 V into
+   the output latch. Not the pin's start-up (R16): the same class as design review R13's seed
+   10007 (stopped 125 ns after a clk edge, 25 ns after the comparator's output rose). With
+   ngspice's default charge floor the same deck runs: code 112, 101.61 kHz (hand rerun of the
+   sample's deck); R13's seed 10007 needed 1e-13 to run. So neither floor alone simulates every
+   draw. With reltol=1e-4 added to chgtol=1e-13 the hand rerun of seed 20004 also runs (code 112,
+   101.61 kHz) in about 2.5 times the run time (13 against 5 minutes): not adopted, since it is
+   untried on seed 10007 and the other draws and would push CI's time past its budget. Open: the
+   option, or a circuit cause of the step collapse in the comparator's regeneration, that
+   simulates every draw; `cal` keeps chgtol=1e-13.
 
 ## The drawn core (layout/thetasf_core.py)
 
@@ -269,12 +327,6 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
   re-centre C_sc.
 - **Comparator supply while strobed**: after deciding it draws 0.23..0.27 uA at tt and about
   4 uA at slow (the slow L = 10 um latch pair); only while calibrating.
-- **The DAC's range at its hot end has little margin.** At 70 C, ibias 80 nA and wcs passives
-  (crossing `dac_hi`, tt MOS, `make crossings`, drawn core extracted) the search settles at code
-  123 of 127 (99.81 kHz); `mirrors` gives sigma(I_F at a fixed code) = 3.6 % for the DAC and
-  bias together (24 fixed seeds, schematic), about 7 codes there: a draw beyond about 0.6 sigma
-  at that crossing would need a code above 127. The review's R5 asked for 3 sigma. Not yet
-  mended (a larger N0 or span is a DAC change).
 - **The cut-off's mismatch spread is above the 1.5 % aimed at** (design review R12, a design
   target, not a limit): 1.72 % over 32 fixed-seed samples at tt (the CI run on 5d188aa and
   `make mc` at fd0c296), 96.80..103.60 kHz, every sample within 90..110 kHz. The ranked
