@@ -3,7 +3,7 @@
 *
 * R_sc = 1/(f_clk*C_sc) between vx and vref, f_clk = 1 MHz. A PMOS copy of I_F flows into vx,
 * through the SC resistor into vref (bias's rppd takes it: vref moves, which cancels).
-* C_sc (flying): 13 units of cap_cmim 10u x 10u (151.6 fF each at tt), 1.97 pF, bottom plate
+* C_sc (flying): 12 units of cap_cmim 10u x 10u (151.6 fF each at tt) and a 10u x 6.9u trim, 1.92 pF, bottom plate
 * (MINUS) on vref, top plate ns switched:
 *   phi1 (clk low):  ns to vx  -> C_sc charges to vx - vref;
 *   phi2 (clk high): ns to vref -> C_sc is shorted; its charge stays inside (vref does not jump).
@@ -25,6 +25,12 @@
 * 50; the schematic 100.73 kHz, code 51): the drawn outputs and A carry more capacitance (the
 * MIM bottom plates to the substrate, the plates' coupling), which C_sc does not see. C_sc is
 * centred on that run: x 1.023, so the trim becomes a whole 13th unit (+45 fF).
+* The neutralised biquad (design review R14: a cross-coupled dummy of the follower per side, Cb
+* re-centred) raised the calibrated cut-off by about 2.4 % at every corner with C_sc unchanged
+* (101.59 / 103.32 / 102.47 kHz at tt / slow / fast, `cal`, sf_biquad extracted, branch
+* wt-stopband at 9b88e86): C_sc x 1/1.024, so the 13th unit is a 10u x 6.9u trim again (104 fF;
+* 1.5 fF/um^2 and 0.04 fF/um of edge). With it: 100.05 / 101.19 / 100.16 kHz (`cal`, the
+* merged design with the R15 DAC, codes 41 / 63 / 31).
 * Non-overlap generator: NAND(clk, en_cal), a four-inverter delay (~80 ns at tt) and
 * cross-coupled NORs whose feedback runs through slow (long-L) inverter pairs. Each delayed clk
 * edge opens the conducting switch at once and closes the other one D ~ 40 ns later (tt), so no
@@ -206,21 +212,21 @@ Cw_phi phi1 vss 2f  $ estimated wire load
 Cw_phi2 phi2 vss 2f  $ estimated wire load
 .ends sc_ref
 
-* C_sc, the flying capacitor of the SC resistor: 13 units of cap_cmim 10u x 10u (the count
-* centres the calibrated cut-off, see the header). benches/replica.sp measures
+* C_sc, the flying capacitor of the SC resistor: 12 units of cap_cmim 10u x 10u and a 10u x 6.9u
+* trim (the count and the trim centre the calibrated cut-off, see the header). benches/replica.sp measures
 * it by instantiating this subcircuit (design review R9).
 .subckt sc_ref_csc ns vref
-XCSC1 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC2 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC3 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC4 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC5 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC6 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC7 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC8 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC9 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC10 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC11 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC12 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
-XCSC13 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 13 units centre the calibrated cut-off
+XCSC1 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC2 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC3 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC4 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC5 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC6 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC7 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC8 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC9 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC10 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC11 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC12 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
+XCSC13 ns vref cap_cmim w=10u l=6.9u  $ C_sc trim: 10u x 6.9u (104 fF), 12.69 units in all, centred on the whole loop with the neutralised biquad (header)
 .ends sc_ref_csc
