@@ -70,7 +70,7 @@ Attempts at a limit that is still missed are recorded with their figures under "
    then 0.80 um, LSB 2.48 nA): `cal` at fs/0 C/1.32 V/bcs/120 nA code 10, 97.48 kHz, and at
    sf/70 C/1.14 V/wcs/80 nA code 110, 101.15 kHz (schematic, branch wt-dac): 10.9 sigma to code
    0 but 7.6 sigma to 127; the unit 2 % larger (0.78 um) centres both at about 9 sigma.
-   Result (`make crossings XJ=2` on branch wt-dac at e189d5e, drawn core extracted, the other
+   Result (`make crossings XJ=2`, branch wt-dac, circuit of f82aca9, drawn core extracted, other
    blocks schematic; 18 cal points, `mirrors` with 20 fixed seeds at each point's own code,
    `offset` with 20 at tt): codes 9..107, the code's sigma 1.15..1.53 % of I_F (0.97..2.02
    codes), margins at least 9.3 sigma to code 0 (fs/0 C/1.32 V/bcs/120 nA, code 9) and 9.9 sigma
