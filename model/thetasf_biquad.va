@@ -42,8 +42,8 @@ module thetasf_biquad(inp, inn, outp, outn);
     (* type="instance" *) parameter integer code = 64 from [0:127];
     (* type="instance" *) parameter integer done = 1 from [0:1];
     // cs_dac7: unit current and always-on units
-    parameter real I_u = 2e-9 from (0:inf);
-    parameter real N0 = 66 from [0:inf);
+    parameter real I_u = 2.54e-9 from (0:inf);
+    parameter real N0 = 56 from [0:inf);
     // currents of the follower (I1) and of the feedback device (I2) over I_F
     parameter real k1 = 1 from (0:inf);
     parameter real k2 = 1 from (0:inf);
