@@ -221,7 +221,7 @@ Made by `make datasheet` (`docs/plots.py`) from the run folders of the run named
 
 | | |
 |---|---|
-| ![response](fig_response.png) | Differential gain after calibration at each corner (the `filter` bench's .ac at the calibrated code) and before calibration at code 64 (the `model` bench's transistor run). |
+| ![response](fig_response.png) | Differential gain from 1 kHz to 100 MHz at each corner at the code nearest 100 kHz (the `stopband` bench: the whole circuit, code tied), down to the stopband's floor, and before calibration at code 64 (the `model` bench's transistor run, to 1 MHz). |
 | ![step](fig_step.png) | Step response to a 40 mV differential input step, codes 0 and 127 (`step`). |
 | ![cal](fig_cal_trace.png) | Calibration trace: the code against time in the `cal` run at each corner. |
 | ![noise](fig_noise.png) | Input-referred noise density at the calibrated code (`filter`, .noise estimate). |
