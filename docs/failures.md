@@ -196,6 +196,18 @@ Attempts at a limit that is still missed are recorded with their figures under "
    untried on seed 10007 and the other draws and would push CI's time past its budget. Open: the
    option, or a circuit cause of the step collapse in the comparator's regeneration, that
    simulates every draw; `cal` keeps chgtol=1e-13.
+7. **The calibrated cut-off rose 2.4 % with the neutralised biquad (design review R14).** With
+   the neutralisers in and Cb re-centred for Q, C_sc unchanged (13 units), `cal` gave 101.59 /
+   103.32 / 102.47 kHz at tt / slow / fast (branch wt-stopband at 9b88e86, sf_biquad and
+   sf_replica extracted), against 99.27 / 101.10 / 99.98 kHz before: the biquad's -3 dB point at
+   the balance's I_F moved, not the balance. Fix: C_sc x 1/1.024 (the cut-off scales with C_sc),
+   12 units and a 10u x 6.9u trim. The first run of it (tt, the R14 biquad on the bias and DAC of
+   a81e6b8, before the R16 mend) stopped at 116.58 us, "Timestep too small ... trouble with node
+   ibias", mid-search, while slow and fast ran (100.80 kHz, code 79; 99.69 kHz, code 34): the
+   same node as design review R16. On the merged design with the R16 mend (the pin's larger
+   diode, the vref branch's 3u x 1u top device) the same C_sc runs at every corner: 100.05 /
+   101.19 / 100.16 kHz, codes 41 / 63 / 31 (`cal`, design runs on the merge of branches
+   wt-stopband and wt-dac with the trim).
 
 ## The drawn core (layout/thetasf_core.py)
 
