@@ -208,6 +208,20 @@ Attempts at a limit that is still missed are recorded with their figures under "
    diode, the vref branch's 3u x 1u top device) the same C_sc runs at every corner: 100.05 /
    101.19 / 100.16 kHz, codes 41 / 63 / 31 (`cal`, design runs on the merge of branches
    wt-stopband and wt-dac with the trim).
+8. **The nominal run at a skew crossing stopped (sf/70 C/1.14 V/wcs/80 nA).** On the merged
+   design (R14 and R15/R16, C_sc trimmed) `make crossings` and the nominal run of the hot-end
+   seeds stopped at 242.65 us, "Timestep too small ... trouble with node xip.xbias.xd" (the
+   ibias diode's mid node), 150 ns after a clk edge, at sc_ref's switch events; the 8 seeds
+   there (20001..20008, seed 20004 included) all ran. The deck rerun by hand, one change at a
+   time: itl4=50 (more Newton iterations a step): stops at the same point; ngspice's default
+   charge floor (1e-14): stops at 31.65 us (node xip.xbias.pv); chgtol 3e-14: runs; chgtol
+   1e-13 with the largest step bounded at 20 ns: runs (code 103, t_cal 273.5 us, 49,962 time
+   points against 66,325 at chgtol 3e-14). Cause: the
+   step grows to tran's default bound of 100 ns after each clk edge and steps onto sc_ref's
+   delayed switch events (80..150 ns after the edge) from afar; on the bias block's
+   high-impedance nodes (the pin, the diode's mid node, the vref mirror's gate) Newton then
+   fails at every smaller step. Fix: `cal` (and `filter`'s first pass) bound the step at 20 ns,
+   keeping chgtol=1e-13; the rerun took 425 s on a loaded machine.
 
 ## The drawn core (layout/thetasf_core.py)
 
