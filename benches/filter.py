@@ -49,8 +49,8 @@ def pass1_code() -> int:
     body, n = re.subn(r"^(\.param vicm=\S+) tone=\S+", r"\1 tone=0", body, flags=re.M)
     if n != 1:
         raise MeasureError("pass 1: the tone parameter of benches/cal.sp was not found")
-    # the largest step bounded at 20 ns as in cal.sp (its comment: sc_ref's switch events)
-    control = (".control\nset num_threads=1\ntran 100n 290u 0 20n\n"
+    # the largest step bounded at 50 ns as in cal.sp (its comment: sc_ref's switch events)
+    control = (".control\nset num_threads=1\ntran 100n 290u 0 50n\n"
                               "write pass1.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
                ".endc\n.end\n")
     ngspice("pass1", head() + body + control)

@@ -118,19 +118,25 @@ and 8 ports), extraction capacitance only (wiring 1360 fF and 1192 fF).
 | sf_biquad | 65331 um^2 | ![sf_biquad](docs/sf_biquad.png) |
 | sf_replica | 29068 um^2 | ![sf_replica](docs/sf_replica.png) |
 
-- sf_biquad: one 29 x 11 cap_cmim array (241 units and a ring of dummies): Ca_p, Ca_n and Cd
-  each centred on the array, so a linear gradient moves both sides alike and Ca/Cb not at all;
-  M1p (two halves) and M1n ABBA in one row; the top sources centred on their reference.
+- sf_biquad: one 29 x 11 cap_cmim array (238 active units and a ring of dummies): Ca_p, Ca_n
+  and Cd each centred on the array, so a linear gradient moves both sides alike and Ca/Cb not at
+  all (three positions became shorted dummies when Cb was re-centred for the neutralisers: Cd's
+  centroid now 2.2 um from Ca's); the follower row reads MNn | M1p | M1n | M1p | MNp, the
+  neutralisers (design review R14) mirrored about the centre, each in its own n-well, so that
+  the followers' pair and the neutralisers' pair share one centroid and the feedthrough's
+  cancellation holds under a linear gradient; the top sources centred on their reference.
 - sf_replica: the 64-unit follower on an 8 x 8 grid of the filter's own unit, the 1-unit at its
   centroid in its own well; the vr1 and vrk capacitors in one 6 x 5 array, both patterns
   centred. Extraction lowered the biquad's cut-off at a fixed I_F by 2.3 % (MIM bottom plates
-  on the outputs); C_sc was re-centred (13 units; `docs/failures.md`).
+  on the outputs); C_sc was re-centred (13 units), and again after the neutralisers (12 units
+  and a 10u x 6.9u trim; `docs/failures.md`).
 
 ## The model (`make model`, bench `model`)
 
 `model/thetasf_biquad.va` is sf_biquad's half circuit, with cs_dac7's law and gm = I/(n U_T)
 times the moderate-inversion factor 2/(1 + sqrt(1 + 4 I/I_spec)); its header lists the terms
-beyond the cell header's H(s) (CA0, gA, Cgs1, Cgd1), each taken from a block run. The `model`
+beyond the cell header's H(s) (CA0, gA, Cgs1, Cgd1, and Cn, the neutraliser's gate capacitance
+from the other side's input to the output, design review R14), each taken from a block run. The `model`
 bench (`benches/model.py`, a command bench of `sf_biquad`, `cs_dac7`, `bias`) runs at its corner
 the DAC (I_F at each code; I_u and N0), the biquad's operating point and its devices there (k1,
 k2, n and I_spec of the follower and of the feedback stack, Cgs1, Cgd1, gA), reads Ca, Cb and CA0

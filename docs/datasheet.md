@@ -31,6 +31,7 @@ through the kit's sg13g2_buf_1 cells.
 | en_cal | logic -> thetasf | output / input | CMOS | powers the replica, SC resistor and comparator while calibrating |
 | strobe | logic -> thetasf | output / input | CMOS | comparator clock |
 | cmp | thetasf -> logic | output / input | CMOS | comparator decision (1 = gm too high for the trial code) |
+| rail | logic -> chip | output | CMOS | range flag: high with done when the search ended at code 0 or 127 (the trim may have run out of range: the cut-off is not trusted), low while searching and at once when en falls; 0 at every corner and crossing run (`cal`, `make crossings`) |
 
 ## Operating conditions
 

@@ -220,8 +220,11 @@ Attempts at a limit that is still missed are recorded with their figures under "
    step grows to tran's default bound of 100 ns after each clk edge and steps onto sc_ref's
    delayed switch events (80..150 ns after the edge) from afar; on the bias block's
    high-impedance nodes (the pin, the diode's mid node, the vref mirror's gate) Newton then
-   fails at every smaller step. Fix: `cal` (and `filter`'s first pass) bound the step at 20 ns,
-   keeping chgtol=1e-13; the rerun took 425 s on a loaded machine.
+   fails at every smaller step. Fix: `cal` (and `filter`'s first pass) bound the step, keeping
+   chgtol=1e-13. The bound's cost, from hand reruns of the CI run's tt deck on a machine with
+   three runs at once: 406 s unbounded, 432 s at 20 ns (+6 %); the skew crossing's deck bounded
+   at 50 ns also runs (431 s), so the bound is 50 ns. The clean-clone CI run with the 20 ns bound
+   (6aee79d) took 26 min 23 s and 154.5 CPU-minutes against the 25 and 150 aimed at.
 
 ## The drawn core (layout/thetasf_core.py)
 
