@@ -47,8 +47,11 @@ Rct ct 0 10G
 .save v(vx) v(vref) v(vr1) v(vrk) v(ct) v(sf) i(vddc)
 .control
 set num_threads=1
+* The largest step, 50 ns (tran's fourth argument; tran's step of 20 ns bounds it by
+* default), as in cal: every switch edge of sc_ref and the clock is a breakpoint, and the
+* measurements read at fixed times between the edges.
 * ---------------- pass 1
-tran 20n 100u
+tran 20n 100u 0 50n
 let dvr = v(vrk)-v(vr1)
 meas tran c1 find v(ct) at=1.2u
 meas tran c2 find v(ct) at=1.8u
@@ -76,7 +79,7 @@ alterparam lsb=$&lsbv
 alterparam ib=$&i0
 reset
 * ---------------- pass 2: five levels 1 LSB apart, then the settling steps
-tran 20n 300u
+tran 20n 300u 0 50n
 let dvr = v(vrk)-v(vr1)
 let i0 = $i0_s
 let lsbv = $lsb_s
