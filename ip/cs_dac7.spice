@@ -32,8 +32,10 @@
 * with room for crossings beyond them. DAC supply at tt, code 48: 1.5*ibias + 183.5*I_u =
 * 0.62 uA (dac bench; 0.62 before). The LSB is 1/(N0 + code) of I_F: 1.5 % at code 8, 0.61 %
 * at code 106 (+-0.5 LSB after the half-unit cell: within +-0.8 % of the cut-off).
-* `make crossings` (18 cal points incl. the sf/fs skew crossings): codes 9..107, each at least
-* 9.3 sigma from code 0 and 9.9 sigma from code 127 (sigma from `mirrors` at each point's code).
+* `make crossings` (18 cal points incl. the sf/fs skew crossings, commit 2839f84, drawn core
+* extracted): codes 7..103, each at least 6.1 sigma from code 0 and 10.6 sigma from code 127
+* (sigma from `mirrors` at each point's code and `offset`); `make hot-seeds` at the hot end:
+* codes 99..110 over 8 seeds.
 *
 * Matching: unit W*L = 8 um^2, sigma(V_T) = 2.2/sqrt(8) = 0.78 mV, sigma(I_u)/I_u =
 * 0.78 mV/(n*U_T = 34 mV) = 2.3 %; the worst step (63 -> 64) compares 64 units with 63:

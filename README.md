@@ -1,7 +1,7 @@
 # thetasf
 
 A self-calibrating, fully differential 2nd-order Butterworth anti-alias low-pass at 100 kHz for
-a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.27 uA from 1.2 V
+a sensor-interface chip, on IHP SG13G2 (sg13_lv MOS, cap_cmim, rppd), drawing 2.25 uA from 1.2 V
 after calibration (tt, `cal`, drawn core extracted, the CI run below; 1.14..1.32 V, 0..70 C). At
 every enable it trims its own cut-off against the chip's 1 MHz clock: a successive-approximation
 search (SystemVerilog) sets the follower bias current through a 7-bit DAC until a replica's gm
@@ -10,14 +10,18 @@ meets a switched-capacitor resistor.
 Status: every row of the specification has a figure, and every locked row is met. The whole
 circuit calibrates at every corner on transistors with the search logic acting; its core
 (sf_biquad and sf_replica) is drawn, DRC and LVS clean, and simulated extracted in every row;
-the other blocks are schematics. The Verilog-A model agrees with the transistors within 1.4 %;
-the search logic passes its self-checking bench and the Icarus reset test, and routes through
-the stock OpenROAD flow with positive slack; all four planted faults are caught. `signoff run`
-gives SIGNOFF PASS for `signoff/thetasf.toml` and SIGNOFF OPEN for `signoff/thetasf_core.toml`,
-whose one open row (core_replica_startup, met) signoff holds open while the start-up bench's
-other blocks are undrawn. The project's own open items (DAC margin at the hot end, mismatch
-sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items) are in
-`signoff/pending`. The datasheet is `docs/datasheet.md`.
+the other blocks are schematics. The margins of the review of the third landing (R14..R18) are
+built: the follower's gate feedthrough is neutralised (stopband at least 42.4 dB from 1 to
+100 MHz at every corner), the DAC's range leaves at least 3 sigma of mismatch to both ends at
+every corner and crossing, with a range flag `rail`, the skew crossings calibrate, and `make
+demo` builds what it needs in a fresh clone. The Verilog-A model agrees with the transistors
+within 1.3 %; the search logic passes its self-checking bench and the Icarus reset test, and
+routes through the stock OpenROAD flow with positive slack; all five planted faults are caught.
+`signoff run` gives SIGNOFF PASS for `signoff/thetasf.toml` and SIGNOFF OPEN for
+`signoff/thetasf_core.toml`, whose one open row (core_replica_startup, met) signoff holds open
+while the start-up bench's other blocks are undrawn. The project's own open items (mismatch
+sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items, the
+logic's clock after done) are in `signoff/pending`. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -53,65 +57,76 @@ sigma against the 1.5 % aimed at, G's spread over corners, the flow's density it
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it, `env -i` with PATH alone) on commit 74f3d76, which ran `signoff run` whole on
+beside it, `env -i` with PATH alone) on commit CIRUN, which ran `signoff run` whole on
 `signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its one
-failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (27 of 27 spec items; faults 2
-of 2), 99 pytest cases passed, exit 0; 20 min 27 s on 8 cores, 130 CPU-minutes (user) and
-1 CPU-minute (system). Netlists: sf_biquad and
+failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (29 of 29 spec items; faults 3
+of 3), 114 pytest cases passed, exit 0; CIWALL on 8 cores, CIUSER CPU-minutes (user) and
+CISYS CPU-minutes (system). Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
 (ff, 1.32 V, 70 C, bcs passives, 120 nA). The cut-off, the calibration time and the code are
-taken *after calibration*; the step and start-up benches run with the code tied (*before
-calibration*, codes 0, 127 and 64). Noise is a `.noise` estimate (ngspice has no periodic noise
-analysis), referred to the differential input.
+taken *after calibration*; the step, start-up and stopband benches run with the code tied
+(*before calibration*: codes 0 and 127, 64, and the code nearest 100 kHz). Noise is a `.noise`
+estimate (ngspice has no periodic noise analysis), referred to the differential input. Rows
+marked (project) are the project's own, with the limit that the README sets; (stretch) rows
+are printed, with an aim or none.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 99.27 | 101.10 | 99.98 | `cal` (whole circuit, logic acting) |
-| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.88..103.60 (sigma 1.96 %) | | | `cal` |
-| calibrated code | | 52 | 83 | 37 | `cal`, `filter` |
+| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.11 | 101.24 | 100.22 | `cal` (whole circuit, logic acting) |
+| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.41..101.18 (sigma 1.26 %) | | | `cal` |
+| calibrated code | | 41 | 63 | 31 | `cal`, `filter` |
 | cal_time: en rise to done rise | <= 300 us | 273.5 | 273.5 | 273.5 | `cal` |
-| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.27 | (2.14) | (2.65) | `cal` |
-| dc_gain, at the calibrated code | -1..0 dB | -0.0096 | -0.0105 | -0.0095 | `filter` (two passes) |
-| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -48.7 | -47.6 | -51.4 | `filter` |
-| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 94.8 | 83.1 | 104.6 | `filter` (.noise estimate) |
-| step_overshoot, worst of codes 0 and 127 | <= 10 % | 5.85 | 5.44 | 5.75 | `step` |
-| step_settle to 1 %, worst of codes 0 and 127 | <= 50 us | 18.5 | 22.3 | 16.1 | `step` |
-| replica_startup, from 0 V | <= 40 us | 24 | 31 | 15 | `startup` |
-| filter_startup, from 0 V | <= 100 us | 10 | 15 | 6 | `startup` |
+| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.25 | (2.11) | (2.59) | `cal` |
+| dc_gain, at the calibrated code | -1..0 dB | -0.0096 | -0.0103 | -0.0095 | `filter` (two passes) |
+| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -46.8 | -45.7 | -49.1 | `filter` |
+| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 91.4 | 81.3 | 101.6 | `filter` (.noise estimate) |
+| step_overshoot, worst of codes 0 and 127 | <= 10 % | 5.71 | 5.28 | 5.63 | `step` |
+| step_settle to 1 %, worst of codes 0 and 127 | <= 50 us | 18.0 | 21.3 | 16.2 | `step` |
+| replica_startup, from 0 V | <= 40 us | 24 | 30 | 14 | `startup` |
+| filter_startup, from 0 V | <= 100 us | 7 | 11 | 5 | `startup` |
 | offset_sigma: cut-off shift from comparator offset, sigma of 20 samples | <= 2 % | 0.48 | | | `offset` |
-| cmp_offset_sigma (the project's row): StrongARM offset, sigma of 20 samples | <= 1.2 mV | 0.65 | | | `offset` |
-| icm_window_low/high/sink (the project's rows), worst of 1.14 and 1.32 V | >= 50 mV | 179.5 / 244.2 / 204.3 | 175.2 / 184.1 / 298.5 | 171.9 / 318.9 / 89.3 | `biquad_window` |
-| replica_sign_change (the project's row, R1) | = 1 | 1 | 1 | 1 | `replica` |
+| cmp_offset_sigma (project): StrongARM offset, sigma of 20 samples | <= 1.2 mV | 0.65 | | | `offset` |
+| icm_window_low/high/sink (project), worst of 1.14 and 1.32 V | >= 50 mV | 179.5 / 244.2 / 204.3 | 175.2 / 184.1 / 298.5 | 171.9 / 318.9 / 89.3 | `biquad_window` |
+| replica_sign_change (project, R1) | = 1 | 1 | 1 | 1 | `replica` |
+| stopband (project, R14): worst attenuation 1..30 MHz, code nearest 100 kHz | >= 40 dB | 43.13 | 42.37 | 43.69 | `stopband` (whole circuit, code tied) |
+| stopband_100meg (stretch): the same, 1..100 MHz | aim >= 40 dB | 43.13 | 42.37 | 43.69 | `stopband` |
+| dac_span_low, dac_span_high (project, R15): I_F at code 0 and 127 over code 48 | <= 0.60, >= 1.70 | 0.5486 / 1.7346 | 0.5474 / 1.7372 | 0.5487 / 1.7332 | `dac` |
+| range_flag (project, R15): `rail` after the search | = 0 | 0 | 0 | 0 | `cal` |
 | core_dc_gain (`thetasf_core`): the drawn biquad alone, worst half | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `core_dc` |
-| core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 31 | 15 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
-| model_agreement: model against transistor cut-off, worst of codes 0, 48, 64, 127 | <= 3 % | 1.18 | 1.40 | 1.05 | `model` (model; its transistor runs with the drawn sf_biquad extracted) |
-| drift_0_70C (stretch): cut-off change 0..70 C, code frozen at 27 C's (53) | <= 15 % | 12.4 | | | `model` (model) |
+| core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 30 | 14 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
+| model_agreement: model against transistor cut-off, worst of codes 0, 48, 64, 127 | <= 3 % | 0.96 | 1.25 | 0.77 | `model` (model; its transistor runs with the drawn sf_biquad extracted) |
+| drift_0_70C (stretch): cut-off change 0..70 C, code frozen at 27 C's (41) | <= 15 % | 12.6 | | | `model` (model) |
+| drift_cal0, drift_cal70 (stretch, R18): the same against a calibration at 0 C (code 31) and at 70 C (code 55) | none | 20.6 (at 70 C) / 25.4 (at 0 C) | | | `model` (model) |
+| en_low_current (stretch, R18): vdd current with en low | none | 12.7 nA | 2.0 nA | 170 nA | `en_low` |
+| en_low_zout (stretch, R18): outp's impedance at 1 Hz with en low | none | 15.8 MOhm | 602.6 MOhm | 4.2 MOhm | `en_low` |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | | | `logic` (Verilator, no corners) |
 | logic_reset: unknown outputs with en low and the clock stopped | 0 | 0 | | | `logic` (Icarus, no corners) |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 498.3 ns, 0.104 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners) |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 497.96 ns, 0.125 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners) |
+| logic_idle_current (stretch, R18): the logic's vdd current after done, clk at 1 MHz | none | 1.59 uA (the flow's fast corner; 1.34 uA at its slow) | | | `flow` (routed netlist, the flow's power report) |
 
 Supply current is the row's figure at tt only; slow and fast are printed for reference. The
 input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends);
 the output common mode is self-biased at V_ICM + V_SG, 0.685 V at tt (`core_dc`, extracted).
-The planted faults of `thetasf` are caught (faults: 2 of 2): the follower's n-wells tied to its
-drain (node A) in schematic and layout fails `spec:model_agreement` (9.7 / 9.7 / 10.5 %, design
-run on a patched copy); the search strobing at the start of each bit, before the replica has
-settled, fails `spec:logic_bench` (8 failed checks, 252 of 256 targets given a wrong code). The
-follower's length halved, the fault that the plan suggested, was tried first and not caught: the
-model, fed by the netlist's own devices, follows it (docs/failures.md). The planted faults of
-`thetasf_core` are caught (faults: 2 of 2): one Ca unit left unconnected
-in the layout script fails `lvs`; M1p's n-well tied to vdd in schematic and layout fails
-`spec:core_dc_gain` (-1.27 dB on that half at tt, design run). The kit's KLayout LVS deck
-(`make lvs-klayout`, in the same CI run): PASS for both cells.
+The planted faults of `thetasf` are caught (faults: 3 of 3, each a patch applied to a copy by
+signoff): the follower's n-wells tied to its drain (node A) in schematic and layout fails
+`spec:model_agreement` (10.4..11.3 %, design run on a patched copy); the search strobing at the
+start of each bit, before the replica has settled, fails `spec:logic_bench` (9 failed checks);
+the neutralisers' gates on their own side's input (design review R14's slip) in schematic and
+layout fails `spec:stopband` (25.7..27.2 dB). The follower's length halved, the fault that the
+plan suggested, was tried first and not caught: the model, fed by the netlist's own devices,
+follows it (docs/failures.md). The planted faults of `thetasf_core` are caught (faults: 2 of 2):
+one Ca unit left unconnected in the layout script fails `lvs`; M1p's n-well tied to vdd in
+schematic and layout fails `spec:core_dc_gain` (-1.30 dB on that half at slow, design run). The
+kit's KLayout LVS deck (`make lvs-klayout`, in the same CI run): PASS for both cells.
 
 ## The drawn core
 
 `layout/thetasf_core.py` places the kit's PCells one at a time and wires them with straight
 metal; its header says which gradient each arrangement cancels. In the CI run: DRC no violation
-(the kit's KLayout deck), LVS match (sf_biquad 280 devices and 7 ports, sf_replica 108 devices
-and 8 ports), extraction capacitance only (wiring 1360 fF and 1192 fF).
+(the kit's KLayout deck), LVS match (sf_biquad 279 devices and 7 ports, sf_replica 108 devices
+and 8 ports), extraction capacitance only (wiring 1378 fF and 1192 fF).
 
 | cell | area | picture |
 |---|---|---|
@@ -142,10 +157,11 @@ the DAC (I_F at each code; I_u and N0), the biquad's operating point and its dev
 k2, n and I_spec of the follower and of the feedback stack, Cgs1, Cgd1, gA), reads Ca, Cb and CA0
 from the netlist (extracted where drawn) with the cap_cmim unit of the corner, and compares the
 model's -3 dB point with the transistor biquad's at codes 0, 48, 64 and 127 (done high). In the
-CI run: 1.18 % (tt), 1.40 % (slow), 1.05 % (fast), the worst at code 0 or 127, where I1/I_F and
+CI run: 0.96 % (tt), 1.25 % (slow), 0.77 % (fast), the worst at code 0 or 127, where I1/I_F and
 I2/I_F, held at code 64's values, move most. At tt it then freezes the model's code for
-100 kHz at 27 C (53) and takes the block runs again at 0..70 C: 110.45 kHz at 0 C, 88.08 kHz at
-70 C, drift 12.4 %. The model's parameters per corner are in the datasheet. Four attempts to
+100 kHz at 27 C (41) and takes the block runs again at 0..70 C: 110.48 kHz at 0 C, 87.92 kHz at
+70 C, drift 12.6 %; and likewise for a calibration at 0 C (code 31: -20.6 % at 70 C) and at 70 C
+(code 55: +25.4 % at 0 C; design review R18, the datasheet's drift table). The model's parameters per corner are in the datasheet. Four attempts to
 reach the row are in docs/failures.md (the header's equation alone missed by 9 %).
 
 ## The search logic (`make logic-bench`, `make flow`; benches `logic`, `flow`)
@@ -153,30 +169,39 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
 - R10 repairs in `rtl/thetasf_sar.sv`: the start code is loaded through the wait, and every
   state off the list of states reachable from reset (the RTL's header) goes back to the reset
   state on the next clock edge: from any state, the reset state within 2 edges and done within
-  276. Behaviour from reset is unchanged (`cal` at tt gives code 52, 99.27 kHz, as before).
+  276. Behaviour from reset was unchanged by them (`cal` at tt gave code 52, 99.27 kHz, before
+  and after, on 74f3d76's circuit).
 - `logic` (`logic/run.sh`, built from source in the run's folder, no corners): a Verilator bench
   around a model of the loop (the comparator as sign(I_F(code) - I_target), the replica node a
   first-order lag with tau = 3.31 us from the `replica` bench at slow, settle_us 16 after a
   14.7 LSB step: design run on 3a29233's circuit, sf_replica extracted), and the Icarus reset test. In the CI run all cases pass (failures 0): every
-  target code 0..127 at +0.25 and +0.75 LSB (256 searches, largest error 0.25 LSB), the range
-  ends, 2000 random initial states with en high (reset state within 2 edges, done within 276,
-  the right code from every state off the reachable list) and 300 with en low, en dropouts
-  mid-bit, the clock stopped mid-search (no output change while stopped, the same count of
-  running edges, the decided bits kept), done held with cmp toggling for 5000 clocks, en cycled.
-  The reset test (en low, clock stopped) finds no X or Z output (unknown_outputs 0).
+  target code 0..127 at +0.25 and +0.75 LSB (256 searches, largest error 0.25 LSB; `rail` set
+  in the 4 whose code is 0 or 127 and in no other), the range ends (targets below code 0 and
+  above code 127: codes 0 and 127, `rail` high with done), 2000 random initial states with en
+  high (reset state within 2 edges, done within 276, the right code from every state off the
+  reachable list) and 300 with en low, en dropouts mid-bit, the clock stopped mid-search (no
+  output change while stopped, the same count of running edges, the decided bits kept), done
+  held with cmp toggling for 5000 clocks, en cycled, `rail` cleared at once by en low (design
+  review R15). The reset test (en low, clock stopped) finds no X or Z output (unknown_outputs 0).
 - `flow` (`flow/run.sh`): `rtl/thetasf_sar.sv` through the stock flow in `$FLOW_HOME`
   (ihp-sg13g2, read by yosys's read_slang), at the flow's slow (1.08 V, 125 C) and fast (1.32 V,
   -40 C) Liberty corners, 5 % derate (early 0.95, late 1.05, read back from the final SDC),
-  routed, in the CI run: 229 cells, 2986 um^2 of cells, no routing, antenna, slew/capacitance/fanout or KLayout
-  DRC violation, setup slack 498.3 ns (the I/O budget of half a period each dominates), hold
-  slack 0.104 ns (fast). The KLayout DRC's 15 density and coverage items on the unfilled die are
-  printed and not counted (`signoff/pending`, flow_density). 109 s on two threads.
+  routed, in the CI run: 222 cells, 2957 um^2 of cells, no routing, antenna,
+  slew/capacitance/fanout or KLayout DRC violation, setup slack 497.96 ns (the I/O budget of
+  half a period each dominates), hold slack 0.125 ns (fast). The KLayout DRC's 15 density and
+  coverage items on the unfilled die are printed and not counted (`signoff/pending`,
+  flow_density). The flow's power report, with the state static after done and clk at 1 MHz
+  (design review R18): 1448 nW at its slow corner (1.34 uA) and 2101 nW at its fast corner
+  (1.59 uA, row `logic_idle_current`): no clock gate closes at done (`signoff/pending`,
+  logic_clock); the datasheet states it and that the chip may stop clk after done.
 
 ## Clock gap mid-search (design review R11, `make clock-gap-run`, outside CI)
 
 `cal` at slow with the clock held low for 5 clocks, 15 clocks before the strobe of the bit under
 trial (commit 8dccc05's bench with the logic before the R10 repairs, whose behaviour from reset
-is the same; drawn core extracted). Without a gap: code 83, 101.10 kHz (CI run).
+is the same; drawn core extracted). Without a gap: code 83, 101.10 kHz (the CI run on 74f3d76,
+the same circuit). Not rerun on the present circuit (neutralisers, N0 = 56): the cost of a gap
+is set by the logic, which is unchanged, and by the trial's distance from the answer.
 
 | gap in | trial against the answer (83) | code | fc after calibration |
 |---|---|---|---|
@@ -190,56 +215,73 @@ datasheet requires clk to run while calibrating and states this cost.
 
 ## Crossings (`make crossings`, outside CI)
 
-`make crossings XJ=3` at commit fd0c296 (the circuit and benches of the CI run below; drawn core
-extracted, the other blocks schematic), `crossings/thetasf_crossings.toml`; `cal` at each
-crossing of the specification's ranges with ibias at both of its ends, and at the DAC range's two
-ends (design review R5):
+`make crossings XJ=4` on commit 2839f84 (the circuit and benches of the CI run; drawn core
+extracted, the other blocks schematic), `crossings/thetasf_crossings.toml`: `cal` at each
+crossing of the specification's ranges with ibias at both of its ends, at the DAC range's two
+ends (design review R5), and at the skew crossings (design review R16: sf and fs MOS at the hot,
+80 nA, wcs end and the cold, 120 nA, bcs end, at both supply ends); the table and margins by
+`crossings/table.py`. The margins (design review R15) are in sigmas of the code: the DAC's and
+bias's mismatch against what the loop asks for (`mirrors`, 20 fixed-seed samples at each
+crossing and its code, `crossings/mirrors_at_codes.py`) and the comparator's (`offset`, 0.479 %
+at tt) in quadrature, 1.31..1.81 % of I_F, 1.11..2.26 codes.
 
-| crossing | ibias | fc after calibration | code | supply |
-|---|---|---|---|---|
-| ss / 0 C / 1.32 V, wcs passives | 80 nA | 99.98 kHz | 80 | 2.14 uA |
-| ss / 0 C / 1.32 V, wcs passives | 120 nA | 98.82 kHz | 30 | 2.37 uA |
-| ff / 70 C / 1.14 V, bcs passives | 80 nA | 100.8 kHz | 90 | 2.36 uA |
-| ff / 70 C / 1.14 V, bcs passives | 120 nA | 100.1 kHz | 38 | 2.59 uA |
-| ss / 0 C / 1.14 V, bcs passives | 80 nA | 101.9 kHz | 56 | 1.85 uA |
-| ss / 0 C / 1.14 V, bcs passives | 120 nA | 101.6 kHz | 15 | 2.09 uA |
-| ff / 70 C / 1.32 V, wcs passives | 80 nA | 98.51 kHz | 119 | 2.75 uA |
-| ff / 70 C / 1.32 V, wcs passives | 120 nA | 98.23 kHz | 58 | 2.99 uA |
-| tt / 70 C / 1.2 V, wcs (DAC range, R5) | 80 nA | 99.81 kHz | 123 | 2.62 uA |
-| tt / 0 C / 1.2 V, bcs (DAC range, R5) | 120 nA | 99.79 kHz | 14 | 2.10 uA |
+| crossing | ibias | fc after calibration | code | supply | margin to code 0 | margin to code 127 |
+|---|---|---|---|---|---|---|
+| ss / 0 C / 1.32 V, wcs passives (ss_hv) | 80 nA | 99.56 kHz | 60 | 2.11 uA | 29.2 sigma | 32.6 sigma |
+| ss / 0 C / 1.32 V, wcs passives (ss_hv) | 120 nA | 99.25 kHz | 21 | 2.35 uA | 16.3 sigma | 82.5 sigma |
+| ff / 70 C / 1.14 V, bcs passives (ff_lv) | 80 nA | 100.71 kHz | 76 | 2.30 uA | 39.7 sigma | 26.7 sigma |
+| ff / 70 C / 1.14 V, bcs passives (ff_lv) | 120 nA | 100.57 kHz | 32 | 2.54 uA | 25.6 sigma | 76.1 sigma |
+| ss / 0 C / 1.14 V, bcs passives (ss_bcs) | 80 nA | 101.85 kHz | 41 | 1.83 uA | 22.7 sigma | 47.5 sigma |
+| ss / 0 C / 1.14 V, bcs passives (ss_bcs) | 120 nA | 100.96 kHz | 8 | 2.06 uA | 7.2 sigma | 107.4 sigma |
+| ff / 70 C / 1.32 V, wcs passives (ff_wcs) | 80 nA | 98.39 kHz | 101 | 2.69 uA | 44.9 sigma | 11.6 sigma |
+| ff / 70 C / 1.32 V, wcs passives (ff_wcs) | 120 nA | 98.44 kHz | 49 | 2.93 uA | 34.6 sigma | 55.1 sigma |
+| tt / 70 C / 1.2 V, wcs (dac_hi, R5) | 80 nA | 99.52 kHz | 98 | 2.57 uA | 45.4 sigma | 13.4 sigma |
+| tt / 0 C / 1.2 V, bcs (dac_lo, R5) | 120 nA | 99.66 kHz | 9 | 2.06 uA | 7.9 sigma | 103.1 sigma |
+| sf / 70 C / 1.14 V, wcs (sf_hot_lv, R16) | 80 nA | 101.33 kHz | 103 | 2.59 uA | 45.6 sigma | 10.6 sigma |
+| sf / 70 C / 1.32 V, wcs (sf_hot_hv) | 80 nA | 100.16 kHz | 100 | 2.60 uA | 45.3 sigma | 12.2 sigma |
+| fs / 70 C / 1.14 V, wcs (fs_hot_lv) | 80 nA | 99.07 kHz | 97 | 2.56 uA | 45.2 sigma | 14.0 sigma |
+| fs / 70 C / 1.32 V, wcs (fs_hot_hv) | 80 nA | 98.45 kHz | 95 | 2.59 uA | 45.8 sigma | 15.4 sigma |
+| sf / 0 C / 1.14 V, bcs (sf_cold_lv) | 120 nA | 102.43 kHz | 12 | 2.08 uA | 9.9 sigma | 94.9 sigma |
+| sf / 0 C / 1.32 V, bcs (sf_cold_hv) | 120 nA | 101.71 kHz | 11 | 2.10 uA | 9.4 sigma | 98.6 sigma |
+| fs / 0 C / 1.14 V, bcs (fs_cold_lv) | 120 nA | 98.56 kHz | 8 | 2.05 uA | 6.9 sigma | 103.0 sigma |
+| fs / 0 C / 1.32 V, bcs (fs_cold_hv, R16) | 120 nA | 97.79 kHz | 7 | 2.07 uA | 6.1 sigma | 105.1 sigma |
 
-Every crossing calibrates within 94..106 kHz (98.23..101.9 kHz) in 273.5 us. In the same run the
-block benches at the four crossings (`dac` and `bias_op` at both ibias ends; `biquad_window`,
-`biquad_ac`, `replica` and `comparator`, whose bias is a bench current) and at the DAC range's
-ends met every project row: DAC span 0.587..0.590 / 1.666..1.675, window margins >= 89.3 mV,
-one sign change of the replica's error at each, G at balance 3.64..3.78. The DAC range at
-70 C/80 nA/wcs uses code 123 of 127, and ff/70 C/1.32 V/wcs at 80 nA code 119: little margin for
-mismatch at the hot, low-bias end (`signoff/pending`, r5_margin).
+Every one of the 18 `cal` runs simulated and calibrated within 94..106 kHz (97.79..102.43 kHz) in
+273.5 us, the range flag 0 at each; the codes run from 7 to 103, each at least 6.1 sigma from
+code 0 (fs_cold_hv) and 10.6 sigma from code 127 (sf_hot_lv): at least 3 everywhere (no margin
+miss). In the same run the block benches at the four locked-corner crossings and at the DAC
+range's ends met every project row: DAC span 0.5465..0.5507 / 1.730..1.740, window margins
+>= 89.3 mV, one sign change of the replica's error at each, G at balance 3.636..3.779; at the
+skew crossings `dac` and `bias_op` ran (span 0.5472..0.5507 / 1.730..1.738). The 8 fixed seeds
+at sf_hot_lv (`make hot-seeds`, section Mismatch) reached codes 99..110, 99.64..103.75 kHz.
 
-## Mismatch (`make mc`, outside CI)
+## Mismatch (CI's samples, `make hot-seeds` and `make mc`, outside CI but CI's)
 
-`make mc MC_J=4` at commit fd0c296 (the circuit and benches of the CI run; drawn core
-extracted): `cal` at tt with the 24 fixed seeds 10001..10024 (`signoff sim
-crossings/thetasf_crossings.toml cal --corner tt --samples 24 --seed 1`). Every sample
-simulated (design review R13); none is outside 90..110 kHz.
+CI's 8 fixed-seed samples at tt (row `fc_cal_mismatch`, seeds 1..8) and `make hot-seeds MC_J=3`
+on commit 4290968 (the circuit and `cal` bench of the CI run; drawn core extracted): `cal` at the
+hottest, lowest-bias crossing (sf, 70 C, 1.14 V, wcs passives, 80 nA), the one whose code is
+highest (design review R15), with the 8 fixed seeds 20001..20008 (`signoff sim
+crossings/thetasf_crossings.toml cal --corner sf_hot_lv --samples 8 --seed 2`). Every sample
+simulated (design review R13); none is outside 94..106 kHz, none set the range flag.
 
-| samples | min | max | mean | sigma |
-|---|---|---|---|---|
-| 24 of `make mc` (seeds 10001..10024) | 96.80 kHz | 102.79 kHz | 99.45 kHz | 1.61 kHz (1.61 %) |
-| 8 of CI (row fc_cal_mismatch, seeds 1..8) | 97.88 kHz | 103.60 kHz | 100.34 kHz | 1.97 kHz (1.96 %) |
-| all 32 | 96.80 kHz | 103.60 kHz | 99.67 kHz | 1.72 kHz (1.72 %) |
+| samples | code | min | max | mean | sigma |
+|---|---|---|---|---|---|
+| 8 of CI at tt (seeds 1..8; nominal code 41) | | 97.41 kHz | 101.18 kHz | 98.98 kHz | 1.25 kHz (1.26 %) |
+| 8 of `make hot-seeds` at sf_hot_lv (seeds 20001..20008; nominal code 103, 101.33 kHz) | 99..110 | 99.64 kHz | 103.75 kHz | 101.60 kHz | 1.62 kHz (1.60 %) |
 
-Per seed (kHz): 10001 100.74, 10002 99.61, 10003 99.92, 10004 98.95, 10005 97.91, 10006 99.56,
-10007 99.50, 10008 101.68, 10009 98.50, 10010 96.95, 10011 100.20, 10012 100.60, 10013 101.20,
-10014 98.04, 10015 99.13, 10016 100.60, 10017 98.38, 10018 96.92, 10019 96.80, 10020 101.79,
-10021 100.14, 10022 99.03, 10023 102.79, 10024 97.89. The 1.5 % aimed at for sigma is not
-reached (1.72 % over the 32; the review measured 2.4 % over 14 seeds before the mirrors were
-resized; `signoff/pending`, r12_sigma). The largest mismatch contributors, by the `mirrors`
-bench (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy of I_F 0.67
-(0.85 with two sinks), the filter's unit sinks 0.67, the comparator 0.48 (`offset`), the
-replica's term 0.30; all mirrors together 0.92. The mirrors together and the comparator give
-about 1.04 % in quadrature, less than the 1.72 % seen: the rest (the DAC's code steps, the
-biquad's own capacitors and followers, sc_ref's switches) is not broken down by a run yet.
+Per seed at sf_hot_lv (code, kHz): 20001 104 99.64, 20002 99 100.26, 20003 108 103.50, 20004
+110 102.56, 20005 107 102.28, 20006 103 99.99, 20007 107 100.81, 20008 103 103.75. The highest
+code, 110, leaves 17 codes to the end of the range, 7.5 sigma of that crossing's 2.26 codes.
+
+`make mc` (24 further seeds at tt) was last run on fd0c296, before the neutralisers and the R15
+bias and DAC: 96.80..102.79 kHz, sigma 1.61 % (1.72 % over those 24 and that commit's 8 of CI).
+It was not rerun on this design (about 25 `cal` runs, 3 CPU-hours); the 1.5 % aimed at for sigma
+stays open (`signoff/pending`, r12_sigma). The largest mismatch contributors by the `mirrors`
+bench before R15 (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy
+of I_F 0.67, the filter's unit sinks 0.67, the comparator 0.48 (`offset`), the replica's term
+0.30; after R15 the pin's diode and the DAC's copy were resized, the term that `mirrors` then
+named largest (cs_dac7's header: the code's sigma from the DAC and bias 2.84 % before, 1.24 %
+after). The crossings run's `mirrors` figures at each crossing's code are in section Crossings.
 
 ## Departures from the plan
 
@@ -250,29 +292,52 @@ biquad's own capacitors and followers, sc_ref's switches) is not broken down by 
   The feedback device is eight short NMOS segments in series, which keeps it in weak
   inversion with enough V_GS for the sink at A (docs/failures.md).
 - **DAC**: PMOS unit sources with current steering (an NMOS unit at 2 nA sits at V_GS = 14 mV
-  at the fast corner); N0 = 66 rather than about 70, for the 1.65 span at code 127.
+  at the fast corner). N0 = 56 always-on units and I_u about 2.54 nA at tt (a reference copy
+  of 1.5*ibias): a span of 0.55..1.73 of code 48's current, so that the code found at every
+  corner and crossing leaves at least 3 sigma of the DAC's and bias's mismatch to both ends
+  (design review R15; the first cut had N0 = 66, span 0.59..1.67, and reached code 126 at the
+  hot, low-bias, sf end). The pin's diode and the DAC's copy of it, which the `mirrors` bench
+  named as the largest part of that sigma, are 1u x 32u fingers (self-cascoded).
 - **vref**: 4*ibias into 297 kOhm of rppd while calibrating, so the replica outputs (the
   comparator's inputs) sit at 0.5..0.57 V, where the PMOS-input StrongARM decides at 1.14 V.
 - **Replica outputs** carry 3.0 pF (vr1) and 1.5 pF (vrk) of MIM against the comparator's
   kickback, and sc_ref's switch events come ~80 ns after each clk edge.
 - **C_sc** is centred on the whole calibration loop at tt, not only on the replica bench's G,
-  and with the core drawn: 13 units of cap_cmim 10u x 10u (1.97 pF; it was 12 units and a
-  10u x 7u trim on the schematic, which calibrated to 97.74 kHz at tt once sf_biquad and
-  sf_replica were extracted: design run `signoff sim signoff/thetasf.toml cal --corner tt`).
+  and with the core drawn: 12 units of cap_cmim 10u x 10u and a 10u x 6.9u trim (1.92 pF at
+  tt in the CI run's `replica` bench). It was 12 units and a 10u x 7u trim on the schematic,
+  13 units once sf_biquad and sf_replica were extracted (97.74 kHz at tt before), and it came
+  back to 12 units and a trim after the neutralisers raised the cut-off at a fixed I_F by
+  2.4 % (docs/failures.md).
+- **Neutralisers** (design review R14): per side a copy of three of the follower's four fingers
+  (W=24u L=2u), gate on the other side's input, source, drain and own n-well on this side's
+  output, so that its gate capacitance carries the opposite input to the output and cancels the
+  follower's feedthrough. Three quarters of the width was sized on the `stopband` bench: the
+  follower's Cgd goes to node A, not to the output, and a full-width copy over-cancels. Cb was
+  re-centred for them (Cd 22 units).
 - **Mirrors for matching** (design review R12): every NMOS unit sink of I_F is W=2u L=16u (four
   times the area of the first W=1u L=8u, the same W/L, so the same headroom), and sc_ref's copy
   of I_F averages four sinks into a four-unit PMOS diode.
 - **DAC start-up**: a header PMOS opens the whole array (reference included) while en is low and
   the reference node is held at vss, so it starts below its operating point (replica start-up).
 - **bias**: the ibias pin is the reference node itself (one net, one port; no nref port).
+- **The whole-circuit transients** (`cal` and `filter`'s first pass) bound ngspice's largest
+  time step at 50 ns (design review R16): with the 100 ns default a skew crossing's nominal run
+  (sf, 70 C, 1.14 V, wcs, 80 nA) stopped at 242.65 us ("timestep too small") at one of sc_ref's
+  switch events; 20 ns and 50 ns both run it, 50 ns at less cost (docs/failures.md). The
+  `replica` bench, which stepped at its 20 ns output step by default, takes the same 50 ns
+  bound (the largest part of the CI's wall time was its slow run).
 - **The drawn cells are simulated** from signoff's own extraction with each device's parallel
   fingers merged into one instance (`make pex`), which signoff matches to the schematic; Magic's
   finger-by-finger netlist made `cal` slower than 30 minutes.
 
 ## Commands
 
-- `make demo`: the calibration at the typical corner (whole circuit, logic acting); prints the
-  code, the cut-off and the other `cal` figures. About 7 minutes on one core of this machine.
+- `make demo`: the calibration at the typical corner (whole circuit, logic acting, sf_biquad
+  and sf_replica extracted); it builds what it simulates (the Python venv, the logic's
+  co-simulation library, the drawn core and its extraction) and prints when done rose, the
+  calibration time, the code, the cut-off and the supply current, read from the run's own files
+  (build/demo). In a fresh clone of 4290968 with an empty HOME (`env -i`, PATH alone): exit 0,
+  7 min 37 s and 7.6 CPU-minutes, most of it the one `cal` run (design review R17).
 - `make check`: the whole check, as CI runs it (`.ci/run` calls it): installs the pinned Python
   packages, builds the co-simulation library from `rtl/` with Verilator (ngspice's `vlnggen`),
   draws the core (`make layout`), extracts it (`make pex`), runs the kit's KLayout LVS on it
@@ -287,6 +352,8 @@ biquad's own capacitors and followers, sc_ref's switches) is not broken down by 
   drawn cells' pictures in docs/ (`layout/plot.py`).
 - Outside CI: `make crossings` (each block's shortest bench and `cal` at crossings of the
   specification's ranges, `crossings/thetasf_crossings.toml`, a table by `crossings/table.py`),
+  `make hot-seeds` (`cal` with 8 fixed seeds at the hottest, lowest-bias crossing, HOT,
+  `crossings/seeds.py`: each sample's code, its margin to both ends, cut-off and range flag),
   `make mc` (`cal` at tt with further fixed seeds, its spread by `crossings/mc.py`),
   `make restart-run` (design review R7), `make clock-gap-run` (R11; GAP_AT, GAP_CORNER).
 - `make model`: the Verilog-A model compiled by OpenVAF into build/model/ (part of `make
@@ -303,26 +370,32 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 
 ## Design review
 
-The findings of the design review of the plan (R1..R7, held before any circuit existed) and of
-the review of the first landing (R8..R13), each with the run or test that shows its fix.
-"CI run" is the clean-clone `.ci/run` on commit 74f3d76 (drawn core extracted, the other blocks
-schematic, kit models).
+The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
+review of the first landing (R8..R13) and of the review of the third landing (R14..R18), each
+with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit CIRUN
+(drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
+crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit and `cal` bench (sections Crossings and Mismatch).
 
 | id | finding | fix in the design | shown by | result |
 |---|---|---|---|---|
-| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 52/83/37) |
+| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 41/63/31, CI run; every crossing and seed, crossings run) |
 | R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each | rows `cmp_offset_sigma` and `offset_sigma`, 20 fixed-seed samples at tt | sigma_os = 0.65 mV; offset_sigma = 0.48 % (CI run) |
-| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.69 (tt), 3.78 (slow), 3.62 (fast): +-2.2 %, against a +-0.5 % budget, open in docs/failures.md; cut-off after calibration 99.27/101.10/99.98 kHz (CI run); G at balance 3.64..3.78 at the crossings (`make crossings`) |
+| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.691 (tt), 3.779 (slow), 3.618 (fast), against a +-0.5 % budget: open (`signoff/pending`, r3_g_spread); the cut-off after calibration 100.11/101.24/100.22 kHz (CI run); G at balance 3.636..3.779 at the crossings (crossings run) |
 | R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v; `dac`: done_step_lsb | the cell's control is 0 V before done and vdd 10 us after it at every corner (CI run) |
-| R5 | the DAC range held only because the corners pair 80 nA with 0 C | N0 = 66 always-on units: span 0.59..1.67 of code 48 | `dac` bench span_lo, span_hi; `cal` at 70 C/80 nA/wcs and 0 C/120 nA/bcs (`make crossings`) | span 0.588..1.670 (rows `dac_span_low`, `dac_span_high`, CI run); codes 123 and 14 at the two crossings, 99.81 and 99.79 kHz (`make crossings` at fd0c296): met, but with little margin for mismatch at the hot end (open, r5_margin) |
-| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 52, 83, 37 (CI run), the same as `cal`'s |
+| R5 | the DAC range held only because the corners pair 80 nA with 0 C | first N0 = 66 (span 0.59..1.67); then R15's N0 = 56, I_u x 1.19 | `dac` bench span_lo, span_hi; `cal` at the DAC range's ends and the skew crossings (`make crossings`) | span 0.547..1.737 (rows `dac_span_low`, `dac_span_high`, CI run); codes 7..103 over every crossing, each at least 6.1 sigma from code 0 and 10.6 sigma from code 127 (crossings run): closed by R15 |
+| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 41, 63, 31 (CI run), the same as `cal`'s |
 | R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser | `make restart-run` (outside CI) | a 0.5 us en dropout at 120.7 us: the search restarted, code 50, 99.70 kHz (first landing, schematic; not rerun on this commit) |
-| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.201 V at balance (tt); G 3.69/3.78/3.62 beside 99.27/101.10/99.98 kHz (CI run) |
-| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.971 / 2.166 / 1.776 pF (tt / slow / fast, 13 units at the corners' cap models); slope 129.8..131.5 mV in the 20 offset samples (the typed one was 121.5 mV); offset_sigma 0.48 % (0.51 % before) (CI run) |
-| R10 | the search relied on its reset value | the start code loaded through the wait; every state off the list reachable from reset back to the reset state on the next edge (the RTL's header); en low while vdd ramps is a datasheet requirement | `logic` bench: random initial states, en high (2000 seeds) and low (300) | failures 0 (CI run): reset state within 2 edges, done within 276, the right code from every start off the list; the RTL before the repair failed the same case (973 of 2000 seeds off the list after 2 edges, 1440 wrong codes); `cal` at tt unchanged (code 52, 99.27 kHz) |
-| R11 | a clock gap mid-search corrupts the next decision | no detector: the datasheet requires clk to run while calibrating and states what a gap costs; the logic keeps its count and decided bits across a gap | `make clock-gap-run` at slow (outside CI); the `logic` bench's clock-stop case | gaps of 5 clocks in bits 6 and 2: code 83, 101.12 kHz (unchanged); in bit 1 (trial 1 LSB below the answer): code 81, 99.90 kHz (-1.2 %); clock-stop case passes (CI run) |
-| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks | `mirrors` bench (contributors), `make mc` | contributors: sc_ref's copy 0.67 %, filter sinks 0.67 %, comparator 0.48 %, replica 0.30 %; sigma of the cut-off 1.72 % over 32 samples (8 of CI, 24 of `make mc`), 96.80..103.60 kHz, against the 1.5 % aimed at (the review's 2.4 % over 14 seeds before the resize); no sample outside 90..110 kHz |
-| R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | `make mc` with every sample simulated; the tt deck at both floors | seed 10007, which stopped at 180.6 us, simulates (99.50 kHz); every one of the 24 samples of `make mc` and the 8 of CI simulated (section Mismatch); vrk - vr1 at the seven strobes moves by at most 36 uV (0.03 LSB), half the time points |
+| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.194 V at balance (tt); G 3.691/3.779/3.618 beside 100.11/101.24/100.22 kHz (CI run) |
+| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.924 / 2.114 / 1.734 pF (tt / slow / fast, 12 units and a trim at the corners' cap models); slope 129.8..131.5 mV in the 20 offset samples; offset_sigma 0.48 % (CI run) |
+| R10 | the search relied on its reset value | the start code loaded through the wait; every state off the list reachable from reset back to the reset state on the next edge (the RTL's header); en low while vdd ramps is a datasheet requirement | `logic` bench: random initial states, en high (2000 seeds) and low (300) | failures 0 (CI run): reset state within 2 edges, done within 276, the right code from every start off the list; the RTL before the repair failed the same case (973 of 2000 seeds off the list after 2 edges, 1440 wrong codes); `cal` at tt unchanged by the repair (code 52, 99.27 kHz on 74f3d76's circuit) |
+| R11 | a clock gap mid-search corrupts the next decision | no detector: the datasheet requires clk to run while calibrating and states what a gap costs; the logic keeps its count and decided bits across a gap | `make clock-gap-run` at slow (outside CI); the `logic` bench's clock-stop case | gaps of 5 clocks in bits 6 and 2: code 83, 101.12 kHz (unchanged); in bit 1 (trial 1 LSB below the answer): code 81, 99.90 kHz (-1.2 %) (on 74f3d76's circuit); clock-stop case passes (CI run) |
+| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks; then (R15) the pin's diode and the DAC's copy sized for matching | `mirrors` bench (contributors), CI's 8 samples, `make hot-seeds` | sigma of the cut-off 1.26 % over CI's 8 samples (97.41..101.18 kHz) and 1.60 % over the 8 hot-end seeds (crossings run), against the 1.5 % aimed at (before R15: 1.72 % over 32 samples of fd0c296); open until `make mc` is rerun on this design (`signoff/pending`, r12_sigma) |
+| R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | every sample simulated | every one of CI's 8 samples and the 8 hot-end seeds simulated (CI run, crossings run); 24 of 24 in `make mc` on fd0c296 |
+| R14 | the drawn biquad's response floored at -32.5 dB from 5 to 30 MHz: the follower's gate capacitance carries the input to the output | per side a neutraliser (three quarters of the follower, gate on the other input, on this side's output), schematic and layout; Cb and C_sc re-centred; the model's term Cn | `stopband` bench (whole circuit, code nearest 100 kHz, 1 kHz..100 MHz); fault `neutral_same_side`; `model` | worst 1..30 MHz 43.13 / 42.37 / 43.69 dB (tt / slow / fast), the same to 100 MHz (rows `stopband`, `stopband_100meg`, CI run); the neutralisers on their own side's input fail `spec:stopband` (25.7..27.2 dB); the model within 1.25 % with Cn (CI run) |
+| R15 | the DAC's range left no room for mismatch at the hot, low-bias end (code 123..126 of 127) | N0 = 56 and I_u x 1.19 (span 0.55..1.73 of code 48); the pin's diode and the DAC's copy 1u x 32u fingers (the `mirrors` bench's largest term); the range flag `rail` | `make crossings` (each code with its 3 sigma margins), `make hot-seeds`; `logic` cases; row `range_flag` | codes 7..103, at least 6.1 sigma from 0 and 10.6 from 127; the 8 hot-end seeds codes 99..110, 99.64..103.75 kHz (crossings run); `rail` 0 at every corner (CI run); the logic's range cases pass (CI run) |
+| R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default) | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 97.79..102.43 kHz, codes 7..103 (crossings run) |
+| R17 | `make demo` stopped at once in a fresh clone ("there is no file build/pex/sf_biquad.spice") | `demo` depends on the venv, the co-simulation library and `make pex`, and prints the result from the run's own files | `make demo` in a fresh clone with an empty HOME (`env -i`, PATH alone) | exit 0 in a fresh clone of 4290968 with an empty HOME: it built the venv, the co-simulation library and the extraction, then printed done high at 278.5 us (en at 5.0 us), 273.5 us, code 41, 100.11 kHz, 2.25 uA; 7 min 37 s |
+| R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..170 nA, outputs near 0.40..0.47 V behind 4.2..603 MOhm; the logic 1.34..1.59 uA after done with clk running (CI run) |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows

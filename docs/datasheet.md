@@ -60,26 +60,26 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   a new search from the reset state; an en dropout of any length restarts it.
 - **The output is not valid until done.** From the rise of en until done rises the search
   sweeps the live filter's bias through its trial codes, 32 clocks each, and the cut-off moves
-  with them. In `make demo` (`cal` at tt, whole circuit, sf_biquad and sf_replica extracted,
-  other blocks schematic, logic acting; a fresh clone of branch wt-docs at a4ddc25), en rises
-  at 5 us: code 64 through the 48-clock wait and the first trial (to 86.5 us), then 32, 48,
-  56, 52, 54, 53, and 52 frozen when done rises at 278.5 us. On the model (tt, 27 C, the
-  `model` bench, same branch; done high) those codes put the cut-off between about 83.7 kHz
-  (code 32) and 109.0 kHz (code 64); the first trial is always 64 and the second 32 or 96, and over the
-  whole range, codes 0 to 127, the model's cut-off runs from 57.5 to 156.5 kHz. The output
+  with them. In the `cal` run at tt of the run named under Figures (the same run as `make demo`:
+  whole circuit, sf_biquad and sf_replica extracted, other blocks schematic, logic acting), en
+  rises at 5 us: code 64 through the 48-clock wait and the first trial (to 86.5 us), then 32,
+  48, 40, 44, 42, 41, and 41 frozen when done rises at 278.5 us. On the model (the `model`
+  bench at tt, 27 C, same run; done high) those codes put the cut-off between 91.5 kHz (code
+  32) and 122.2 kHz (code 64); the first trial is always 64 and the second 32 or 96, and over
+  the whole range, codes 0 to 127, the model's cut-off runs from 59.6 to 179.2 kHz. The output
   common mode comes up from its en-low level (0.44 V) to 0.68 V within 5 us of en (same run)
   and steps with each trial code. The calibration trace plot shows the codes at each corner.
-  Take no sample before done, and let the filter settle after it (step settling 6..22 us,
+  Take no sample before done, and let the filter settle after it (step settling 5.5..21.3 us,
   `step`, the table below).
 - **The cut-off drifts with temperature after done** (model, tt, ibias held at 100 nA: the
-  `model` bench on branch wt-docs at a4ddc25). The code is frozen at done, and the cut-off
+  `model` bench of the run named under Figures). The code is frozen at done, and the cut-off
   then follows U_T = kT/q: about -0.35 %/C near 0 C and -0.29 %/C near 70 C.
 
   | calibrated at | code | 0 C | 27 C | 70 C | largest change over 0..70 C |
   |---|---|---|---|---|---|
-  | 0 C | 41 | 100.07 kHz | 91.07 kHz | 79.67 kHz | -20.4 % (at 70 C; `drift_cal0`) |
-  | 27 C | 53 | 110.45 kHz | 100.58 kHz | 88.08 kHz | -12.4 % (at 70 C; `drift_0_70C`) |
-  | 70 C | 70 | 124.91 kHz | 113.86 kHz | 99.83 kHz | +25.1 % (at 0 C; `drift_cal70`) |
+  | 0 C | 31 | 99.86 kHz | 90.87 kHz | 79.34 kHz | -20.6 % (at 70 C; `drift_cal0`) |
+  | 27 C | 41 | 110.48 kHz | 100.61 kHz | 87.92 kHz | -12.6 % (at 70 C; `drift_0_70C`) |
+  | 70 C | 55 | 125.12 kHz | 114.05 kHz | 99.79 kHz | +25.4 % (at 0 C; `drift_cal70`) |
 
   Re-enable (cycle en: a new calibration, 273.5 us with the output not valid) whenever the die
   temperature has moved by more than the system's budget allows since the last calibration:
@@ -88,41 +88,43 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   calibrations.
 - **While en is low** the filter is powered down and its outputs are not driven: the followers
   and their current sources are off, and each output rests near the input common mode at a
-  level set by leakage, behind a high impedance. The logic is in reset (code 64, done low), the
-  ibias pin is held at vss by the power-down switch (1.6..2.7 mV), so the chip's ibias current,
-  if its mirror keeps running, flows into vss. From the `en_low` bench (whole circuit, sf_biquad
-  and sf_replica extracted, other blocks schematic; en low, the logic's outputs in reset, clk
-  running, inputs at 0.40 V through 10 kOhm; branch wt-docs at a4ddc25):
+  level set by leakage, behind a high impedance. The logic is in reset (code 64, done and rail
+  low), the ibias pin is held at vss by the power-down switch (1.6..2.7 mV), so the chip's ibias
+  current, if its mirror keeps running, flows into vss. From the `en_low` bench of the run named
+  under Figures (whole circuit, sf_biquad and sf_replica extracted, other blocks schematic; en
+  low, the logic's outputs in reset, clk running, inputs at 0.40 V through 10 kOhm):
 
   | en low | slow | tt | fast |
   |---|---|---|---|
   | outp, outn (both sides alike) | 469 mV | 442 mV | 401 mV |
-  | outp's impedance at 1 Hz / 100 kHz | 596 MOhm / 740 kOhm | 15.7 MOhm / 781 kOhm | 4.2 MOhm / 824 kOhm |
-  | current drawn by the inputs from their source | 0.7 pA | 3.7 pA | 24.9 pA |
-  | vdd current, ibias excluded (`en_low_current`) | 2.0 nA | 12.7 nA | 171 nA |
+  | outp's impedance at 1 Hz / 100 kHz (`en_low_zout` at 1 Hz) | 603 MOhm / 771 kOhm | 15.8 MOhm / 803 kOhm | 4.2 MOhm / 834 kOhm |
+  | current drawn by the inputs from their source | 0.5 pA | 2.7 pA | 24.7 pA |
+  | vdd current, ibias excluded (`en_low_current`) | 2.0 nA | 12.7 nA | 170 nA |
 
-  The vdd current with en low is leakage: the same deck run by hand with clk held low gives
-  12.60 nA at tt, and with each block on its own supply, at fast, the largest shares are sc_ref
-  58.5 nA, the eleven logic-boundary buffers 42.4 nA and cs_dac7 34.7 nA. A load that draws current from an
-  output while en is low moves it accordingly (1 nA moves it by 4 to 600 mV): sample nothing
-  until done.
+  The vdd current with en low is leakage. A hand run of the same deck (branch wt-docs at
+  a4ddc25, the circuit before the R14 and R15 changes) with clk held low gave 12.60 nA at tt
+  against 12.7 with clk running, and with each block on its own supply, at fast, the largest
+  shares were sc_ref 58.5 nA, the eleven logic-boundary buffers 42.4 nA and cs_dac7 34.7 nA. A
+  load that draws current from an output while en is low moves it accordingly (1 nA moves it by
+  4 to 600 mV): sample nothing until done.
 - **The search logic keeps drawing current after done while clk runs.** After done no flop
-  changes state until en falls, but the clock still reaches the 21 flops: with the inputs and
-  the flops static and clk at 1 MHz, the flow's power report of the routed logic (the `flow`
-  bench, stock OpenROAD flow, wires extracted; branch wt-docs at a4ddc25) gives 1446 nW at its
-  slow corner (1.08 V, 125 C: 1.34 uA) and 2098 nW at its fast corner (1.32 V, -40 C: 1.59 uA;
-  `logic_idle_current`), three quarters of it in the flops' clock pins and a fifth in the clock
-  tree. This is outside the supply current of the table below (2.27 uA at tt, the analog
-  macro's vdd alone): with clk running, the logic adds about 60..70 % to it. The analog side
-  needs no clock after done (sc_ref is off), and the frozen code needs none either: the chip
-  may stop clk after done, and must run it again before the next rise of en.
+  changes state until en falls, but the clock still reaches the flops: with the inputs and the
+  flops static and clk at 1 MHz, the flow's power report of the routed logic (the `flow` bench
+  of the run named under Figures, stock OpenROAD flow, wires extracted) gives 1448 nW at its
+  slow corner (1.08 V, 125 C: 1.34 uA) and 2101 nW at its fast corner (1.32 V, -40 C: 1.59 uA;
+  `logic_idle_current`), most of it in the flops' clock pins and the clock tree (three quarters
+  and a fifth in the power report of branch wt-docs at a4ddc25). This is outside the supply
+  current of the table below (2.25 uA at tt, the analog macro's vdd alone): with clk running,
+  the logic adds about 60..70 % to it. The analog side needs no clock after done (sc_ref is
+  off), and the frozen code needs none either: the chip may stop clk after done, and must run it
+  again before the next rise of en.
 - **clk must run without a gap while calibrating** (from the rise of en until done). While the
   clock stops, the switched-capacitor resistor stops and the replica node drifts; the logic
   keeps its count and the bits already decided (the `logic` bench's clock-stop case), but the
   bit under trial may be decided on a node that has not settled again. What a gap costs, from
-  `make clock-gap-run` at the slow corner (whole circuit, drawn core extracted; the clock held
-  low for 5 clocks with 15 clocks of the bit's settling left after it; without a gap: code 83,
-  101.10 kHz): in bit 6 (trial 19 LSB below the answer) and in bit 2 (trial 1 LSB above it)
+  `make clock-gap-run` at the slow corner (whole circuit, drawn core extracted, on 74f3d76's
+  circuit, before the neutralisers and the R15 DAC; the clock held low for 5 clocks with 15
+  clocks of the bit's settling left after it; without a gap: code 83, 101.10 kHz): in bit 6 (trial 19 LSB below the answer) and in bit 2 (trial 1 LSB above it)
   nothing, code 83, 101.12 kHz; in bit 1 (trial 1 LSB below it) the bit was cleared wrongly:
   code 81, 99.90 kHz (-1.2 %). A trial that lies a few LSB below the answer can be cleared the
   same way, at a cost of up to that bit's weight. After a gap, cycle en to calibrate again.
@@ -136,39 +138,41 @@ sf_biquad's half-circuit equations with cs_dac7's law I_F = I_u (N0 + code + don
 gm = I/(n U_T) 2/(1 + sqrt(1 + 4 I/I_spec)), U_T = kT/q; ports inp, inn, outp, outn (ideal
 outputs: the load is in Cb); code and done are instance parameters. Its parameters at a corner
 come from the `model` bench's block runs of that corner (the DAC, the biquad's devices at their
-operating point, the netlist's capacitors). In the run named above (drawn sf_biquad extracted,
-cs_dac7 and bias schematic):
+operating point, the netlist's capacitors). In the run named under Figures (drawn sf_biquad
+extracted, cs_dac7 and bias schematic):
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
-| I_u (nA) / N0 | 2.125 / 66.02 | 1.695 / 66.01 | 2.588 / 65.71 |
-| k1 = I1/I_F, k2 = I2/I_F | 1.017, 1.027 | 1.031, 1.026 | 1.002, 1.028 |
-| n1, I_spec1 (uA) | 1.203, 3.29 | 1.195, 2.89 | 1.217, 4.00 |
-| n2, I_spec2 (uA) | 1.322, 1.68 | 1.258, 1.27 | 1.331, 2.10 |
-| Ca, Cb (pF, a side, Cb with the bench load) | 16.56, 7.99 | 18.18, 8.74 | 14.94, 7.23 |
-| CA0, Cgs1, Cgd1 (fF) | 165, 175, 32 | 165, 168, 30 | 165, 183, 32 |
-| gA (nS) | 69.9 | 58.2 | 82.8 |
-| worst cut-off error against the transistors (codes 0, 48, 64, 127) | 1.18 % | 1.40 % | 1.05 % |
+| I_u (nA) / N0 | 2.540 / 56.02 | 2.073 / 56.01 | 2.987 / 55.75 |
+| k1 = I1/I_F, k2 = I2/I_F | 1.015, 1.024 | 1.029, 1.023 | 1.002, 1.026 |
+| n1, I_spec1 (uA) | 1.202, 3.27 | 1.194, 2.87 | 1.217, 3.99 |
+| n2, I_spec2 (uA) | 1.322, 1.69 | 1.258, 1.28 | 1.331, 2.10 |
+| Ca, Cb (pF, a side, Cb with the bench load) | 16.56, 7.53 | 18.18, 8.24 | 14.94, 6.83 |
+| CA0, Cgs1, Cgd1, Cn (fF) | 165, 178, 34, 195 | 165, 171, 32, 186 | 165, 184, 33, 199 |
+| gA (nS) | 74.3 | 62.8 | 86.3 |
+| worst cut-off error against the transistors (codes 0, 48, 64, 127) | 0.96 % | 1.25 % | 0.77 % |
 
-With the code frozen at 27 C's (53 on the model, 100.39 kHz), the model gives 110.45 kHz at 0 C
-and 88.08 kHz at 70 C (ibias held at 100 nA): the cut-off follows U_T = kT/q when the chip's
-ibias does not track temperature (drift 12.4 %, the stretch row's limit 15 %). The calibration
-at each enable removes it. Against the calibration's own temperature the drift is larger:
--20.4 % at 70 C after a calibration at 0 C, +25.1 % at 0 C after one at 70 C (the `model` bench
-on branch wt-docs at a4ddc25; the power-up section's table, and how often to re-enable).
+Cn is the neutraliser's gate capacitance from the other side's input to this side's output
+(design review R14). With the code frozen at 27 C's (41 on the model, 100.27 kHz), the model
+gives 110.48 kHz at 0 C and 87.92 kHz at 70 C (ibias held at 100 nA): the cut-off follows
+U_T = kT/q when the chip's ibias does not track temperature (drift 12.6 %, the stretch row's
+limit 15 %). The calibration at each enable removes it. Against the calibration's own
+temperature the drift is larger: -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C
+after one at 70 C (the power-up section's table, and how often to re-enable).
 
 ## The search logic
 
 `rtl/thetasf_sar.sv`, synthesisable SystemVerilog; through the stock OpenROAD flow on
-sg13g2_stdcell (`flow/`, the `flow` bench in the run named above): 229 cells, 2986 um^2 of
-cells, routed with no violation, setup slack 498.3 ns and hold slack 0.104 ns (worst of the
+sg13g2_stdcell (`flow/`, the `flow` bench in the run named under Figures): 222 cells, 2957 um^2
+of cells, routed with no violation, setup slack 497.96 ns and hold slack 0.125 ns (worst of the
 flow's slow, 1.08 V / 125 C, and fast, 1.32 V / -40 C, Liberty corners, 5 % derate). The SDC
 takes clk at 1 MHz, inputs and outputs with half a period of budget each, en's removal check
 waived (a synchronised asynchronous reset; recovery timed). The routed block's KLayout DRC has
 no violation apart from 15 density and coverage items on its unfilled die, left to the chip's
-fill. After done, with clk running and its state static, it draws 1446 nW (1.08 V, 125 C)
-and 2098 nW (1.32 V, -40 C) by the flow's power report (the `flow` bench on branch wt-docs at
-a4ddc25; the power-up section).
+fill. After done, with clk running and its state static, it draws 1448 nW (1.08 V, 125 C) and
+2101 nW (1.32 V, -40 C) by the flow's power report (the power-up section). The range flag
+`rail` is combinational on the frozen code and done (design review R15): the `logic` bench's
+cases set it in exactly the searches that end at code 0 or 127, and en low clears it at once.
 
 ## Figures
 
@@ -226,6 +230,6 @@ Made by `make datasheet` (`docs/plots.py`) from the run folders of the run named
 | ![step](fig_step.png) | Step response to a 40 mV differential input step, codes 0 and 127 (`step`). |
 | ![cal](fig_cal_trace.png) | Calibration trace: the code against time in the `cal` run at each corner. |
 | ![noise](fig_noise.png) | Input-referred noise density at the calibrated code (`filter`, .noise estimate). |
-| ![drift](fig_drift.png) | The model's cut-off over temperature with the code frozen by a calibration at 0, 27 and 70 C (`model`, tt; this plot from the bench's run on branch wt-docs at a4ddc25). |
+| ![drift](fig_drift.png) | The model's cut-off over temperature with the code frozen by a calibration at 0, 27 and 70 C (`model`, tt). |
 | ![sf_biquad](sf_biquad.png) | The drawn biquad (sf_biquad), from its GDS (`make views`). |
 | ![sf_replica](sf_replica.png) | The drawn replica (sf_replica), from its GDS (`make views`). |

@@ -225,6 +225,16 @@ Attempts at a limit that is still missed are recorded with their figures under "
    three runs at once: 406 s unbounded, 432 s at 20 ns (+6 %); the skew crossing's deck bounded
    at 50 ns also runs (431 s), so the bound is 50 ns. The clean-clone CI run with the 20 ns bound
    (6aee79d) took 26 min 23 s and 154.5 CPU-minutes against the 25 and 150 aimed at.
+9. **The whole check took 25 min 58 s (design review R14..R18's issue aims at 25 minutes).**
+   The clean-clone CI run on 4290968 (cal and filter's first pass at the 50 ns bound): exit 0,
+   SIGNOFF PASS for thetasf, 148.5 CPU-minutes user and 1.1 system, 25 min 58 s on 8 cores.
+   Cause: the `replica` bench's three runs started 15 minutes in, after every bench of the
+   locked rows had started, and its slow run took 546 s, the last 9 minutes of the check nearly
+   alone: its transient stepped at its 20 ns output step (ngspice's default bound is the smaller
+   of the output step and a fiftieth of the run). Fix: the replica bench bounds the step at
+   50 ns, as `cal` does. At slow, `signoff sim signoff/thetasf.toml replica --corner slow` on
+   2839f84 (a machine with seven runs at once): 350 s, G at balance 3.7793 (3.7789 before),
+   balance 241.29 nA (241.27), C_sc 2.11426 pF (the same), one sign change (the same).
 
 ## The drawn core (layout/thetasf_core.py)
 
