@@ -57,11 +57,11 @@ logic's clock after done) are in `signoff/pending`. The datasheet is `docs/datas
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it, `env -i` with PATH alone) on commit CIRUN, which ran `signoff run` whole on
+beside it, `env -i` with PATH alone) on commit d9c0681, which ran `signoff run` whole on
 `signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its one
 failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (29 of 29 spec items; faults 3
-of 3), 114 pytest cases passed, exit 0; CIWALL on 8 cores, CIUSER CPU-minutes (user) and
-CISYS CPU-minutes (system). Netlists: sf_biquad and
+of 3), 114 pytest cases passed, exit 0; 25 min 14 s on 8 cores with other runs on the machine (a load
+average of 9 to 12), 142.5 CPU-minutes (user) and 1.0 CPU-minute (system). Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -372,7 +372,7 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 
 The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
 review of the first landing (R8..R13) and of the review of the third landing (R14..R18), each
-with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit CIRUN
+with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit d9c0681
 (drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
 crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit and `cal` bench (sections Crossings and Mismatch).
 

@@ -184,38 +184,47 @@ logic co-simulated).
 
 <!-- FIGURES: from here to the END marker, made by docs/plots.py; do not edit by hand -->
 
-Figures of the clean-clone CI run on commit 74f3d76 (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
+Figures of the clean-clone CI run on commit d9c0681 (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
 over the codes, samples or supply ends where the row has them (blank where the row is
 taken at tt alone), typical at tt. Rows at tt alone are so by the specification
 (mismatch, supply current, the logic and the flow, the model's drift).
 
 | figure | min | typ | max | unit | taken | from | row |
 |---|---|---|---|---|---|---|---|
-| -3 dB cut-off | 99.27 | 99.27 | 101.1 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
-| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.88 | mean 100.3, sigma 1.96 % | 103.6 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
+| -3 dB cut-off | 100.1 | 100.1 | 101.2 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
+| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.41 | mean 98.98, sigma 1.26 % | 101.2 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
 | calibration time, en rise to done rise | 273.5 | 273.5 | 273.5 | us | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cal_time` |
-| supply current after calibration, ibias excluded |  | 2.273 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `supply_current` |
-| differential DC gain | -0.0105 | -0.0096 | -0.0095 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `dc_gain` |
-| THD, 200 mVpp differential at 20 kHz | -51.41 | -48.71 | -47.57 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `thd` |
-| input-referred noise, 100 Hz..200 kHz (.noise estimate) | 83.11 | 94.77 | 104.6 | uVrms | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `noise` |
-| step overshoot, codes 0 and 127 | 4.377 | 4.802..5.851 | 5.851 | % | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_overshoot` |
-| step settling to 1 %, codes 0 and 127 | 6.024 | 6.974..18.45 | 22.30 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_settle` |
-| replica node start-up from 0 V | 15.00 | 24.00 | 31.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `replica_startup` |
-| filter output common-mode start-up from 0 V | 6.000 | 10.00 | 15.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `filter_startup` |
+| supply current after calibration, ibias excluded |  | 2.249 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `supply_current` |
+| differential DC gain | -0.0103 | -0.0096 | -0.0095 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `dc_gain` |
+| THD, 200 mVpp differential at 20 kHz | -49.12 | -46.81 | -45.71 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `thd` |
+| input-referred noise, 100 Hz..200 kHz (.noise estimate) | 81.26 | 91.41 | 101.6 | uVrms | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `noise` |
+| step overshoot, codes 0 and 127 | 3.986 | 4.426..5.710 | 5.710 | % | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_overshoot` |
+| step settling to 1 %, codes 0 and 127 | 5.527 | 6.226..17.95 | 21.25 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_settle` |
+| replica node start-up from 0 V | 14.00 | 24.00 | 30.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `replica_startup` |
+| filter output common-mode start-up from 0 V | 5.000 | 7.000 | 11.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `filter_startup` |
 | cut-off shift from comparator offset, sigma of 20 samples |  | 0.4785 |  | % |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `offset_sigma` |
 | comparator offset, sigma of 20 samples |  | 0.6500 |  | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cmp_offset_sigma` |
-| model against transistor cut-off, codes 0, 48, 64, 127 | 1.052 | 1.176 | 1.395 | % | before calibration (code tied) | model (parameters from block runs) | `model_agreement` |
-| cut-off change 0..70 C, code frozen at 27 C |  | 12.43 |  | % | after calibration | model (parameters from block runs) | `drift_0_70C` |
+| model against transistor cut-off, codes 0, 48, 64, 127 | 0.7690 | 0.9570 | 1.251 | % | before calibration (code tied) | model (parameters from block runs) | `model_agreement` |
+| cut-off change 0..70 C, code frozen at 27 C |  | 12.61 |  | % | after calibration | model (parameters from block runs) | `drift_0_70C` |
+| largest cut-off change 0..70 C, code frozen at 0 C |  | 20.55 |  | % | after calibration | model (parameters from block runs) | `drift_cal0` |
+| largest cut-off change 0..70 C, code frozen at 70 C |  | 25.38 |  | % | after calibration | model (parameters from block runs) | `drift_cal70` |
+| stopband: worst attenuation 1..30 MHz below the DC gain | 42.37 | 43.13 | 43.69 | dB | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `stopband` |
+| stopband: worst attenuation 1..100 MHz below the DC gain | 42.37 | 43.13 | 43.69 | dB | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `stopband_100meg` |
+| range flag after calibration (1: code 0 or 127) | 0 | 0 | 0 |  | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `range_flag` |
 | input window margin, low end (1.14 and 1.32 V) | 171.9 | 179.5..179.9 | 179.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_low` |
 | input window margin, high end (1.14 and 1.32 V) | 184.1 | 244.2..424.1 | 498.8 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_high` |
-| DAC current at code 0 over code 48 | 0.5876 | 0.5887 | 0.5887 |  |  | schematic | `dac_span_low` |
-| DAC current at code 127 over code 48 | 1.669 | 1.670 | 1.672 |  |  | schematic | `dac_span_high` |
+| input window margin, sink at A (1.14 and 1.32 V) | 89.33 | 204.3..204.7 | 298.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_sink` |
+| vdd current with en low, ibias excluded | 1.955 | 12.70 | 170.0 | nA |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `en_low_current` |
+| output impedance at 1 Hz with en low | 4.216 | 15.78 | 602.6 | MOhm |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `en_low_zout` |
+| DAC current at code 0 over code 48 | 0.5474 | 0.5486 | 0.5487 |  |  | schematic | `dac_span_low` |
+| DAC current at code 127 over code 48 | 1.733 | 1.735 | 1.737 |  |  | schematic | `dac_span_high` |
 | failed checks of the logic's self-checking bench |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_bench` |
 | unknown outputs in the reset test |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_reset` |
 | routing and DRC violations of the routed logic |  | 0 |  |  |  | routed netlist (OpenROAD) | `flow_violations` |
-| worst setup slack, slow and fast |  | 498.3 |  | ns |  | routed netlist (OpenROAD) | `flow_setup_slack` |
-| worst hold slack, slow and fast |  | 0.1036 |  | ns |  | routed netlist (OpenROAD) | `flow_hold_slack` |
+| worst setup slack, slow and fast |  | 498.0 |  | ns |  | routed netlist (OpenROAD) | `flow_setup_slack` |
+| worst hold slack, slow and fast |  | 0.1254 |  | ns |  | routed netlist (OpenROAD) | `flow_hold_slack` |
 | on-chip-variation derate applied by the flow |  | 5.000 |  | % |  | routed netlist (OpenROAD) | `flow_derate` |
+| the logic's supply current after done, clk running (power report) |  | 1591 |  | nA |  | routed netlist (OpenROAD) | `logic_idle_current` |
 | DC gain of the drawn biquad alone, worst half | -0.0104 | -0.0096 | -0.0093 | dB | before calibration (code tied) | extracted | `core_dc_gain` |
 
 <!-- END FIGURES -->
