@@ -440,3 +440,22 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
   while clk runs after done (Documentation and demo, item 3), of which the reports' leakage is
   95 nW (fast) and 157 nW (slow): a clock gate that closes at done would remove most of the
   rest. An RTL change, not made with the datasheet.
+
+## The track mode's first integration (design review R20; not on main)
+
+1. **A mismatch draw stopped in the clean-clone CI run of the integrated track mode.** The track
+   mode (logic with its clock gates, the IP's `half` pin, sc_ref's charge dummy on nbias, the
+   `track` bench, the model's tracked drift) integrated on branch `track` at 00e4247: `.ci/run`
+   on a clean clone exited 2. thetasf's spec check: 34 of 35 items passed; `fc_cal_mismatch`'s
+   tt sample 8 stopped at 180.625 us, "Timestep too small ... trouble with node ibias" (the same
+   time and node as design review R13's seed 10007 before its mend). Every other row was met,
+   the `track` rows included (track_code_err 0, track_fc_err 0.029 %, track_disturb_uv 17.4,
+   track_spur_dbc -139.0, track_idd_ua 0.100), and the four planted faults were caught. The
+   same tree's `cal` at tt (no mismatch) ran: code 41, 100.12 kHz. Cause: not found yet; the
+   change that reaches node ibias and nbias in that run is sc_ref's charge dummy (gate on
+   nbias) and the logic's half line. The run also took 41 min 59 s and 178 CPU-minutes (user):
+   the `track` bench (951.5 us simulated, about 20 CPU-minutes on one core) started 17 minutes
+   in, after the locked rows' benches, and ran alone to the end. Main stays at the margins
+   issue's state (96d5851, CI green); the track mode waits on branch `track` for the seed's
+   cause and for a shorter track bench (for instance its fresh search as a run of its own beside
+   the tracking run).
