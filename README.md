@@ -255,7 +255,7 @@ range's ends met every project row: DAC span 0.5465..0.5507 / 1.730..1.740, wind
 skew crossings `dac` and `bias_op` ran (span 0.5472..0.5507 / 1.730..1.738). The 8 fixed seeds
 at sf_hot_lv (`make hot-seeds`, section Mismatch) reached codes 99..110, 99.64..103.75 kHz.
 
-## Mismatch (CI's samples, `make hot-seeds` and `make mc`, outside CI but CI's)
+## Mismatch (CI's 8 samples; `make hot-seeds` and `make mc`, outside CI)
 
 CI's 8 fixed-seed samples at tt (row `fc_cal_mismatch`, seeds 1..8) and `make hot-seeds MC_J=3`
 on commit 4290968 (the circuit and `cal` bench of the CI run; drawn core extracted): `cal` at the

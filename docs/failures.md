@@ -235,10 +235,13 @@ Attempts at a limit that is still missed are recorded with their figures under "
    50 ns, as `cal` does. At slow, `signoff sim signoff/thetasf.toml replica --corner slow` on
    2839f84 (a machine with seven runs at once): 350 s, G at balance 3.7793 (3.7789 before),
    balance 241.29 nA (241.27), C_sc 2.11426 pF (the same), one sign change (the same).
-   The clean-clone CI run on d9c0681 (with the bound): every figure as on 4290968, the replica
-   bench's included to the printed digits but G and the balance's last digits; 142.5 CPU-minutes
-   user and 1.0 system, 25 min 14 s, on a machine that also ran two helpers' runs (load average
-   9 to 12 against 8 cores).
+   The clean-clone CI run on d9c0681 (with the bound): every row's figure in values.csv as on
+   4290968; in the replica bench's own log G and the balance move only in their last printed
+   digits (G 3.69103 against 3.69085 at tt); 142.5 CPU-minutes user and 1.0 system, 25 min 14 s,
+   on a machine that also ran two helpers' runs (load average
+   9 to 12 against 8 cores). The next clean-clone run, on 96d5851 (documentation only changed),
+   with two design runs on the machine for its second half: the same figures, 21 min 19 s,
+   126.7 CPU-minutes user and 0.9 system.
 
 ## The drawn core (layout/thetasf_core.py)
 
