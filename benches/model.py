@@ -38,10 +38,24 @@ largest |fc(T) - fc(27 C)| / fc(27 C) over the sweep. Likewise for a calibration
 same sweep: drift_cal0_pct, drift_cal70_pct (largest change against the calibration's own
 temperature) and drift_cal0_end_pct, drift_cal70_end_pct (signed, at the range's other end).
 
+At tt also the track mode (issue 13; meas/track.py): from each calibration's code (0, 27 and
+70 C) the temperature steps by 1 C up to 70 C, down to 0 C and up again to the calibration's,
+and at each step the logic's updates run on the model until one holds (the dead band: a trial
+at code + 1, then at code; the comparator's decision is the calibration's own criterion, the
+model's cut-off against 100 kHz, see meas/track.py); the filter runs at the held code + 1/2.
+Between two drift temperatures the model runs on parameters linear between their block runs'.
+Prints the held code at each drift temperature, rising and falling, for each calibration
+(track_calC_code_up_tT, track_calC_code_down_tT), track_calC_pct, the cut-off's range
+(track_fc_min_khz, track_fc_max_khz), the most updates a step took (track_updates_max) and
+track_drift_pct = the largest |fc - 100 kHz| / 100 kHz over the three sweeps.
+
 Writes into $SIGNOFF_DIR: model_ac.csv and tran_ac.csv (|H| in dB at each code, 1 kHz..1 MHz),
-and at tt model_codes.csv (the model's cut-off at every code, 27 C) and model_drift.csv (the
-model's cut-off over temperature at the frozen code, and at the codes of 0 and 70 C). Exits
-non-zero when a run fails or a figure cannot be read.
+and at tt model_codes.csv (the model's cut-off at every code, 27 C), model_drift.csv (the
+model's cut-off over temperature at the frozen code, at the codes of 0 and 70 C, and with the
+track mode: the held code and its cut-off, rising and falling, after each calibration),
+model_track.csv (the same track columns at every 1 C step) and model_track_codes.csv (the
+model's cut-off at each temperature and code that the track mode ran). Exits non-zero when a
+run fails, a figure cannot be read or an update asks for a code the model did not run.
 """
 
 from __future__ import annotations
@@ -58,6 +72,7 @@ sys.path.insert(0, ROOT)
 
 from meas import acfc, rawfile, spice  # noqa: E402
 from meas import model_params as mp  # noqa: E402
+from meas import track  # noqa: E402
 from meas.netlist import BiquadNetlist as Cell  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
@@ -76,6 +91,10 @@ VICM = 0.40                   # input common mode (sf_biquad's header)
 F_AC = 100e3                  # frequency of the capacitance and conductance readings
 DRIFT_TEMPS = (0, 10, 20, 27, 40, 50, 60, 70)
 DRIFT_CAL_TEMPS = (0, 70)       # the calibrations at the range's ends (design review R18)
+DRIFT_MARGIN = 4                # codes run beyond the calibrations' codes at each drift temperature
+TRACK_CAL_TEMPS = (0, 27, 70)   # the track mode's sweeps start from a calibration at each
+TRACK_STEP = 1                  # C a step of the track mode's sweeps (updates settle at each)
+TRACK_MARGIN = 2                # codes run beyond the nearest ones at a step between those
 F_TARGET = 100e3
 
 
@@ -320,8 +339,9 @@ MODEL_KEYS = ("I_u", "N0", "k1", "k2", "n1", "Is1", "n2", "Is2", "Ca", "Cb", "CA
 # the model and the transistor biquad, .ac
 # ------------------------------------------------------------------------------------------
 
-def model_run(tag: str, temp: float, p: dict, codes) -> tuple[dict, dict]:
-    """The model at each code: (cut-off in Hz, (f, |H| dB)) by code."""
+def model_run(tag: str, temp: float, p: dict, codes, mags: bool = True) -> tuple[dict, dict]:
+    """The model at each code: (cut-off in Hz, (f, |H| dB)) by code (no magnitudes: mags
+    False, the second dict then empty)."""
     if not os.path.isfile(OSDI):
         raise RuntimeError(f"{OSDI} is missing: run `make model`")
     mpar = " ".join(f"{k}={p[k]:.9g}" for k in MODEL_KEYS)
@@ -331,17 +351,19 @@ def model_run(tag: str, temp: float, p: dict, codes) -> tuple[dict, dict]:
             f".model bqm thetasf_biquad {mpar}\n{SOURCE}{inst}"
             f".control\npre_osdi {OSDI}\nset num_threads=1\n"
             f"ac lin 10 20k 200k\nwrite model_fc_{tag}.raw v(inp) v(inn) {saves}\n"
-            f"ac dec 20 1k 1meg\nwrite model_mag_{tag}.raw v(inp) v(inn) {saves}\n"
-            ".endc\n.end\n")
+            + (f"ac dec 20 1k 1meg\nwrite model_mag_{tag}.raw v(inp) v(inn) {saves}\n"
+               if mags else "")
+            + ".endc\n.end\n")
     ngspice(f"model_{tag}", deck)
     pf = rawfile.read(os.path.join(RUN, f"model_fc_{tag}.raw"))[0]
-    pm = rawfile.read(os.path.join(RUN, f"model_mag_{tag}.raw"))[0]
-    fcs, mags = {}, {}
+    pm = rawfile.read(os.path.join(RUN, f"model_mag_{tag}.raw"))[0] if mags else None
+    fcs, out = {}, {}
     for c in codes:
         fcs[c] = acfc.cutoff(pf, f"v(op{c})", f"v(on{c})")
-        f, h = acfc.gain(pm, f"v(op{c})", f"v(on{c})")
-        mags[c] = (f, 20 * np.log10(np.abs(h)))
-    return fcs, mags
+        if mags:
+            f, h = acfc.gain(pm, f"v(op{c})", f"v(on{c})")
+            out[c] = (f, 20 * np.log10(np.abs(h)))
+    return fcs, out
 
 
 def tran_run(codes) -> tuple[dict, dict]:
@@ -425,15 +447,18 @@ def main() -> int:
 
 def drift(cell: Cell, p27: dict) -> None:
     """The code nearest 100 kHz on the model at each calibration temperature (27, 0 and 70 C),
-    frozen; the model from 0 to 70 C at each frozen code.
+    frozen; the model from 0 to 70 C at each frozen code; then the same calibrations with the
+    track mode (track_sweeps).
 
     The block runs at each temperature take 27 C's code as their reference code (as before);
     the codes found at 0 and 70 C run on those same parameters (the model's law carries the
     code, as in the agreement at codes 0..127). A calibration at CAL C is the search at CAL C:
-    the model's code nearest 100 kHz at CAL C, then held while the temperature moves.
+    the model's code nearest 100 kHz at CAL C, then held while the temperature moves. At the
+    temperatures other than 0 and 70 C (where every code runs) the model runs at the codes from
+    the lowest calibration's code to the highest's and DRIFT_MARGIN beyond.
     """
     all_codes = list(range(128))
-    fcs, _ = model_run("codes", 27.0, p27, all_codes)
+    fcs, _ = model_run("codes", 27.0, p27, all_codes, mags=False)
     code = mp.nearest_code(fcs, F_TARGET)
     with open(os.path.join(RUN, "model_codes.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
@@ -443,24 +468,49 @@ def drift(cell: Cell, p27: dict) -> None:
     pts = {t: params_at(f"t{t}", float(t), cell, code, (0, 127)) for t in DRIFT_TEMPS}
     # the calibrations at the ends of the range: the model's code nearest 100 kHz there
     cal = {27: code}
+    fc_t = {}
     for tc in DRIFT_CAL_TEMPS:
-        fc_tc, _ = model_run(f"codes_t{tc}", float(tc), pts[tc], all_codes)
-        cal[tc] = mp.nearest_code(fc_tc, F_TARGET)
-    codes = sorted(set(cal.values()))
-    rows = []
+        fc_t[tc], _ = model_run(f"codes_t{tc}", float(tc), pts[tc], all_codes, mags=False)
+        cal[tc] = mp.nearest_code(fc_t[tc], F_TARGET)
+    window = list(range(max(0, min(cal.values()) - DRIFT_MARGIN),
+                        min(127, max(cal.values()) + DRIFT_MARGIN) + 1))
     for t in DRIFT_TEMPS:
-        f, _ = model_run(f"drift_t{t}", float(t), pts[t], codes)
-        rows.append((t, {tc: f[cal[tc]] for tc in cal}, pts[t]))
+        if t not in fc_t:
+            fc_t[t], _ = model_run(f"drift_t{t}", float(t), pts[t], window, mags=False)
+    rows = [(t, {tc: fc_t[t][cal[tc]] for tc in cal}, pts[t]) for t in DRIFT_TEMPS]
     worst = mp.worst_drift({t: f[27] for t, f, _ in rows}, 27)
     worst_cal = {tc: mp.worst_drift({t: f[tc] for t, f, _ in rows}, tc) for tc in DRIFT_CAL_TEMPS}
+    sweeps, fc_all = track_sweeps(pts, fc_t, cal)
+    at = {tc: {(r["temp"], r["dir"]): r for r in sweeps[tc]} for tc in TRACK_CAL_TEMPS}
+    track_cols = [(tc, d) for tc in TRACK_CAL_TEMPS for d in ("up", "down")]
+    track_head = [x for tc, d in track_cols
+                  for x in (f"code_track_cal{tc}_{d}", f"fc_khz_track_cal{tc}_{d}")]
+
+    def track_cells(t):
+        return [x for tc, d in track_cols
+                for x in (at[tc][(t, d)]["code"], f"{at[tc][(t, d)]['fc'] / 1e3:.4f}")]
+
     with open(os.path.join(RUN, "model_drift.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["temp_c", "code", "fc_khz", "i_u_na", "n1", "n2", "k1", "k2"]
-                   + [x for tc in DRIFT_CAL_TEMPS for x in (f"code_cal{tc}", f"fc_khz_cal{tc}")])
+                   + [x for tc in DRIFT_CAL_TEMPS for x in (f"code_cal{tc}", f"fc_khz_cal{tc}")]
+                   + track_head)
         for t, f, pt in rows:
             w.writerow([t, code, f"{f[27] / 1e3:.4f}", f"{pt['I_u'] * 1e9:.5g}",
                         f"{pt['n1']:.5g}", f"{pt['n2']:.5g}", f"{pt['k1']:.5g}", f"{pt['k2']:.5g}"]
-                       + [x for tc in DRIFT_CAL_TEMPS for x in (cal[tc], f"{f[tc] / 1e3:.4f}")])
+                       + [x for tc in DRIFT_CAL_TEMPS for x in (cal[tc], f"{f[tc] / 1e3:.4f}")]
+                       + track_cells(t))
+    with open(os.path.join(RUN, "model_track.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["temp_c"] + track_head)
+        for t in sorted(fc_all):
+            w.writerow([t] + track_cells(t))
+    with open(os.path.join(RUN, "model_track_codes.csv"), "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(["temp_c", "code", "fc_khz"])
+        for t in sorted(fc_all):
+            for c in sorted(fc_all[t]):
+                w.writerow([t, c, f"{fc_all[t][c] / 1e3:.4f}"])
     print(f"code_27c = {code}")
     print(f"fc_model_khz_27c = {fcs[code] / 1e3:.4f}")
     for t, f, _ in rows:
@@ -475,6 +525,47 @@ def drift(cell: Cell, p27: dict) -> None:
             print(f"fc_cal{tc}_khz_t{t} = {fc_at[t][tc] / 1e3:.4f}")
         print(f"drift_cal{tc}_end_pct = {(fc_at[other][tc] / fc_at[tc][tc] - 1) * 100:.3f}")
         print(f"drift_cal{tc}_pct = {worst_cal[tc]:.3f}")
+    # the track mode: the held code at each drift temperature, rising and falling
+    every = [r for tc in TRACK_CAL_TEMPS for r in sweeps[tc]]
+    for tc in TRACK_CAL_TEMPS:
+        for d in ("up", "down"):
+            for t in DRIFT_TEMPS:
+                print(f"track_cal{tc}_code_{d}_t{t} = {at[tc][(t, d)]['code']}")
+        print(f"track_cal{tc}_pct = {track.worst_pct(sweeps[tc], F_TARGET):.3f}")
+    print(f"track_fc_min_khz = {min(r['fc'] for r in every) / 1e3:.4f}")
+    print(f"track_fc_max_khz = {max(r['fc'] for r in every) / 1e3:.4f}")
+    print(f"track_updates_max = {max(r['moved'] for r in every)}")
+    print(f"track_drift_pct = {track.worst_pct(every, F_TARGET):.3f}")
+
+
+def track_sweeps(pts: dict, fc_t: dict, cal: dict) -> tuple[dict, dict]:
+    """The track mode on the model (meas/track.py): from the code of each calibration (0, 27
+    and 70 C), the temperature stepped by TRACK_STEP up to 70 C, down to 0 C and up again to
+    the calibration's, the updates run at each step until one holds. Returns the sweeps by
+    calibration temperature and the model's cut-offs by temperature and code that they used.
+
+    At the drift temperatures the model's cut-offs are fc_t's (the block runs' parameters);
+    between two of them the model runs at the step's temperature on parameters linear between
+    the two block runs' (track.between), at the codes from the nearer of the two temperatures'
+    nearest codes to the farther, TRACK_MARGIN beyond (an update that asks for a code outside
+    fails the bench)."""
+    near = {t: mp.nearest_code(fc_t[t], F_TARGET) for t in DRIFT_TEMPS}
+    cache = dict(fc_t)
+
+    def fc_at(t: int) -> dict:
+        if t not in cache:
+            lo = max(b for b in DRIFT_TEMPS if b < t)
+            hi = min(b for b in DRIFT_TEMPS if b > t)
+            a, b = sorted((near[lo], near[hi]))
+            codes = list(range(max(0, a - TRACK_MARGIN), min(127, b + TRACK_MARGIN) + 1))
+            cache[t], _ = model_run(f"track_t{t}", float(t), track.between(pts, t, MODEL_KEYS),
+                                    codes, mags=False)
+        return cache[t]
+
+    lo, hi = DRIFT_TEMPS[0], DRIFT_TEMPS[-1]
+    sweeps = {tc: track.sweep(fc_at, track.path(tc, lo, hi, TRACK_STEP), cal[tc], F_TARGET)
+              for tc in TRACK_CAL_TEMPS}
+    return sweeps, cache
 
 
 if __name__ == "__main__":

@@ -36,6 +36,7 @@ COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 DOCS = os.path.join(ROOT, "docs")
 MODEL_AC_CSV = "tran_ac.csv"       # the model bench's transistor .ac, one column a code
 MODEL_DRIFT_CSV = "model_drift.csv"
+MODEL_TRACK_CSV = "model_track.csv"   # the model bench's track mode, every 1 C step
 BEGIN = "<!-- FIGURES: from here to the END marker, made by docs/plots.py; do not edit by hand -->"
 END = "<!-- END FIGURES -->"
 
@@ -164,13 +165,17 @@ def fig_noise(out: str) -> None:
 
 
 def fig_drift(out: str) -> None:
-    """The model's cut-off over 0..70 C with the code frozen by a calibration at 0, 27 and 70 C
-    (the model bench's model_drift.csv at tt: fc_khz is 27 C's, fc_khz_calT the others)."""
+    """The model's cut-off over 0..70 C after a calibration at 0, 27 and 70 C: with the code
+    frozen (the model bench's model_drift.csv at tt: fc_khz is 27 C's, fc_khz_calT the others)
+    and with the track mode holding it (model_track.csv, every 1 C step, rising and falling;
+    marked at the block runs' temperatures from model_drift.csv's fc_khz_track_calT_DIR). Left:
+    both at the frozen drift's scale; right: the tracked ones alone, against +-1.5 %."""
     m = model_csv(os.path.join(out, "spec", "model", "tt", MODEL_DRIFT_CSV))
+    tk = model_csv(os.path.join(out, "spec", "model", "tt", MODEL_TRACK_CSV))
     curves = [("fc_khz_cal0", "code_cal0", 0, "tab:blue"),
               ("fc_khz", "code", 27, "tab:green"),
               ("fc_khz_cal70", "code_cal70", 70, "tab:red")]
-    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    fig, (ax, az) = plt.subplots(1, 2, figsize=(10.0, 3.8))
     for col, code_col, tc, colour in curves:
         if col not in m or code_col not in m:
             raise SystemExit(f"plots: {MODEL_DRIFT_CSV} has no {col} or {code_col}")
@@ -179,14 +184,33 @@ def fig_drift(out: str) -> None:
         if not at.any():
             raise SystemExit(f"plots: {MODEL_DRIFT_CSV} has no row at {tc} C")
         ax.plot(t, f, marker="o", ms=3, color=colour,
-                label=f"calibrated at {tc} C (code {int(m[code_col][0])})")
+                label=f"frozen, calibrated at {tc} C (code {int(m[code_col][0])})")
         ax.plot(t[at], f[at], marker="s", ms=7, mfc="none", color=colour)
+        for d, style in (("up", "-"), ("down", "--")):
+            key = f"fc_khz_track_cal{tc}_{d}"
+            if key not in tk or key not in m:
+                raise SystemExit(f"plots: {MODEL_TRACK_CSV} or {MODEL_DRIFT_CSV} has no {key}")
+            label = f"tracked from {tc} C, {'rising' if d == 'up' else 'falling'}"
+            ax.plot(tk["temp_c"], tk[key], ls=style, lw=1, color=colour,
+                    label="tracked (right)" if (tc, d) == (70, "down") else None)
+            az.plot(tk["temp_c"], tk[key], ls=style, lw=1, color=colour, label=label)
+            az.plot(m["temp_c"], m[key], ls="none", marker="o" if d == "up" else "x", ms=4,
+                    color=colour)
     ax.axhspan(94, 106, color="0.9", zorder=0, label="94..106 kHz")
-    ax.set_xlabel("temperature (C); code frozen at the calibration's")
+    az.axhspan(98.5, 101.5, color="0.9", zorder=0, label="100 kHz +-1.5 %")
+    ax.set_xlabel("temperature (C)")
     ax.set_ylabel("model cut-off (kHz)")
-    ax.set_title("model, tt, ibias 100 nA held (the model bench)", fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7)
+    ax.set_title("model, tt, ibias 100 nA held: code frozen, and tracked", fontsize=9)
+    az.set_xlabel("temperature (C); 1 C steps, the updates settled at each")
+    az.set_ylabel("model cut-off (kHz)")
+    az.set_ylim(98.0, 102.0)
+    codes = [tk[f"code_track_cal{tc}_{d}"] for _, _, tc, _ in curves for d in ("up", "down")]
+    same = all(np.array_equal(codes[0], c) for c in codes[1:])
+    az.set_title("track mode on the model" + (" (the six sweeps hold the same codes)"
+                                              if same else ""), fontsize=9)
+    for a in (ax, az):
+        a.grid(True, lw=0.3)
+        a.legend(fontsize=6, ncol=2 if a is az else 1)
     savefig(fig, "fig_drift.png")
 
 
@@ -211,6 +235,7 @@ ROWS = [
     ("drift_0_70C", "cut-off change 0..70 C, code frozen at 27 C", "after", "model", "%"),
     ("drift_cal0", "largest cut-off change 0..70 C, code frozen at 0 C", "after", "model", "%"),
     ("drift_cal70", "largest cut-off change 0..70 C, code frozen at 70 C", "after", "model", "%"),
+    ("track_drift", "largest cut-off error 0..70 C and back, track mode, calibrated at 0, 27 or 70 C", "after", "model", "%"),
     ("stopband", "stopband: worst attenuation 1..30 MHz below the DC gain", "before", "whole", "dB"),
     ("stopband_100meg", "stopband: worst attenuation 1..100 MHz below the DC gain", "before", "whole", "dB"),
     ("range_flag", "range flag after calibration (1: code 0 or 127)", "after", "whole", ""),
