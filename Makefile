@@ -8,13 +8,13 @@ SHELL := /bin/bash
 VENV  := build/venv
 PY    := $(VENV)/bin/python
 COSIM := build/cosim/thetasf_sar_cosim.so
-RTL   := rtl/thetasf_sar.sv rtl/thetasf_sar_cosim.v
+RTL   := rtl/thetasf_sar.sv rtl/sg13g2_lgcp_1.sv rtl/thetasf_sar_cosim.v
 # the machine's Python with the klayout module, and the kits (set on this machine; defaults here)
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE PDK_ROOT
 
-.PHONY: check demo restart-run clock-gap-run crossings hot-seeds mc deps cosim layout pex lvs-klayout views test signoff pending clean model datasheet flow logic-bench
+.PHONY: check demo restart-run clock-gap-run crossings hot-seeds mc deps cosim cosim-track FORCE layout pex lvs-klayout views test signoff pending clean model datasheet flow logic-bench
 
 check: deps cosim layout pex lvs-klayout model signoff pending test
 
@@ -25,14 +25,34 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The search logic as a d_cosim library, built from source by Verilator (ngspice's vlnggen).
+# The search logic as a d_cosim library, built from source by Verilator (ngspice's vlnggen),
+# with the model of the kit's clock gate (rtl/sg13g2_lgcp_1.sv; the flow uses the kit's cell).
+# `cosim`: the product's update period (TPER 4000 clocks); `cosim-track`: TPER = TRACK_TPER
+# (16 by default: updates nearly back to back, for the track bench), set through Verilator's -G
+# on the wrapper's parameter, into build/cosim_track.
+TRACK_TPER ?= 16
 cosim: $(COSIM)
 $(COSIM): $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cp $(RTL) build/cosim/
-	cd build/cosim && ngspice vlnggen -- --top-module thetasf_sar_cosim thetasf_sar.sv thetasf_sar_cosim.v > vlnggen.log 2>&1 \
+	cd build/cosim && ngspice vlnggen -- --top-module thetasf_sar_cosim thetasf_sar.sv sg13g2_lgcp_1.sv thetasf_sar_cosim.v > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; echo "no $@ was built"; exit 1; }
+
+COSIM_TRACK := build/cosim_track/thetasf_sar_cosim.so
+cosim-track: $(COSIM_TRACK)
+$(COSIM_TRACK): $(RTL) build/cosim_track/tper
+	rm -rf build/cosim_track/src && mkdir -p build/cosim_track/src
+	cp $(RTL) build/cosim_track/src/
+	cd build/cosim_track/src && ngspice vlnggen -- --top-module thetasf_sar_cosim -GTPER=$(TRACK_TPER) thetasf_sar.sv sg13g2_lgcp_1.sv thetasf_sar_cosim.v > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f build/cosim_track/src/thetasf_sar_cosim.so || { cat build/cosim_track/src/vlnggen.log; echo "no $@ was built"; exit 1; }
+	mv build/cosim_track/src/thetasf_sar_cosim.so $@
+# the library is rebuilt when TRACK_TPER changes: its value is kept in a file
+build/cosim_track/tper: FORCE
+	@mkdir -p build/cosim_track
+	@[ "$$(cat $@ 2>/dev/null)" = "$(TRACK_TPER)" ] || echo "$(TRACK_TPER)" > $@
+FORCE:
 
 # The Verilog-A model of sf_biquad, compiled from source by OpenVAF (the model bench loads it).
 model: build/model/thetasf_biquad.osdi

@@ -30,14 +30,19 @@ Xbclk clk clks vddb 0 sg13g2_buf_1
 Ven ens 0 PWL(0 0 {ten} 0 {ten+2n} {vdd} {tdrop} {vdd} {tdrop+2n} 0 {tdrop+0.5u} 0 {tdrop+0.502u} {vdd})
 Xben en ens vddb 0 sg13g2_buf_1
 
-* the search logic: one input vector {clk en cmp}, one output vector, MSB first; rail, the range
-* flag (high with done when the search ended at code 0 or 127), goes to the bench alone
+* the search logic: one input vector {clk en track cmp}, one output vector {code done en_cal
+* strobe rail half}, MSB first; track (the track mode) tied low by the bench: the code is frozen
+* after done. half (the half-LSB cell's control) drives the IP's half-LSB pin (node done); the
+* logic's own done and rail, the range flag (high with done when the search ended at code 0 or
+* 127), go to the bench alone (sar_done, rail)
+Vtrack track 0 0
+aadt [track] [d_track] tb_adc
 aad [clk en cmp] [d_clk d_en d_cmp] tb_adc
 .model tb_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
-asar [d_clk d_en d_cmp] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail] sar
+asar [d_clk d_en d_track d_cmp] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail d_half] sar
 .model sar d_cosim simulation="$ROOT/build/cosim/thetasf_sar_cosim.so"
-ada [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail]
-+ [code6 code5 code4 code3 code2 code1 code0 done en_cal strobe rail] tb_dac
+ada [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail d_half]
++ [code6 code5 code4 code3 code2 code1 code0 sar_done en_cal strobe rail done] tb_dac
 .model tb_dac dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * input: nine tones (20 kHz grid) around 0.40 V, through 10 kOhm per side

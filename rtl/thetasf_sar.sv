@@ -1,4 +1,4 @@
-// thetasf_sar: the cut-off calibration search of thetasf.
+// thetasf_sar: the cut-off calibration search of thetasf, and its track mode.
 //
 // A successive-approximation search on the 7-bit DAC code that sets the filter's follower
 // bias current I_F. The comparator (cmp) says "gm too high" (cmp = 1) or "too low" (cmp = 0)
@@ -11,69 +11,144 @@
 //     phase 0 .. TSTROBE-1   the trial code is applied and the replica node settles
 //     phase TSTROBE          strobe is high for one clock: the comparator decides on its rise
 //     phase TBIT-1           the decision edge: the bit is kept or cleared, the next bit is set
-//   edge W0 + 7*TBIT (272)   done rises, en_cal falls, the half-LSB DAC cell switches in;
-//                            the code is frozen until en falls.
+//   edge W0 + 7*TBIT (272)   done and half rise, en_cal falls (half switches in the half-LSB
+//                            DAC cell); with track low the code is frozen until en falls.
 //
-// en low is an asynchronous reset of every flop (code 64, done 0, en_cal 0, strobe 0),
-// released through a two-flop synchroniser, so any en dropout, however short, restarts a
+// en low is an asynchronous reset of every flop (code 64, done, en_cal, strobe, rail and half
+// 0), released through a two-flop synchroniser, so any en dropout, however short, restarts a
 // whole calibration from the reset state, and no power-up state survives en low.
 // Without a clock the reset leaves code 64 and done low: the filter works uncalibrated.
 //
-// rail (design review R15): high with done when the search ended at code 0 or 127, the DAC's
-// ends, where the target may lie beyond the range (a search whose every trial said "too high"
-// ends at 0, one whose every trial said "too low" at 127; the search can't tell a target beyond
-// an end from one within that end code's own LSB, so both set it). It is combinational on the
-// frozen code and done (no flop of its own): low while searching and at once with en low, and
-// the list of reachable states below is unchanged by it.
+// Track mode (issue 13; design review R20). With track high after done, an update every TPER
+// clocks (4000 = 4 ms at 1 MHz) moves the code by one LSB at most, with a dead band of one LSB.
+// The code before an update is the held code h. Counted in rising edges from the update's
+// start edge S (u, the update's count, is k after edge S + k):
+//   edge S                   en_cal rises, half falls (the trials compare the same currents
+//                            as the search: code + 0, without the half-LSB cell); code h
+//   edges S+1 .. S+W0-1      wake: the replica, SC resistor and comparator settle from
+//                            power-down (W0 = 48, as the search's start-up wait); code h
+//   edge S+W0                trial 1: code h+1 for TBIT clocks, strobe at its phase TSTROBE;
+//   edge S+W0+TBIT (S+80)    its decision: cmp = 0 (gm too low at h+1): the code stays h+1
+//                            and the update ends; cmp = 1: trial 2 at code h
+//   edge S+W0+2*TBIT (S+112) trial 2's decision: cmp = 1 (gm too high at h): code h-1;
+//                            cmp = 0: code h (held); the update ends
+//   the edge that ends it    en_cal falls, half rises, strobe low; code h+1, h or h-1
+// The dead band: h is held while the target lies between h and h+1 LSB (I_F(h) not above it,
+// I_F(h+1) not below it), so a steady loop settles on one code and stays: no limit cycle; a
+// target that moves by less than one LSB between updates is followed one LSB an update.
+// The range ends: the code never leaves 0..127. At h = 127 trial 1 is skipped (taken as "too
+// high": no code above) and trial 2 follows the wake at once; at h = 0 a trial 1 that says
+// "too high" ends the update at 0 (no code below: trial 2 could not move it). rail is high
+// with done while the held code is 0 or 127 (during trial 1, when code is h+1, of h).
+// The period: a counter per (its own clock domain, below) counts the clocks with track high
+// after done, from the synchronised track's rise; an update starts on the edge after per
+// reaches TPER-1, and per restarts there, so updates start every TPER clocks (TPER + 2 after
+// track rises). With TPER shorter than an update (the track bench's builds) per waits at TPER-1
+// and the next update starts on the edge after one ends. track is asynchronous: it reaches the
+// state only through a two-flop synchroniser (trk_meta, trk_sync) in per's domain.
+// track falling mid-update: the edge on which trk_sync is seen low ends the update with the
+// code at h (a trial code in place is taken back), half high, en_cal and strobe low; that
+// edge wins over a decision edge. track low after done: no update starts; the code is held.
+// A clock gap mid-update: every flop holds (the flops change only on edges); when the clock
+// returns the update goes on where it stopped. Its trial may then be decided on a replica node
+// that drifted while the SC resistor was open (design review R11): the code may move one LSB
+// wrongly in that update, which the next updates take back. So a gap costs at most that update.
+// en low mid-update: the asynchronous reset, as at any time (code 64, done low): a new search.
 //
-// States that the search can't reach from reset (design review R10). With en high from
+// Clock gates (design review R18 (d)): two of the kit's integrated clock gates, sg13g2_lgcp_1
+// (a latch open while clk is low, so that a gate's enable, from the flops that it clocks, acts
+// from the next rising edge; rtl/sg13g2_lgcp_1.sv is its model for simulation only).
+//   gate_s, the search and update state (en_meta, en_sync, t, code, done, en_cal, strobe,
+//     upd, u, rail, half): clocked while done is low (en low, synchronising, searching), while
+//     an update runs, on the edge that starts one, and on any edge from a state off the list
+//     below (or with en_meta low).
+//   gate_p, the period domain (trk_meta, trk_sync, per): clocked only after done with track
+//     or its synchronised copies high (and one edge more to clear per after they fall), and
+//     from a state off the list. The raw track reaches nothing but this gate's enable and
+//     trk_meta: the gate's latch and trk_meta are the only elements that may see it change at
+//     an edge (every other flop of the domain holds its value at rest: per 0, trk_sync 0).
+// After done with track low (and trk_meta, trk_sync, per at rest) neither gate opens: no flop
+// of the logic is clocked; the clock drives only the two gates' clock pins.
+//
+// rail (design review R15): high with done when the held code is 0 or 127, the DAC's ends,
+// where the target may lie beyond the range (a search whose every trial said "too high" ends
+// at 0, one whose every trial said "too low" at 127; the search can't tell a target beyond an
+// end from one within that end code's own LSB, so both set it). A flop of the state domain,
+// set on the edge that sets done or ends an update (so that it does not glitch while an update
+// moves the code), low while searching and at once with en low.
+// half: a flop of the state domain, done and no update under way.
+//
+// States that the logic can't reach from reset (design review R10). With en high from
 // power-up (no reset) the flops may start anywhere. The states reachable from reset are,
-// with t the count since the synchronised enable:
+// with t the count since the synchronised enable, u the update's count, h the held code:
 //   en_sync low        t = 0, code 64, done, en_cal, strobe low (en_meta either)
 //   en_sync high, t = 0             code 64, done, en_cal, strobe low
 //   en_sync high, 0 < t < TEND      done low, en_cal high, strobe high exactly at phase
 //                                   TSTROBE of a bit; the bit under trial (6 through the
 //                                   wait) set and every bit below it clear; bits above free
-//   en_sync high, t = TEND          done high, en_cal and strobe low; code free
+//     (in those three: no update (upd, u 0), the period domain at reset (trk_meta, trk_sync
+//     and per 0), rail and half low: nothing but done opens gate_p, and done is low)
+//   en_sync high, t = TEND          done high; trk_meta, trk_sync free; per 0 .. TPER-1;
+//                                   rail high exactly when h is 0 or 127; and either
+//     no update (upd low):          u 0, en_cal and strobe low, half high; code (= h) free
+//     an update (upd high):         u 0 .. W0+2*TBIT-1, en_cal high, half low, strobe high
+//                                   exactly at phase TSTROBE of a trial; in trial 1 code
+//                                   1 .. 127 (h+1), in trial 2 code 1 .. 127 (h: 0 never
+//                                   has a trial 2); through the wake code free
+// (per may stand anywhere in 0 .. TPER-1 with trk_sync low for one edge after track falls,
+// and upd may be high with trk_sync low for the edge that ends the update: both free.)
 // `legal` is that list read from the flops (en_meta left out: the synchroniser's first stage
-// feeds nothing but the second). A state off the list is put back to the reset state, the
-// synchroniser included, on the next rising edge of clk. The one unreachable kind that the
-// list can't see, en_meta low with en_sync high, leaves en_sync low with t or done moved
-// one edge later, which the list does see. So from any state, with en high and the clock
-// running, the reset state follows within 2 rising edges; from there the whole search runs
-// as after en rises: done within 2 + 2 + TEND = 276 edges of any start. A random state that
-// happens to be on the list is a search under way (or finished) and is carried on: its
-// code is not trusted, which is why en must be held low while vdd ramps (datasheet).
+// feeds nothing but the second and gate_s's enable; trk_meta, free, is not read either). A
+// state off the list is put back to the reset state, both synchronisers included, on the next
+// rising edge of clk: each gate opens for it. The one unreachable kind that the list can't
+// see, en_meta low with en_sync high, opens gate_s (its enable reads en_meta, whose value is
+// settled whenever done is high: en has then been high for 274 edges) and leaves en_sync low
+// with t or done moved one edge later, which the list does see. So from any state, with en
+// high and the clock running, the reset state follows within 2 rising edges; from there the
+// whole search runs as after en rises: done within 2 + 2 + TEND = 276 edges of any start. A
+// random state that happens to be on the list is a search or an update under way (or
+// finished) and is carried on: its code is not trusted, which is why en must be held low
+// while vdd ramps (datasheet).
 // The search also loads its start code (64, lower bits clear) on each edge of the wait, so
 // the MSB trial never rests on the code register's earlier content; with `legal` in place
 // this load never changes a state, and it is kept as the review's repair in its own right.
+// (The count phases assume TBIT = 32: a bit's and a trial's phase is 5 bits.)
 
 `timescale 1ns / 1ps
 module thetasf_sar #(
-    parameter int W0      = 48,  // start-up wait in clocks (replica start-up row: <= 40 us)
-    parameter int TBIT    = 32,  // clocks per bit
-    parameter int TSTROBE = 30   // clocks of settling before the strobe
+    parameter int W0      = 48,   // start-up wait and update wake in clocks (replica start-up row: <= 40 us)
+    parameter int TBIT    = 32,   // clocks per bit and per trial
+    parameter int TSTROBE = 30,   // clocks of settling before the strobe
+    parameter int TPER    = 4000  // clocks between the starts of two updates (track high after done)
 ) (
     input  logic       clk,
     input  logic       en,      // enable, active high; low is the asynchronous reset
+    input  logic       track,   // track mode: high after done runs the updates; low holds the code
     input  logic       cmp,     // comparator: 1 = gm too high for the trial code
     output logic [6:0] code,    // DAC code
-    output logic       done,    // calibration finished; switches in the half-LSB cell
+    output logic       done,    // calibration finished (stays high through the updates)
     output logic       en_cal,  // powers the replica, SC resistor and comparator
     output logic       strobe,  // comparator clock
-    output logic       rail     // with done: the search ended at code 0 or 127 (range end)
+    output logic       rail,    // with done: the held code at 0 or 127 (range end)
+    output logic       half     // the half-LSB DAC cell: after done, except during an update
 );
 
   localparam int TEND = W0 + 7 * TBIT;  // edges from the synchronised enable to done
+  localparam int UEND = W0 + 2 * TBIT;  // the longest update's count (112)
+  localparam int UW   = $clog2(UEND);   // u: 0 .. UEND-1
+  localparam int PW   = $clog2(TPER);   // per: 0 .. TPER-1
 
-  // The range flag: done and the code at either end of 0..127.
-  assign rail = done && ((code == 7'd0) || (code == 7'd127));
+  // The two gated clocks (header): gclk_s for the search and update state, gclk_p for the
+  // period domain.
+  logic gate_s, gate_p, gclk_s, gclk_p;
+  sg13g2_lgcp_1 u_cg_state  (.GCLK(gclk_s), .CLK(clk), .GATE(gate_s));
+  sg13g2_lgcp_1 u_cg_period (.GCLK(gclk_p), .CLK(clk), .GATE(gate_p));
 
   // Two-flop synchroniser of en (both flops reset by en low, and cleared with the rest
-  // when the state is not one that the search reaches from reset).
+  // when the state is not one that the logic reaches from reset).
   logic en_meta, en_sync;
   logic legal;
-  always_ff @(posedge clk or negedge en) begin
+  always_ff @(posedge gclk_s or negedge en) begin
     if (!en) begin
       en_meta <= 1'b0;
       en_sync <= 1'b0;
@@ -106,54 +181,173 @@ module thetasf_sar #(
   assign phase_n   = 5'(tn - 9'(W0));
   assign strobe_n  = (tn >= 9'(W0)) && (tn < 9'(TEND)) && (phase_n == 5'(TSTROBE));
 
+  // The update (header): upd while one runs, u its count; the period domain.
+  logic          upd;
+  logic [UW-1:0] u;
+  logic          trk_meta, trk_sync;  // track's synchroniser (period domain)
+  logic [PW-1:0] per;                 // clocks since the last update's start (period domain)
+  logic [4:0]    uphase;              // clock within a trial
+  logic          in_tr1, in_tr2;      // trial 1 (code h+1), trial 2 (code h)
+  logic [6:0]    hcode;               // the held code h
+  logic          start;               // this edge starts an update
+  assign uphase = 5'(u - UW'(W0));
+  assign in_tr1 = upd && (u >= UW'(W0)) && (u < UW'(W0 + TBIT));
+  assign in_tr2 = upd && (u >= UW'(W0 + TBIT));
+  assign hcode  = code - {6'd0, in_tr1};
+  assign start  = done && !upd && trk_sync && (per == PW'(TPER - 1));
+
   // The reachable states (header): the bit under trial and the code that goes with it.
   logic [2:0] btrial;   // bit under trial: 6 through the wait
   logic [6:0] trial;    // that bit alone
   logic [6:0] below;    // the bits below it
   logic       code_ok;  // trial bit set, every bit below it clear
   logic       strobe_ok;
+  logic       quiet;    // before done: no update, the period domain at reset, rail, half low
+  logic       rail_ok, rest_ok, upd_ok;
   assign btrial    = searching ? bidx : 3'd6;
   assign trial     = 7'd1 << btrial;
   assign below     = trial - 7'd1;
   assign code_ok   = (code & (trial | below)) == trial;
   assign strobe_ok = strobe == (searching && (phase == 5'(TSTROBE)));
+  assign quiet     = !upd && (u == '0) && !trk_meta && !trk_sync && (per == '0) && !rail && !half;
+  assign rail_ok   = rail == ((hcode == 7'd0) || (hcode == 7'd127));
+  assign rest_ok   = (u == '0) && !en_cal && !strobe && half;
+  assign upd_ok    = (u < UW'(UEND)) && en_cal && !half &&
+                     (strobe == ((u >= UW'(W0)) && (uphase == 5'(TSTROBE)))) &&
+                     !((in_tr1 || in_tr2) && (code == 7'd0));
   always_comb begin
-    if (t == 9'd0)               legal = (code == 7'd64) && !done && !en_cal && !strobe;
+    if (t == 9'd0)               legal = (code == 7'd64) && !done && !en_cal && !strobe && quiet;
     else if (!en_sync)           legal = 1'b0;
-    else if (t < 9'(TEND))       legal = code_ok && !done && en_cal && strobe_ok;
-    else if (t == 9'(TEND))      legal = done && !en_cal && !strobe;
+    else if (t < 9'(TEND))       legal = code_ok && !done && en_cal && strobe_ok && quiet;
+    else if (t == 9'(TEND))      legal = done && rail_ok && ({1'b0, per} < (PW + 1)'(TPER)) &&
+                                         (upd ? upd_ok : rest_ok);
     else                         legal = 1'b0;
   end
 
-  always_ff @(posedge clk or negedge en) begin
+  // The gates' enables (header). gate_s reads en_meta only when done is high (en settled);
+  // gate_p reads the raw track only when done is high.
+  assign gate_s = !done || upd || start || !legal || !en_meta;
+  assign gate_p = (done && (track || trk_meta || trk_sync || (per != '0))) || !legal;
+
+  // The state after this edge.
+  logic [8:0]    t_nx;
+  logic [6:0]    code_nx, hcode_nx;
+  logic          done_nx, en_cal_nx, strobe_nx, upd_nx;
+  logic [UW-1:0] u_nx;
+  always_comb begin
+    t_nx      = t;
+    code_nx   = code;
+    done_nx   = done;
+    en_cal_nx = en_cal;
+    strobe_nx = strobe;
+    upd_nx    = upd;
+    u_nx      = u;
+    if (en_sync && !done) begin
+      // the search
+      t_nx      = tn;
+      en_cal_nx = 1'b1;
+      strobe_nx = strobe_n;
+      if (!searching) code_nx = 7'd64;  // the start code, MSB trial
+      if (searching && (phase == 5'(TBIT - 1))) begin
+        // Decision edge of bit bidx: clear it if the trial made gm too high.
+        if (cmp) code_nx[bidx] = 1'b0;
+        if (bidx != 3'd0) begin
+          code_nx[bidx-3'd1] = 1'b1;  // next trial
+        end else begin
+          done_nx   = 1'b1;
+          en_cal_nx = 1'b0;
+        end
+      end
+    end else if (done && upd) begin
+      // an update under way
+      u_nx = u + UW'(1);
+      if (!trk_sync) begin
+        // track fell: the update ends with the code held (a trial code taken back)
+        upd_nx  = 1'b0;
+        code_nx = hcode;
+      end else if (u == UW'(W0 - 1)) begin
+        // the wake's last edge: trial 1 at h+1, or at 127 straight to trial 2
+        if (code == 7'd127) u_nx = UW'(W0 + TBIT);
+        else code_nx = code + 7'd1;
+      end else if (in_tr1 && (uphase == 5'(TBIT - 1))) begin
+        // trial 1's decision: too low at h+1 -> h+1; too high -> trial 2 at h (at 0: end)
+        if (!cmp) begin
+          upd_nx = 1'b0;
+        end else begin
+          code_nx = code - 7'd1;
+          if (code == 7'd1) upd_nx = 1'b0;
+        end
+      end else if (in_tr2 && (uphase == 5'(TBIT - 1))) begin
+        // trial 2's decision: too high at h -> h-1; else h is held
+        upd_nx = 1'b0;
+        if (cmp) code_nx = code - 7'd1;
+      end
+      if (!upd_nx) begin
+        u_nx      = '0;
+        en_cal_nx = 1'b0;
+      end
+      strobe_nx = upd_nx && (u_nx >= UW'(W0)) && (5'(u_nx - UW'(W0)) == 5'(TSTROBE));
+    end else if (start) begin
+      // an update starts: wake
+      upd_nx    = 1'b1;
+      u_nx      = '0;
+      en_cal_nx = 1'b1;
+      strobe_nx = 1'b0;
+    end
+    hcode_nx = code_nx - {6'd0, upd_nx && (u_nx >= UW'(W0)) && (u_nx < UW'(W0 + TBIT))};
+  end
+
+  always_ff @(posedge gclk_s or negedge en) begin
     if (!en) begin
       t      <= '0;
       code   <= 7'd64;
       done   <= 1'b0;
       en_cal <= 1'b0;
       strobe <= 1'b0;
+      upd    <= 1'b0;
+      u      <= '0;
+      rail   <= 1'b0;
+      half   <= 1'b0;
     end else if (!legal) begin
-      // not a state of the search: back to the reset state
+      // not a state of the logic: back to the reset state
       t      <= '0;
       code   <= 7'd64;
       done   <= 1'b0;
       en_cal <= 1'b0;
       strobe <= 1'b0;
-    end else if (en_sync && !done) begin
-      t      <= tn;
-      en_cal <= 1'b1;
-      strobe <= strobe_n;
-      if (!searching) code <= 7'd64;  // the start code, MSB trial
-      if (searching && (phase == 5'(TBIT - 1))) begin
-        // Decision edge of bit bidx: clear it if the trial made gm too high.
-        if (cmp) code[bidx] <= 1'b0;
-        if (bidx != 3'd0) begin
-          code[bidx-3'd1] <= 1'b1;  // next trial
-        end else begin
-          done   <= 1'b1;
-          en_cal <= 1'b0;
-        end
-      end
+      upd    <= 1'b0;
+      u      <= '0;
+      rail   <= 1'b0;
+      half   <= 1'b0;
+    end else begin
+      t      <= t_nx;
+      code   <= code_nx;
+      done   <= done_nx;
+      en_cal <= en_cal_nx;
+      strobe <= strobe_nx;
+      upd    <= upd_nx;
+      u      <= u_nx;
+      rail   <= done_nx && ((hcode_nx == 7'd0) || (hcode_nx == 7'd127));
+      half   <= done_nx && !upd_nx;
+    end
+  end
+
+  // The period domain: track's synchroniser and the period counter.
+  always_ff @(posedge gclk_p or negedge en) begin
+    if (!en) begin
+      trk_meta <= 1'b0;
+      trk_sync <= 1'b0;
+      per      <= '0;
+    end else if (!legal) begin
+      trk_meta <= 1'b0;
+      trk_sync <= 1'b0;
+      per      <= '0;
+    end else begin
+      trk_meta <= track;
+      trk_sync <= trk_meta;
+      if (!trk_sync) per <= '0;                         // track low: at rest
+      else if (per != PW'(TPER - 1)) per <= per + PW'(1);
+      else if (!upd) per <= '0;                         // the edge that starts an update
     end
   end
 
