@@ -38,6 +38,8 @@ asar [d_clk d_en d_cmp] [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_str
 .model sar d_cosim simulation="$ROOT/build/cosim/thetasf_sar_cosim.so"
 ada [d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_done d_encal d_strobe d_rail]
 + [code6 code5 code4 code3 code2 code1 code0 done en_cal strobe rail] tb_dac
+* the IP's half pin (the half-LSB cell): this logic has no half output yet, so its done drives it
+adh [d_done] [half] tb_dac
 .model tb_dac dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
 * input: nine tones (20 kHz grid) around 0.40 V, through 10 kOhm per side
@@ -56,7 +58,7 @@ Rsp srcp inp 10k
 Rsn srcn inn 10k
 
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp thetasf
++ half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 
@@ -74,7 +76,7 @@ Xln outn 0 tb_load
 * circuit).
 .options method=gear chgtol=1e-13
 .save v(inp) v(inn) v(outp) v(outn) v(en) v(done) v(code6) v(code5) v(code4) v(code3)
-+ v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.dn) v(xip.nbias) v(rail)
++ v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.hf) v(xip.nbias) v(rail) v(half)
 .control
 set num_threads=1
 tran 100n $&tstop_c 0 50n
@@ -82,11 +84,12 @@ meas tran t_en WHEN v(en)=halfvdd RISE=LAST
 meas tran t_done WHEN v(done)=halfvdd RISE=1
 let t_cal = (t_done - t_en)*1e6
 echo "t_cal_us = $&t_cal"
-* design review R4: done reaches the DAC's half-LSB cell (its buffered control, and nbias's step)
+* design review R4: the half pin reaches the DAC's half-LSB cell at done (its buffered control,
+* and nbias's step)
 let t_pre = t_done - 0.2u
 let t_post = t_done + 10u
-meas tran half_cell_pre_v FIND v(xip.dn) AT=t_pre
-meas tran half_cell_post_v FIND v(xip.dn) AT=t_post
+meas tran half_cell_pre_v FIND v(xip.hf) AT=t_pre
+meas tran half_cell_post_v FIND v(xip.hf) AT=t_post
 meas tran nbias_pre FIND v(xip.nbias) AT=t_pre
 meas tran nbias_post FIND v(xip.nbias) AT=t_post
 let nbias_step_uv = (nbias_post - nbias_pre) * 1e6

@@ -11,7 +11,7 @@ XPo ib pdb vddb vddb sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 Ven en 0 {vdd}
 Vencal encal 0 0
 Xbias vdd 0 ib en encal vref bias
-* code bits and done from bench sources: DC for the .op sweep, PWL for the settling run
+* code bits and the half-LSB cell's control (half) from bench sources: DC for the .op sweep, PWL for the settling run
 * (47 -> 48 at 30 us, 48 -> 63 at 60 us, 63 -> 64 at 90 us; 2 ns edges)
 .param t1=30u t2=60u t3=90u tr=2n
 Vc6 c6 0 dc 0 pwl(0 0 {t3} 0 {t3+tr} {vdd})
@@ -21,8 +21,8 @@ Vc3 c3 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {
 Vc2 c2 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vc1 c1 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
 Vc0 c0 0 dc 0 pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vdone done 0 dc 0
-Xdac vdd 0 ib en c6 c5 c4 c3 c2 c1 c0 done nbias cs_dac7
+Vhalf half 0 dc 0
+Xdac vdd 0 ib en c6 c5 c4 c3 c2 c1 c0 half nbias cs_dac7
 * measuring unit sink into 0.4 V
 XMm dm nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vm dm 0 0.4
@@ -75,7 +75,7 @@ repeat 128
   let icode[k] = -i(vm)
   let k = k + 1
 end
-* code 48 with done high
+* code 48 with half high (the half-LSB cell on, as after done)
 setplot const
 let i48d = vector(1)
 alter vc6 dc = 0
@@ -86,10 +86,10 @@ alter vc2 dc = 0
 alter vc1 dc = 0
 alter vc0 dc = 0
 let x = vh
-alter vdone dc = $&x
+alter vhalf dc = $&x
 op
 let i48d[0] = -i(vm)
-alter vdone dc = 0
+alter vhalf dc = 0
 setplot const
 let i0 = icode[0]
 let i48 = icode[48]

@@ -1,6 +1,6 @@
 thetasf en_low: the whole circuit powered, en held low (the state before the first enable)
 * The datasheet's state of the outputs while en is low (design review R18 (c)). vdd up, en low,
-* the logic in reset as en low makes it (code 64, done, en_cal and strobe low), the clock
+* the logic in reset as en low makes it (code 64, done and half, en_cal and strobe low), the clock
 * running at 1 MHz (the chip's clock does not stop for the IP), ibias pushed into the pin as in
 * operation, the inputs at their common mode (0.40 V through 10 kOhm per side), the bench load
 * on each output. A transient from the operating point (the kit notes: idle current from a
@@ -20,7 +20,7 @@ Vclk clks 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Xbclk clk clks vddb 0 sg13g2_buf_1
 Vens ens 0 0
 Xben en ens vddb 0 sg13g2_buf_1
-* the logic's outputs in reset: code 64 (code6 high), done, en_cal, strobe low
+* the logic's outputs in reset: code 64 (code6 high), half, en_cal, strobe low
 Vc6 code6 0 {vdd}
 Vc5 code5 0 0
 Vc4 code4 0 0
@@ -28,14 +28,14 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Vdone done 0 0
+Vhalf half 0 0
 Vencal en_cal 0 0
 Vstrobe strobe 0 0
 Vcm cm 0 {vicm}
 Rsp cm inp 10k
 Rsn cm inn 10k
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp thetasf
++ half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 * test current into outp for the impedance (.ac only)

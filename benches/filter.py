@@ -1,7 +1,7 @@
 """filter bench (command, two passes): DC gain, THD and noise at the calibrated code.
 
 Pass 1 runs the calibration circuit of benches/cal.sp (whole circuit, logic acting) to done
-and reads the code. Pass 2 ties that code and done to the rails (through the IP's own sg13g2
+and reads the code. Pass 2 ties that code and half (the half-LSB cell on, as after done) to the rails (through the IP's own sg13g2
 buffer cells), en high, en_cal and strobe low, clk low, and runs .op, .ac, .noise and a
 20 kHz, 200 mVpp differential transient. .ac and .noise after the calibration transient would
 linearise at t = 0 (code 64, or the IP powered down), hence the second pass. Pass 2 also writes
@@ -73,7 +73,7 @@ Vens ens 0 {{vdd}}
 Xben en ens vddb 0 sg13g2_buf_1
 Vclk clk 0 0
 {bits}
-Vdone done 0 {{vdd}}
+Vhalf half 0 {{vdd}}
 Vencal en_cal 0 0
 Vstrobe strobe 0 0
 Vcm cm 0 {{vicm}}
@@ -85,7 +85,7 @@ En srcn cm vd 0 -0.5
 Rsp srcp inp 10k
 Rsn srcn inn 10k
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp thetasf
++ half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 .options method=gear

@@ -1,5 +1,5 @@
 mirrors: each copy of I_F over the nbias diode's current, for the mismatch ranking (design review R12)
-* The IP's blocks at a fixed code (code 42, done high: about tt's calibrated state with N0 = 56), en and en_cal high,
+* The IP's blocks at a fixed code (code 42, half high: about tt's calibrated state with N0 = 56), en and en_cal high,
 * clk held low; the SC resistor's DC equivalent, a bench resistor rsc (1/(f_clk*C_sc), C_sc =
 * 1.93 pF at tt) from vx to vref, so that sc_ref's copy of I_F, vx, vref and the replica sit near
 * their balance. One .op a sample; run with `signoff sim crossings/thetasf_crossings.toml mirrors
@@ -40,7 +40,7 @@ Xib vddb ibias tb_ibias iset={ibias}
 Ven en 0 {vdd}
 Vencal en_cal 0 {vdd}
 Vclk clk 0 0
-* code bits from the parameter, done high
+* code bits from the parameter, half high (the half-LSB cell on)
 Vc6 c6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 Vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 Vc4 c4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
@@ -48,9 +48,9 @@ Vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 Vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 Vc1 c1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vc0 c0 0 {vdd*(code - 2*floor(code/2))}
-Vdn dn 0 {vdd}
+Vhalf half 0 {vdd}
 Xbias vdd 0 ibias en en_cal vref bias
-Xdac vdd 0 ibias en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7
+Xdac vdd 0 ibias en c6 c5 c4 c3 c2 c1 c0 half nbias cs_dac7
 Vinp inp 0 {vicm}
 Vinn inn 0 {vicm}
 Xbq vdd 0 inp inn outp outn nbias sf_biquad

@@ -26,13 +26,13 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Vdone done 0 0
+Vhalf half 0 0
 Vstrobe strobe 0 0
 Vcm cm 0 PWL(0 0 2u {vicm})
 Rsp cm inp 10k
 Rsn cm inn 10k
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp thetasf
++ half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 .options method=gear

@@ -1,6 +1,6 @@
 thetasf step: the biquad's step response at codes 0 and 127 (stability of the feedback loop)
 * The IP with its code tied (the lowest and highest I_F, so the lowest and highest cut-off),
-* done low, en high, en_cal low; a 40 mV differential input step at 20 us through 10 kOhm
+* half low, en high, en_cal low; a 40 mV differential input step at 20 us through 10 kOhm
 * per side. Prints overshoot_pct and settle_us (to 1 % of the step) once per code: each
 * printed value is judged.
 .include benches/fixture.spice
@@ -21,7 +21,7 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Vdone done 0 0
+Vhalf half 0 0
 Vencal en_cal 0 0
 Vstrobe strobe 0 0
 Vcm cm 0 {vicm}
@@ -30,7 +30,7 @@ Ern srcn cm cm srcp 1
 Rsp srcp inp 10k
 Rsn srcn inn 10k
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp thetasf
++ half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 .options method=gear

@@ -1,5 +1,5 @@
 thetasf stopband: the filter's attenuation from 1 to 100 MHz (design review R14)
-* The IP (ip/thetasf.spice) with its code tied, done high, en high, en_cal low, clk held low;
+* The IP (ip/thetasf.spice) with its code tied, half high, en high, en_cal low, clk held low;
 * the differential source 1 V (ac) through 10 kOhm per side, V_ICM = 0.40 V; each output loaded
 * with tb_load (benches/fixture.spice). The code is found as the calibration finds it, near
 * 100 kHz: a successive-approximation search over the 7 bits on |H(100 kHz)| against the DC gain
@@ -26,7 +26,7 @@ Vc3 code3 0 0
 Vc2 code2 0 0
 Vc1 code1 0 0
 Vc0 code0 0 0
-Vdone done 0 {vdd}
+Vhalf half 0 {vdd}
 Vencal en_cal 0 0
 Vstrobe strobe 0 0
 * differential source v(dd) = v(srcp) - v(srcn), 1 V ac, 10 kOhm per side into the inputs
@@ -38,7 +38,7 @@ En srcn cm dd 0 -0.5
 Rsp srcp inp 10k
 Rsn srcn inn 10k
 Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp thetasf
++ half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
 .options method=gear reltol=1e-4

@@ -1,6 +1,6 @@
 * cs_dac7: 7-bit current-steering DAC for the follower bias I_F, output into the nbias diode
 *
-* I_F = I_u*(N0 + code + 0.5*done), N0 = 56. Current steering (first reference, section 3: a
+* I_F = I_u*(N0 + code + 0.5*half), N0 = 56. Current steering (first reference, section 3: a
 * 7-bit current-steering DAC), here with PMOS unit sources steered by PMOS switch pairs either
 * into the nbias diode or to vss: every unit's drain sees nearly the same voltage whatever the
 * code, and the shared gate node pr gets no switching kick (a switched-off unit runs into vss).
@@ -44,13 +44,15 @@
 * Cells are repeated fingers of the unit (ng), and each cell's switches are the same number of
 * unit switch fingers, so all units run at the same current density and drain voltage
 * (systematic DNL 0.015 LSB).
-* Half-unit cell (done): two units in series (one unit of double length), half the current.
+* Half-unit cell (half): two units in series (one unit of double length), half the current. Its
+* control is the logic's `half` output (high after done, low during a track-mode update, so that
+* the update's trials compare at code + 1 and code exactly as the search did, design review R20).
 *
 * en low: the header XMhd opens (every unit and the reference off) and XMpd holds pr at vss,
 * XMnoff pulls nbias to vss, the always-on block's switch opens; nref is already at vss (bias). Static CMOS inverters make the bits' complements.
 * Supply at tt, code 48: 1.5*ibias (copy) + 183.5*I_u (units, steered or dumped) = 0.62 uA.
 * Junction areas: ad=as=W*0.34u, pd=ps=2*(W/ng+0.34u).
-.subckt cs_dac7 vdd vss nref en code6 code5 code4 code3 code2 code1 code0 done nbias
+.subckt cs_dac7 vdd vss nref en code6 code5 code4 code3 code2 code1 code0 half nbias
 * inverters (static): enb, complements. NMOS W/L 0.15 (this kit's lv NMOS leaks nA at V_GS = 0
 * at ff/70 C) and small W*L (its gate tunnels several nA/um^2 at vdd at ff/70 C)
 XMi_enb_n enb en vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
@@ -69,8 +71,8 @@ XMi_cb5_n cb5 code5 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd
 XMi_cb5_p cb5 code5 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
 XMi_cb6_n cb6 code6 vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
 XMi_cb6_p cb6 code6 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
-XMi_doneb_n doneb done vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
-XMi_doneb_p doneb done vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
+XMi_halfb_n halfb half vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ W/L 0.15 (off-leak), small W*L (gate tunnels)
+XMi_halfb_p halfb half vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ static complement only: small device
 * NMOS copy of nref: three fingers of bias's two-finger self-cascoded diode -> 1.5*ibias. The top
 * device (W/L 10) shields the bottom one, whose V_DS stays as in the diode: without it the
 * copy's V_DS (0.9 V against the diode's 0.21 V) gave +27 % at tt, -1.9/+2.8 % over corners.
@@ -112,11 +114,11 @@ XMd_b1 vss code1 z_b1 vdd sg13_lv_pmos w=2u l=0.5u ng=2 ad=0.68p as=0.68p pd=2.6
 XMu_b0 z_b0 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ bit 0: 1 unit 1u x 8u, binary weight
 XMo_b0 nbias cb0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ out: one 1u x 0.5u switch finger
 XMd_b0 vss code0 z_b0 vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ dump = out switch: same drain V at any code
-* half-unit cell: two units in series (a unit of double length), steered by done
+* half-unit cell: two units in series (a unit of double length), steered by half
 XMu_h1 z_h1 pr vdu vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ half unit: 2 units in series, half current
 XMu_h2 z_h pr z_h1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ half unit: 2 units in series, half current
-XMo_h nbias doneb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger, as every cell
-XMd_h vss done z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger, as every cell
+XMo_h nbias halfb z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger, as every cell
+XMd_h vss half z_h vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ one 1u x 0.5u switch finger, as every cell
 * the nbias diode: ONE unit sink (project interface: every block mirrors it 1:1); W=2u L=16u,
 * the W/L of the first cut's 1u x 8u at four times the area, as every unit sink (design review R12)
 XMnb nbias nbias vss vss sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ first cut W/L at 4x area (design review R12)

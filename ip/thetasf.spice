@@ -15,12 +15,13 @@
 *   inp inn        differential input, common mode 0.40 V
 *   outp outn      differential output, common mode V_ICM + V_SG (self-biased)
 *   code6..code0   DAC code from the logic       (logic levels, into buffer cells)
-*   done           calibration done, from the logic: switches in the half-LSB cell
+*   half           the half-LSB cell's control, from the logic (its `half` output: high after
+*                  done except during a track-mode update; the logic's done flag stays outside)
 *   en_cal         calibration power, from the logic
 *   strobe         comparator clock, from the logic
 *   cmp            comparator decision to the logic (1 = gm too high)
 .subckt thetasf vdd vss ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ done en_cal strobe cmp
++ half en_cal strobe cmp
 * logic boundary: the kit's smallest buffer on each line
 Xbc6 c6 code6 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
 Xbc5 c5 code5 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
@@ -29,13 +30,13 @@ Xbc3 c3 code3 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logi
 Xbc2 c2 code2 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
 Xbc1 c1 code1 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
 Xbc0 c0 code0 vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
-Xbdn dn done vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
+Xbhf hf half vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
 Xbec ec en_cal vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
 Xbst st strobe vdd vss sg13g2_buf_1  $ the kit's smallest buffer: drives one logic line into the IP
 Xbcm cmp cmpi vdd vss sg13g2_buf_1  $ the kit's smallest buffer: the decision out to the logic
 * blocks
 Xbias vdd vss ibias en ec vref bias  $ block: no size here, its devices are sized in subcircuit bias
-Xdac vdd vss ibias en c6 c5 c4 c3 c2 c1 c0 dn nbias cs_dac7  $ block: no size here, its devices are sized in subcircuit cs_dac7
+Xdac vdd vss ibias en c6 c5 c4 c3 c2 c1 c0 hf nbias cs_dac7  $ block: no size here, its devices are sized in subcircuit cs_dac7
 Xbq vdd vss inp inn outp outn nbias sf_biquad  $ block: no size here, its devices are sized in subcircuit sf_biquad
 Xrep vdd vss nbias ec vx vref vr1 vrk sf_replica  $ block: no size here, its devices are sized in subcircuit sf_replica
 Xsc vdd vss clk ec nbias vref vx sc_ref  $ block: no size here, its devices are sized in subcircuit sc_ref
