@@ -7,7 +7,12 @@ export DESIGN_NAME = thetasf_sar
 export PLATFORM    = ihp-sg13g2
 
 # SystemVerilog through the read_slang front end built into yosys (the stock synthesis
-# script's SYNTH_HDL_FRONTEND = slang)
+# script's SYNTH_HDL_FRONTEND = slang). rtl/thetasf_sar.sv alone: its two clock gates are the
+# kit's integrated clock gate sg13g2_lgcp_1, taken from the stdcell Liberty (read before the
+# sources, as a cell the design instantiates); rtl/sg13g2_lgcp_1.sv, the simulation model, is
+# never read here. The platform lists the cell as dont_use (and its Liberty marks it so): that
+# keeps the synthesis and the repairs from inserting it, and leaves these two instances in place
+# (flow/run.sh checks that the final netlist holds them).
 export VERILOG_FILES      = $(THETASF_FLOW)/../rtl/thetasf_sar.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(THETASF_FLOW)/thetasf_sar.sdc

@@ -14,11 +14,14 @@ Prints, as "name = number":
                   hold is the worst min slack
   derate_pct      the smallest on-chip-variation derate, early or late, on cell or net delays,
                   in the SDC that the flow wrote at its end (6_final.sdc)
-  idle_power_nw   the logic's own power after done (inputs and flops static, only the clock
-                  running at 1 MHz: flow/corner_reports.tcl), the larger of the flow's
-                  corners (6_final_power_idle_CORNER.rpt, report_power's total)
+  idle_power_nw   the logic's own power after done with track low (inputs and flops static,
+                  only the clock running at 1 MHz: flow/corner_reports.tcl), the larger of the
+                  flow's corners (6_final_power_idle_CORNER.rpt, report_power's total)
   idle_current_na the same as a supply current: each corner's power over its supply (the
                   report's Supply line, the Liberty's nom_voltage), the larger of the corners
+  idle_track_na   the logic's supply current after done with track high (the period domain
+                  clocked, an update every 4000 clocks, averaged: flow/corner_reports.tcl),
+                  the larger of the corners (6_final_power_track_CORNER.rpt)
 
 A missing report, a report section that is not there, or a line that can't be read is an
 error: the script then prints why and exits 1.
@@ -262,6 +265,8 @@ def figures(work):
 
     idle = {c: idle_power(_read(os.path.join(rep, f"6_final_power_idle_{c}.rpt")), c)
             for c in CORNERS}
+    track = {c: idle_power(_read(os.path.join(rep, f"6_final_power_track_{c}.rpt")), c)
+             for c in CORNERS}
 
     out = {
         "violations": drt + ant + elec + drc,
@@ -270,12 +275,15 @@ def figures(work):
         "derate_pct": derate,
         "idle_power_nw": max(p for p, _ in idle.values()) * 1e9,
         "idle_current_na": max(p / v for p, v in idle.values()) * 1e9,
+        "idle_track_na": max(p / v for p, v in track.values()) * 1e9,
     }
     notes = (f"routing DRC {drt}, antenna {ant}, slew/cap/fanout {elec}, KLayout DRC {drc} "
              f"(and {density} density or coverage items set aside); setup slack "
              + ", ".join(f"{c} {s:.4f}" for c, s in zip(CORNERS, setups)) + " ns; hold slack "
              + ", ".join(f"{c} {h:.4f}" for c, h in zip(CORNERS, holds)) + " ns; idle power "
-             + ", ".join(f"{c} {p * 1e9:.1f} nW at {v:g} V" for c, (p, v) in idle.items()))
+             + ", ".join(f"{c} {p * 1e9:.1f} nW at {v:g} V" for c, (p, v) in idle.items())
+             + "; with track high "
+             + ", ".join(f"{c} {p * 1e9:.1f} nW" for c, (p, _) in track.items()))
     try:
         metrics = json.loads(_read(os.path.join(log, "6_report.json")))
         notes += (f"; {metrics['finish__design__instance__count__stdcell']} cells, "
@@ -298,7 +306,7 @@ def main(argv):
         return 1
     print(f"flow: {notes}")
     for name in ("violations", "setup_slack_ns", "hold_slack_ns", "derate_pct", "idle_power_nw",
-                 "idle_current_na"):
+                 "idle_current_na", "idle_track_na"):
         v = out[name]
         print(f"{name} = {v}" if isinstance(v, int) else f"{name} = {v:.4f}")
     return 0

@@ -31,4 +31,13 @@ if [ $rc -ne 0 ]; then
   echo "flow: the stock flow failed (exit $rc); its log is $out/flow.log" >&2
   exit 1
 fi
+# The kit's clock gates in the final netlist: the design's two instances of sg13g2_lgcp_1 (not
+# a model synthesised into a latch and a gate: no latch cell at all)
+net="$out/results/ihp-sg13g2/thetasf_sar/base/6_final.v"
+[ -f "$net" ] || { echo "flow: no final netlist $net" >&2; exit 1; }
+ngates=$(grep -cE '^ *sg13g2_lgcp_1 +u_cg_(state|period) ' "$net" || true)
+nlatch=$(grep -cE '^ *sg13g2_(dl[hl]|dll)[a-z0-9_]* ' "$net" || true)
+[ "$ngates" = 2 ] && [ "$nlatch" = 0 ] \
+  || { echo "flow: $ngates of the kit's clock gates (u_cg_state, u_cg_period) and $nlatch latch cells in $net (2 and 0 expected)" >&2; exit 1; }
+echo "flow: the kit's clock gate sg13g2_lgcp_1 in the final netlist: u_cg_state, u_cg_period"
 python3 "$here/figures.py" "$out"

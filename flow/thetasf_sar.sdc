@@ -26,8 +26,14 @@ set inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max [expr 0.5 * $clk_period] $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 
-# Outputs: code, done, en_cal and strobe switch the DAC, the replica and the comparator,
-# which need them within half a period; min 0 (no hold time at the analog side).
+# track (the track mode) is asynchronous as well: it reaches only trk_meta, the first stage of
+# its two-flop synchroniser, and the enable of the period domain's clock gate (u_cg_period, a
+# latch open while clk is low); it is given the same window, so that those two paths are timed
+# like the others, and a change within it is what the synchroniser takes.
+
+# Outputs: code, done, en_cal, strobe, half and rail switch the DAC, the replica and the
+# comparator (rail goes to the chip), which need them within half a period; min 0 (no hold time
+# at the analog side).
 set_output_delay -clock clk -max [expr 0.5 * $clk_period] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

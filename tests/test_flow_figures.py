@@ -297,6 +297,8 @@ def write_run(root, slow, fast, lyrdb=LYRDB_CLEAN, drop=None, idle=(1.0, 1.0)):
         ("results", "6_final.sdc"): SDC,
         ("reports", "6_final_power_idle_slow.rpt"): idle_rpt("slow", 1.08, scale=idle[0]),
         ("reports", "6_final_power_idle_fast.rpt"): idle_rpt("fast", 1.32, scale=idle[1]),
+        ("reports", "6_final_power_track_slow.rpt"): idle_rpt("slow", 1.08, scale=2 * idle[0]),
+        ("reports", "6_final_power_track_fast.rpt"): idle_rpt("fast", 1.32, scale=2 * idle[1]),
         ("logs", "6_report.json"): json.dumps({
             "finish__design__instance__count__stdcell": 124,
             "finish__design__instance__area__stdcell": 2082.93,
@@ -319,7 +321,8 @@ def test_run_worst_over_corners_in_both_orders(tmp_path):
         assert out == {"violations": 0, "setup_slack_ns": 498.5, "hold_slack_ns": 0.125,
                        "derate_pct": pytest.approx(5.0),
                        "idle_power_nw": pytest.approx(IDLE_TOTAL * 1e9),
-                       "idle_current_na": pytest.approx(IDLE_TOTAL / 1.08 * 1e9)}
+                       "idle_current_na": pytest.approx(IDLE_TOTAL / 1.08 * 1e9),
+                       "idle_track_na": pytest.approx(2 * IDLE_TOTAL / 1.08 * 1e9)}
 
 
 def test_run_idle_worst_corner_in_both_orders(tmp_path):
@@ -341,6 +344,14 @@ def test_run_missing_idle_report_fails(tmp_path, capsys):
         ff.figures(str(tmp_path))
     assert ff.main(["figures.py", str(tmp_path)]) == 1
     assert "idle_power_nw =" not in capsys.readouterr().out
+
+
+def test_run_missing_track_report_fails(tmp_path, capsys):
+    write_run(tmp_path, ([1.0], [1.0]), ([1.0], [1.0]), drop="6_final_power_track_fast.rpt")
+    with pytest.raises(FlowReportError):
+        ff.figures(str(tmp_path))
+    assert ff.main(["figures.py", str(tmp_path)]) == 1
+    assert "idle_track_na =" not in capsys.readouterr().out
 
 
 def test_run_counts_drc_but_not_density(tmp_path):
