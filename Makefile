@@ -16,7 +16,7 @@ export PYTHON_EXE PDK_ROOT
 
 .PHONY: check demo restart-run clock-gap-run crossings hot-seeds mc deps cosim cosim-track FORCE layout pex lvs-klayout views test signoff pending clean model datasheet flow logic-bench
 
-check: deps cosim layout pex lvs-klayout model signoff pending test
+check: deps cosim cosim-track layout pex lvs-klayout model signoff pending test
 
 # Python for meas/ and the tests, pinned (requirements.txt).
 deps: $(VENV)/.done
@@ -109,7 +109,7 @@ test: deps
 # once (the core's few runs beside the whole circuit's many), each into its own log, printed
 # whole afterwards with its exit status.
 SIGNOFF_CFGS := thetasf_core thetasf
-signoff: deps cosim pex
+signoff: deps cosim cosim-track pex
 	@mkdir -p build/logs; pids=(); \
 	for c in $(SIGNOFF_CFGS); do signoff run signoff/$$c.toml > build/logs/signoff_$$c.log 2>&1 & pids+=($$!); done; \
 	rc=0; i=0; \

@@ -239,6 +239,11 @@ ROWS = [
     ("stopband", "stopband: worst attenuation 1..30 MHz below the DC gain", "before", "whole", "dB"),
     ("stopband_100meg", "stopband: worst attenuation 1..100 MHz below the DC gain", "before", "whole", "dB"),
     ("range_flag", "range flag after calibration (1: code 0 or 127)", "after", "whole", ""),
+    ("track_code_err", "track mode: code after a -2.5 % bias step against a fresh search's", "after", "whole", "LSB"),
+    ("track_fc_err", "track mode: cut-off after tracking against 100 kHz", "after", "whole", "%"),
+    ("track_disturb", "track mode: largest differential output excursion at an update, steady input", "after", "whole", "uV"),
+    ("track_spur", "track mode: 1 MHz spur at the output while sc_ref runs, against 200 mVpp", "after", "whole", "dBc"),
+    ("track_supply", "track mode: added average vdd current, an update every 4 ms", "after", "whole", "uA"),
     ("icm_window_low", "input window margin, low end (1.14 and 1.32 V)", "", "whole", "mV"),
     ("icm_window_high", "input window margin, high end (1.14 and 1.32 V)", "", "whole", "mV"),
     ("icm_window_sink", "input window margin, sink at A (1.14 and 1.32 V)", "", "whole", "mV"),
@@ -252,7 +257,8 @@ ROWS = [
     ("flow_setup_slack", "worst setup slack, slow and fast", "", "flow", "ns"),
     ("flow_hold_slack", "worst hold slack, slow and fast", "", "flow", "ns"),
     ("flow_derate", "on-chip-variation derate applied by the flow", "", "flow", "%"),
-    ("logic_idle_current", "the logic's supply current after done, clk running (power report)", "", "flow", "nA"),
+    ("logic_idle_current", "the logic's supply current after done, track low, clk running (power report)", "", "flow", "nA"),
+    ("logic_track_current", "the logic's supply current after done, track high, clk running (power report, estimate)", "", "flow", "nA"),
 ]
 CORE_ROWS = [
     ("core_dc_gain", "DC gain of the drawn biquad alone, worst half", "before", "extracted", "dB"),

@@ -28,28 +28,30 @@ logic's clock after done) are in `signoff/pending`. The datasheet is `docs/datas
 ```
   ibias --> [bias] --ibias-> [cs_dac7] --nbias = I_F(code)--+-------------+--------------+
   en ----->    |                 ^                          |             |              |
-               | vref (rppd)     | code, done               v             v              v
+               | vref (rppd)     | code, half               v             v              v
                |                 |                    [sf_biquad]     [sc_ref] <-- clk  [sf_replica]
                |                 |        inp, inn --> Ca, Cb --> outp, outn | vx     ^   | vr1, vrk
                +-----------------|-------------------------------------------+--------+   v
                                  |                                                    [strongarm]
-  clk, en --------------> [thetasf_sar] <------------------- cmp ----------------------+    ^
+  clk, en, track -------> [thetasf_sar] <------------------- cmp ----------------------+    ^
   (SystemVerilog, d_cosim)       +--> strobe --------------------------------------------+
-                                 +--> en_cal: powers sf_replica, sc_ref, strongarm during calibration
-                                 +--> rail: the search ended at code 0 or 127 (to the chip)
+                                 +--> en_cal: powers sf_replica, sc_ref, strongarm during calibration and updates
+                                 +--> half: the DAC's half-LSB cell (after done, off during an update)
+                                 +--> done, rail: calibrated; the held code at 0 or 127 (to the chip)
 ```
 
 | file | block |
 |---|---|
 | `ip/sf_biquad.spice` | the filter: per side a PMOS source follower (own n-well tied to its source) in a flipped-voltage-follower loop closed by an NMOS device; Ca from A to the output, Cb at the outputs (mostly differential); per side a neutraliser (3 of the follower's 4 fingers, gate on the other input, on this side's output) against the follower's gate feedthrough |
-| `ip/cs_dac7.spice` | 7-bit current-steering DAC of PMOS unit sources: I_F = I_u (56 + code + done/2); a header switch opens the array and holds its reference at vss while en is low |
+| `ip/cs_dac7.spice` | 7-bit current-steering DAC of PMOS unit sources: I_F = I_u (56 + code + half/2); a header switch opens the array and holds its reference at vss while en is low |
 | `ip/bias.spice` | ibias diode (the pin itself is the reference that cs_dac7 mirrors), vref (a copy of ibias through rppd, while calibrating), power-down |
 | `ip/sf_replica.spice` | 1-unit and 64-unit replicas of the filter's follower, gates on the SC resistor's terminals |
 | `ip/sc_ref.spice` | switched-capacitor resistor R_sc = 1/(f_clk C_sc) carrying a copy of I_F, non-overlap generator; C_sc is its own subcircuit `sc_ref_csc` |
 | `ip/strongarm.spice` | PMOS-input StrongARM comparator with SR latch |
 | `ip/thetasf.spice` | the top: instances only, with the kit's sg13g2_buf_1 at the logic boundary |
 | `layout/thetasf_core.py` | the drawn core: sf_biquad and sf_replica, one klayout.db script placing the kit's PCells |
-| `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait (start code loaded), 7 bits of 32 clocks, strobe, en_cal, done, frozen code, the range flag `rail`; every state that reset can't reach goes back to reset on the next edge |
+| `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait (start code loaded), 7 bits of 32 clocks, strobe, en_cal, done, half, the range flag `rail`; the track mode (an update every TPER = 4000 clocks with track high: trials at code + 1 and code, a dead band of one LSB); two clock gates (the kit's sg13g2_lgcp_1); every state that reset can't reach goes back to reset on the next edge |
+| `rtl/sg13g2_lgcp_1.sv` | a behavioural model of the kit's clock-gate cell, for Verilator, Icarus and the co-simulation only (the flow maps the kit's cell) |
 | `model/thetasf_biquad.va` | the Verilog-A model of sf_biquad with cs_dac7's law (OpenVAF) |
 | `logic/` | the logic's bench: a Verilator bench around a model of the loop (`tb_loop.cpp`), the Icarus reset test (`tb_reset.sv`), its driver (`run.sh`) |
 | `flow/` | the search logic through the stock OpenROAD flow (ihp-sg13g2, sg13g2_stdcell): `run.sh`, `config.mk`, the SDC, the report reader `figures.py` |
