@@ -7,6 +7,17 @@
 * SystemVerilog) sits outside this netlist; its outputs enter through the kit's sg13g2 buffer
 * cells below, and the comparator's decision leaves through one.
 *
+* Track mode (design review R20): with the logic's track input high after done, an update every
+* 4 ms powers the calibration path again (en_cal) and compares at code + 1 and code on the
+* filter's own DAC, the half-LSB cell off (the `half` pin, apart from done). No trial DAC of its
+* own: a second array of unit sources would put its mismatch against the filter's sources into
+* the calibrated cut-off 1:1 (the `mirrors` bench ranks the I_F copies first), to remove a
+* disturbance that the shared DAC already keeps below the filter's noise: the `track` bench at
+* tt (design run on branch track-bench at 846d0d4, sf_biquad and sf_replica extracted, other
+* blocks schematic): 50.2 uV largest differential excursion over three updates with a steady
+* input, the 1 MHz spur -141 dBc of 200 mVpp, 0.104 uA added at the 4 ms period. So nbias and
+* the ibias pin carry no charge dummy against en_cal's edges.
+*
 * Ports:
 *   vdd vss        supply 1.14..1.32 V, ground
 *   ibias          bias current input (the chip pushes 100 nA +-20 % into it)
