@@ -13,7 +13,7 @@
 * own: a second array of unit sources would put its mismatch against the filter's sources into
 * the calibrated cut-off 1:1 (the `mirrors` bench ranks the I_F copies first), to remove a
 * disturbance that the shared DAC already keeps below the filter's noise: the `track` bench at
-* tt (design run on branch track-bench at 846d0d4, sf_biquad and sf_replica extracted, other
+* tt (design run on branch track-bench at 0200386, sf_biquad and sf_replica extracted, other
 * blocks schematic): 50.2 uV largest differential excursion over three updates with a steady
 * input, the 1 MHz spur -141 dBc of 200 mVpp, 0.104 uA added at the 4 ms period. So nbias and
 * the ibias pin carry no charge dummy against en_cal's edges.
