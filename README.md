@@ -16,12 +16,17 @@ built: the follower's gate feedthrough is neutralised (stopband at least 42.4 dB
 every corner and crossing, with a range flag `rail`, the skew crossings calibrate, and `make
 demo` builds what it needs in a fresh clone. The Verilog-A model agrees with the transistors
 within 1.3 %; the search logic passes its self-checking bench and the Icarus reset test, and
-routes through the stock OpenROAD flow with positive slack; all five planted faults are caught.
+routes through the stock OpenROAD flow with positive slack; all six planted faults are caught.
+The track mode (issue 13, design review R20) is built: with `track` high after done the logic
+updates the code every 4 ms by one LSB at most, with a dead band of one LSB, on the shared DAC;
+the `track` bench follows a -2.5 % bias step to a fresh search's code, and the model holds the
+cut-off within 0.52 % of 100 kHz over 0..70 C; two clock gates stop the logic's clock after done
+with track low.
 `signoff run` gives SIGNOFF PASS for `signoff/thetasf.toml` and SIGNOFF OPEN for
 `signoff/thetasf_core.toml`, whose one open row (core_replica_startup, met) signoff holds open
 while the start-up bench's other blocks are undrawn. The project's own open items (mismatch
 sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items, the
-logic's clock after done) are in `signoff/pending`. The datasheet is `docs/datasheet.md`.
+logic's current with track high) are in `signoff/pending`. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -185,17 +190,28 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
   output change while stopped, the same count of running edges, the decided bits kept), done
   held with cmp toggling for 5000 clocks, en cycled, `rail` cleared at once by en low (design
   review R15). The reset test (en low, clock stopped) finds no X or Z output (unknown_outputs 0).
+- The track mode's cases and the clock gates' (section Track mode): the bench builds the logic
+  twice, the product (TPER 4000) and a build with TPER 16, and prints the sum of their failed
+  cases once; every case above runs with track low and is unchanged (the random-state case
+  takes the code as frozen from edge 3 on, since a random start may lie in an update).
 - `flow` (`flow/run.sh`): `rtl/thetasf_sar.sv` through the stock flow in `$FLOW_HOME`
   (ihp-sg13g2, read by yosys's read_slang), at the flow's slow (1.08 V, 125 C) and fast (1.32 V,
   -40 C) Liberty corners, 5 % derate (early 0.95, late 1.05, read back from the final SDC),
-  routed, in the CI run: 222 cells, 2957 um^2 of cells, no routing, antenna,
-  slew/capacitance/fanout or KLayout DRC violation, setup slack 497.96 ns (the I/O budget of
-  half a period each dominates), hold slack 0.125 ns (fast). The KLayout DRC's 15 density and
-  coverage items on the unfilled die are printed and not counted (`signoff/pending`,
-  flow_density). The flow's power report, with the state static after done and clk at 1 MHz
-  (design review R18): 1448 nW at its slow corner (1.34 uA) and 2101 nW at its fast corner
-  (1.59 uA, row `logic_idle_current`): no clock gate closes at done (`signoff/pending`,
-  logic_clock); the datasheet states it and that the chip may stop clk after done.
+  routed, in the CI run: @CELLS@ cells, @AREA@ um^2 of cells, no routing, antenna,
+  slew/capacitance/fanout or KLayout DRC violation, setup slack @SETUP@ ns (the I/O budget of
+  half a period each dominates), hold slack @HOLD@ ns. The two clock gates are the kit's
+  sg13g2_lgcp_1 (the platform lists it as dont_use; `flow/run.sh` fails unless both instances
+  are that cell in the final netlist and no latch cell is left). The KLayout DRC's 15 density
+  and coverage items on the unfilled die are printed and not counted (`signoff/pending`,
+  flow_density). The flow's power report after done with clk at 1 MHz (design review R18):
+  with track low, every register static at its value after done (the gates then closed:
+  propagated from the registers, not set by hand), @IDLE@ nA (row `logic_idle_current`, the
+  larger corner; 1.34..1.59 uA before the gates); with track high, an estimate (the period
+  counter's toggle rates and an update's duty of 113 in 4000 clocks set by hand), @TRK@ nA (row
+  `logic_track_current`). The first report of the gated logic gave every register a duty of
+  0.5, which opened both gates (3677 nA); `flow/corner_reports.tcl` now sets each register to
+  its state after done, with the complement where yosys built a set register from a reset-only
+  flop with inverted data (code[6]).
 
 ## Clock gap mid-search (design review R11, `make clock-gap-run`, outside CI)
 
@@ -203,7 +219,8 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
 trial (commit 8dccc05's bench with the logic before the R10 repairs, whose behaviour from reset
 is the same; drawn core extracted). Without a gap: code 83, 101.10 kHz (the CI run on 74f3d76,
 the same circuit). Not rerun on the present circuit (neutralisers, N0 = 56): the cost of a gap
-is set by the logic, which is unchanged, and by the trial's distance from the answer.
+is set by the logic's search, which the track mode left unchanged (track low: the same
+sequence, the `logic` bench's cases), and by the trial's distance from the answer.
 
 | gap in | trial against the answer (83) | code | fc after calibration |
 |---|---|---|---|
@@ -285,6 +302,84 @@ of I_F 0.67, the filter's unit sinks 0.67, the comparator 0.48 (`offset`), the r
 named largest (cs_dac7's header: the code's sigma from the DAC and bias 2.84 % before, 1.24 %
 after). The crossings run's `mirrors` figures at each crossing's code are in section Crossings.
 
+## Track mode (issue 13, design review R20; benches `track`, `model`, `logic`)
+
+The specification freezes the code after done until en falls. With the chip's ibias flat over
+temperature the cut-off then moves as 1/T (gm = I/(n U_T)): -20.6 % from a calibration at 0 C
+to 70 C, +25.4 % the other way (model, the drift rows). With `track` high after done, the logic
+keeps the cut-off calibrated while the filter runs:
+
+- **An update every TPER = 4000 clocks** (4 ms at 1 MHz; the period counter runs from track's
+  synchronised rise): en_cal high and half low (the half-LSB cell off, so that the trials
+  compare the same currents as the search did, R20), a wake of 48 clocks (the replica, the SC
+  resistor and the comparator settle from power-down, as at the search's start), trial 1 at
+  code h + 1 for 32 clocks (strobe at clock 30): "gm too low" there moves the code to h + 1 and
+  ends the update (80 clocks); otherwise trial 2 at h: "gm too high" there moves it to h - 1,
+  otherwise h is held (112 clocks). So the code moves by one LSB at most, and holds while the
+  target lies within the LSB between h and h + 1: a dead band of one LSB, no limit cycle. Never
+  outside 0..127 (at 127 trial 1 is skipped, at 0 an update ends after trial 1); rail is high
+  while the held code is 0 or 127. track falling mid-update ends it with the code at h; en low
+  resets everything, as without the mode; a clock gap mid-update costs at most that update.
+- **The shared DAC.** The trials run on the filter's own DAC (no trial DAC of its own): each
+  update moves the live filter's I_F by half an LSB (the half cell off) and one LSB more for
+  trial 1 (0.4 to 1.3 % of the cut-off for up to 64 us). The passband gain hardly sees it (unity
+  DC gain; at 20 kHz a 1 % shift of the cut-off changes the gain by about 3e-5); what the output
+  sees is the transients at the update's edges, bounded by the track bench below. A trial DAC
+  of its own would add a second set of unit sources whose mismatch against the filter's enters
+  the calibrated cut-off 1:1 (the `mirrors` bench ranks the I_F copies first), to remove a
+  disturbance that is already below the filter's noise.
+- **The track bench** (`benches/track.py`, a command bench at tt; the whole circuit on
+  transistors, sf_biquad and sf_replica extracted, the logic acting). Three ngspice runs in the
+  run's folder, the first two at once: (A) the calibration with track high, the logic's library
+  built with TPER = 16 clocks (`make cosim-track`: the updates follow one another; the product's
+  period is 4000), the input steady at its common mode, and the chip's bias current into the
+  ibias pin stepped down by 2.5 % at 285 us, after done (a bias step stands in for a temperature
+  step, which one ngspice run can't make: it moves I_F at a fixed code as warming moves gm); (B)
+  a fresh search with track low at the stepped bias; (C) an .ac at the code that A's tracking
+  reached, half high, at the stepped bias (the -3 dB point by the fit that `cal` uses).
+  In the design run (`signoff sim signoff/thetasf.toml track --corner tt`, branch track-bench at 0200386, the circuit of the CI run below):
+
+  | row (project) | limit | tt |
+  |---|---|---|
+  | track_code_err: the code after tracking against a fresh search's at the new bias | <= 1 LSB | 0 (41 after the search, then 42, 43, 43; fresh search 43) |
+  | track_fc_err: the cut-off after tracking against 100 kHz | <= 1.5 % | 0.120 % (99.88 kHz) |
+  | track_disturb: the largest differential output excursion over the updates, steady input | <= 100 uV (the filter's integrated noise, about 100 uV) | 50.2 uV |
+  | track_spur: the 1 MHz component at the output while sc_ref runs (an update's trials), against 200 mVpp | <= -60 dBc | -141.3 dBc |
+  | track_supply: the added average vdd current at the 4 ms period (the largest update's charge above the idle current, over 4 ms) | <= 0.2 uA | 0.104 uA (0.415 nC an update) |
+  | track_drift (`model`): the model's cut-off 0..70 C and back with tracking, after a calibration at 0, 27 or 70 C | <= 1.5 % | 0.515 % |
+  | logic_track_current (stretch, `flow`): the logic's vdd current after done with track high | none | 1562 nA (an estimate of the power report: the period counter's toggling, an update's duty) |
+
+  The updates (en_cal high) ran 296.5..376.5, 377.5..457.5 and 458.5..570.5 us; the code went 41 -> 42 -> 43 in the first two (80
+  clocks each: trial 1 said "gm too low") and the third held 43 (112 clocks), the fresh search's
+  code. The disturbance is the edges of an update (en_cal switching the replica's and sc_ref's
+  sinks onto nbias, the half cell and the trial code on the shared DAC), against a quiet window
+  just before the first update; it is the largest over the three updates.
+- **The model's tracking** (`model` at tt, `meas/track.py`): the dead band applied to the
+  model's cut-off at each code, stepping 1 C at a time from the calibration temperature up to
+  70 C, down to 0 C and back (parameters interpolated between the bench's block runs), a
+  trial counting as "gm too high" where the bench's own choice of the code nearest 100 kHz
+  switches: tracked codes 31, 35, 38, 40, 45, 48, 52, 55 at 0, 10, 20, 27, 40, 50, 60, 70 C, the cut-off
+  within 99.49..100.51 kHz, 0.515 % at worst, from each of the three calibrations alike (the drift plot's right
+  panel), against 20.6 and 25.4 % frozen. (At 27 C the drift sweep's block run holds code 40,
+  99.64 kHz, where the bench's corner parameters gave 41, 100.61 kHz: the first update after a
+  27 C calibration moves the code once; the two parameter sets differ by about 1 % at 27 C.)
+- **The logic** (`logic` bench, a second build with TPER = 16 besides the product's; the bench's
+  own model of the update checked on every edge): a steady loop over 10,500 updates (35 targets
+  0.02..0.98 LSB above a code: no move), a target drifting 0.3 and 0.9 LSB an update (followed
+  one LSB an update, within one LSB), both range ends (0 and 127 held, rail), en dropping, the
+  clock stopping and track toggled mid-update at 5 to 7 positions each, half low exactly through
+  the updates, 300 random states with track high, the product's period (updates on edges 4002,
+  8002, 12002 after track rises), and the clock gates (no edge on either gated clock after done
+  with track low; the period counter's only with track high). Planted fault `track_no_deadband`
+  (an update of one trial at the held code, up or down on its decision: a limit cycle) fails
+  `spec:logic_bench`.
+- **Use it** when the die temperature moves by more than a few C while the filter runs and no
+  re-enable (273.5 us with the output not valid) can be afforded: it holds the cut-off within
+  the model's 0.5 % of 100 kHz over 0..70 C for 0.1 uA (analog, at the 4 ms period) and about
+  1.1 uA more in the logic while track is high (the clock gates' figures). Leave track low when
+  the temperature is steady or a re-enable is cheap: then the logic's clock gates close at done
+  and the code is frozen, as the specification asks.
+
 ## Departures from the plan
 
 - **Biquad half**: the flipped-voltage-follower loop closes through an NMOS feedback device
@@ -358,6 +453,8 @@ after). The crossings run's `mirrors` figures at each crossing's code are in sec
   `crossings/seeds.py`: each sample's code, its margin to both ends, cut-off and range flag),
   `make mc` (`cal` at tt with further fixed seeds, its spread by `crossings/mc.py`),
   `make restart-run` (design review R7), `make clock-gap-run` (R11; GAP_AT, GAP_CORNER).
+- `make cosim-track`: the logic's co-simulation library with TPER = TRACK_TPER clocks (16 by
+  default) into build/cosim_track, for the `track` bench (part of `make check`).
 - `make model`: the Verilog-A model compiled by OpenVAF into build/model/ (part of `make
   check`). `make logic-bench`: the `logic` bench alone. `make flow`: the stock flow into
   build/flow. `make datasheet`: the datasheet's plots and table (`docs/plots.py`, matplotlib
@@ -373,7 +470,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 ## Design review
 
 The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
-review of the first landing (R8..R13) and of the review of the third landing (R14..R18), each
+review of the first landing (R8..R13), of the review of the third landing (R14..R18) and the
+track mode's (R20), each
 with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit d9c0681
 (drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
 crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit and `cal` bench (sections Crossings and Mismatch).
@@ -398,6 +496,7 @@ crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit a
 | R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default) | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 97.79..102.43 kHz, codes 7..103 (crossings run) |
 | R17 | `make demo` stopped at once in a fresh clone ("there is no file build/pex/sf_biquad.spice") | `demo` depends on the venv, the co-simulation library and `make pex`, and prints the result from the run's own files | `make demo` in a fresh clone with an empty HOME (`env -i`, PATH alone) | exit 0 in a fresh clone of 4290968 with an empty HOME: it built the venv, the co-simulation library and the extraction, then printed done high at 278.5 us (en at 5.0 us), 273.5 us, code 41, 100.11 kHz, 2.25 uA; 7 min 37 s |
 | R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..170 nA, outputs near 0.40..0.47 V behind 4.2..603 MOhm; the logic 1.34..1.59 uA after done with clk running (CI run) |
+| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | @R20@ |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows

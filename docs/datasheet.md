@@ -31,7 +31,7 @@ through the kit's sg13g2_buf_1 cells.
 | en_cal | logic -> thetasf | output / input | CMOS | powers the replica, SC resistor and comparator while calibrating |
 | strobe | logic -> thetasf | output / input | CMOS | comparator clock |
 | cmp | thetasf -> logic | output / input | CMOS | comparator decision (1 = gm too high for the trial code) |
-| rail | logic -> chip | output | CMOS | range flag: high with done when the search ended at code 0 or 127 (the trim may have run out of range: the cut-off is not trusted), low while searching and at once when en falls; 0 at every corner and crossing run (`cal`, `make crossings`) |
+| rail | logic -> chip | output | CMOS | range flag: high with done when the search ended at code 0 or 127, or an update left the held code there (the trim may have run out of range: the cut-off is not trusted), low while searching and at once when en falls; 0 at every corner and crossing run (`cal`, `make crossings`) |
 
 ## Operating conditions
 
@@ -85,7 +85,8 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   temperature has moved by more than the system's budget allows since the last calibration:
   10 C of change moves the cut-off by 2.9 to 3.5 %, and 17 to 20 C by 6 %, the half-width of
   the 94..106 kHz window that the calibration itself is judged in. The drift plot shows the three
-  calibrations.
+  calibrations. Or set track high: the updates hold the cut-off while the filter runs (section
+  Track mode).
 - **While en is low** the filter is powered down and its outputs are not driven: the followers
   and their current sources are off, and each output rests near the input common mode at a
   level set by leakage, behind a high impedance. The logic is in reset (code 64, done and rail
@@ -107,17 +108,13 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   shares were sc_ref 58.5 nA, the eleven logic-boundary buffers 42.4 nA and cs_dac7 34.7 nA. A
   load that draws current from an output while en is low moves it accordingly (1 nA moves it by
   4 to 600 mV): sample nothing until done.
-- **The search logic keeps drawing current after done while clk runs.** After done no flop
-  changes state until en falls, but the clock still reaches the flops: with the inputs and the
-  flops static and clk at 1 MHz, the flow's power report of the routed logic (the `flow` bench
-  of the run named under Figures, stock OpenROAD flow, wires extracted) gives 1448 nW at its
-  slow corner (1.08 V, 125 C: 1.34 uA) and 2101 nW at its fast corner (1.32 V, -40 C: 1.59 uA;
-  `logic_idle_current`), most of it in the flops' clock pins and the clock tree (three quarters
-  and a fifth in the power report of branch wt-docs at a4ddc25). This is outside the supply
-  current of the table below (2.25 uA at tt, the analog macro's vdd alone): with clk running,
-  the logic adds about 60..70 % to it. The analog side needs no clock after done (sc_ref is
-  off), and the frozen code needs none either: the chip may stop clk after done, and must run it
-  again before the next rise of en.
+- **After done with track low the logic's clock stops at its two clock gates** (the kit's
+  sg13g2_lgcp_1): no flop is clocked until en falls, and only the gates' clock pins toggle. The
+  flow's power report of the routed logic (the `flow` bench of the run named under Figures,
+  every register at its state after done) gives @IDLE@ nA (`logic_idle_current`, the larger of
+  the flow's corners), against 1.34..1.59 uA before the gates. The chip may still stop clk after
+  done with track low, and must run it again before the next rise of en; with track high clk
+  must run (section Track mode).
 - **clk must run without a gap while calibrating** (from the rise of en until done). While the
   clock stops, the switched-capacitor resistor stops and the replica node drifts; the logic
   keeps its count and the bits already decided (the `logic` bench's clock-stop case), but the
@@ -130,6 +127,45 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   same way, at a cost of up to that bit's weight. After a gap, cycle en to calibrate again.
 - Without a clock the reset leaves code 64 with done low: the filter works uncalibrated (cut-off
   as in the code-64 curve of the response plot).
+
+## Track mode
+
+With `track` high after done, the logic keeps the cut-off calibrated while the filter runs,
+against the drift of the power-up section (the code frozen: -20.6 % from a calibration at 0 C
+to 70 C). Low, the code is frozen until en falls, exactly as without the mode.
+
+- **An update every 4 ms** (TPER = 4000 clocks, a parameter of the logic, from the synchronised
+  rise of track): en_cal high and half low for 80 or 112 clocks, i.e. a 48-clock wake (the
+  replica, the SC resistor and the comparator settle from power-down), trial 1 at code + 1 (32
+  clocks), and trial 2 at the code (32 clocks) unless trial 1 already moved it. The code moves by one
+  LSB at most per update (up when code + 1 is still "gm too low", down when the code is "gm too
+  high"), and holds while the target lies within one LSB: a dead band of one LSB, no limit
+  cycle. A drift of the target by one LSB (0.8 % of I_F) takes about 3 C, against 4 ms an update.
+  done stays high through updates; half (the DAC's half-LSB cell) is low through each update;
+  rail is high while the held code is 0 or 127. track falling mid-update ends it with the code
+  unchanged; en low resets everything; clk must run while track is high (a gap mid-update costs
+  at most that update).
+- **What it costs** (tt): the analog macro @IDD@ uA on average at the 4 ms period (the
+  largest update's charge, @NC@ nC, above the idle current; `track_supply`); the logic @LTRK@ nA
+  with track high (the period counter clocked; the flow's power report, an estimate) against
+  @IDLE@ nA with track low (`logic_idle_current`, the clock gates closed).
+- **What the live filter sees** (the `track` bench at tt, whole circuit, sf_biquad and
+  sf_replica extracted, other blocks schematic, logic acting, input steady at its common mode):
+  the largest differential output excursion over three updates @DIST@ uV (`track_disturb`;
+  the filter's integrated noise is about 100 uV), the 1 MHz clock's spur while sc_ref runs
+  @SPUR@ dBc of 200 mVpp (`track_spur`). During an update the cut-off is half an LSB lower (half
+  off), and half an LSB higher for trial 1 (code + 1), for 32 to 80 us: about -0.4 to +0.4 % of
+  the cut-off, which a passband signal hardly sees (at 20 kHz a 1 % shift of the cut-off moves
+  the gain by about 3e-5 and the phase by about 0.16 degrees).
+- **How well it follows** (the same bench): after a -2.5 % step of the chip's bias current,
+  the code went 41 -> 42 -> 43 in two updates and held 43 in the third; a fresh search at the
+  new bias finds @FRESH@ (`track_code_err` @ERR@ LSB); the cut-off at the tracked code @FC@ kHz
+  (`track_fc_err` @FCERR@ %). On the model, over 0..70 C and back after a calibration at 0, 27
+  or 70 C, the tracked cut-off stays within 99.49..100.51 kHz (`track_drift` 0.515 %; the drift
+  plot's right panel).
+- **When to use it**: when the die temperature moves by more than a few C while the filter runs
+  and a re-enable (273.5 us with the output not valid) can't be afforded. Leave it low when the
+  temperature is steady or a re-enable is cheap: the logic then draws only its idle current.
 
 ## The model
 
@@ -162,17 +198,19 @@ after one at 70 C (the power-up section's table, and how often to re-enable).
 
 ## The search logic
 
-`rtl/thetasf_sar.sv`, synthesisable SystemVerilog; through the stock OpenROAD flow on
-sg13g2_stdcell (`flow/`, the `flow` bench in the run named under Figures): 222 cells, 2957 um^2
-of cells, routed with no violation, setup slack 497.96 ns and hold slack 0.125 ns (worst of the
-flow's slow, 1.08 V / 125 C, and fast, 1.32 V / -40 C, Liberty corners, 5 % derate). The SDC
-takes clk at 1 MHz, inputs and outputs with half a period of budget each, en's removal check
-waived (a synchronised asynchronous reset; recovery timed). The routed block's KLayout DRC has
-no violation apart from 15 density and coverage items on its unfilled die, left to the chip's
-fill. After done, with clk running and its state static, it draws 1448 nW (1.08 V, 125 C) and
-2101 nW (1.32 V, -40 C) by the flow's power report (the power-up section). The range flag
-`rail` is combinational on the frozen code and done (design review R15): the `logic` bench's
-cases set it in exactly the searches that end at code 0 or 127, and en low clears it at once.
+`rtl/thetasf_sar.sv`, synthesisable SystemVerilog, with the kit's clock-gate cell
+sg13g2_lgcp_1 instantiated twice; through the stock OpenROAD flow on sg13g2_stdcell (`flow/`,
+the `flow` bench in the run named under Figures): @CELLS@ cells, @AREA@ um^2 of cells, routed
+with no violation, setup slack @SETUP@ ns and hold slack @HOLD@ ns (worst of the flow's slow,
+1.08 V / 125 C, and fast, 1.32 V / -40 C, Liberty corners, 5 % derate). The SDC takes clk at
+1 MHz, inputs and outputs with half a period of budget each, en's removal check waived (a
+synchronised asynchronous reset; recovery timed). The routed block's KLayout DRC has no
+violation apart from 15 density and coverage items on its unfilled die, left to the chip's
+fill. After done it draws @IDLE@ nA with track low and @LTRK@ nA with track high (the flow's
+power report; the latter an estimate). The range flag `rail` and `half` are flops, set on the
+edge that sets done or ends an update, so neither glitches while an update moves the code; the
+`logic` bench's cases set rail in exactly the searches and updates that end at code 0 or 127,
+and en low clears it at once.
 
 ## Figures
 

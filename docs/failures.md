@@ -462,3 +462,23 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    issue's state (96d5851, CI green); the track mode waits on branch `track` for the seed's
    cause and for a shorter track bench (for instance its fresh search as a run of its own beside
    the tracking run).
+
+## The track mode, rebuilt on main (issue 13)
+
+2. **Branch `track` did not survive the session**: only main lands at a stop, and the branch's
+   commits (00e4247) were not kept with the machine. The track mode was built again on main's
+   margins state: the logic with its clock gates, the IP's `half` pin, the model's tracking, and
+   a shorter `track` bench (the tracking run and a fresh search as two runs at once, an .ac at
+   the tracked code for the cut-off, in place of one serial run of 951.5 us with tones). sc_ref's
+   charge dummy on nbias was not built again: without it this bench measures 50.2 uV of
+   differential disturbance over three updates (design run on branch track-bench at 0200386,
+   tt), below the row's 100 uV. The first integration's 127 uV before the dummy came from a
+   different bench (its disturbance window and baseline are not kept), so the two are not
+   compared here.
+3. **The gated logic's first power report opened its own gates.** The flow's report set every
+   register's duty to 0.5, so both gates' enables read as toggling and the logic's idle current
+   came out at 3677 nA, above the ungated 1.59 uA. flow/corner_reports.tcl now sets every
+   register to its value after done with track low (code 64), the complement where yosys built a
+   set register from a reset-only flop with inverted data (code[6]), and the enables propagate
+   closed: 447.5 nA at the larger corner (design run `signoff sim ... flow` on branch
+   track-logic at 886af19).
