@@ -64,11 +64,13 @@ logic's current with track high) are in `signoff/pending`. The datasheet is `doc
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it, `env -i` with PATH alone) on commit d9c0681, which ran `signoff run` whole on
+beside it, `env -i` with PATH alone) on commit 77225ad, which ran `signoff run` whole on
 `signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its one
-failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (29 of 29 spec items; faults 3
-of 3), 114 pytest cases passed, exit 0; 25 min 14 s on 8 cores with other runs on the machine (a load
-average of 9 to 12), 142.5 CPU-minutes (user) and 1.0 CPU-minute (system). Netlists: sf_biquad and
+failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (35 of 35 spec items; faults 4
+of 4), 186 pytest cases passed, exit 0; 40 min 26 s on 8 cores with a design run of two to four
+more ngspice processes on the machine throughout, 183.2 CPU-minutes (user) and 1.4 CPU-minutes
+(system); every figure of the rows that the previous run on d9c0681 also had is the same, apart
+from the logic's and the flow's (the track mode's logic). Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -101,6 +103,12 @@ are printed, with an aim or none.
 | stopband_100meg (stretch): the same, 1..100 MHz | aim >= 40 dB | 43.13 | 42.37 | 43.69 | `stopband` |
 | dac_span_low, dac_span_high (project, R15): I_F at code 0 and 127 over code 48 | <= 0.60, >= 1.70 | 0.5486 / 1.7346 | 0.5474 / 1.7372 | 0.5487 / 1.7332 | `dac` |
 | range_flag (project, R15): `rail` after the search | = 0 | 0 | 0 | 0 | `cal` |
+| track_code_err (project, R20): the code after tracking a -2.5 % bias step against a fresh search's | <= 1 LSB | 0 (43 and 43) | | | `track` (whole circuit, logic acting) |
+| track_fc_err (project, R20): the cut-off after tracking against 100 kHz | <= 1.5 % | 0.120 (99.88 kHz) | | | `track` (.ac at the tracked code) |
+| track_disturb (project, R20): largest differential output excursion over the updates, steady input | <= 100 uV | 50.2 | | | `track` |
+| track_spur (project, R20): the 1 MHz component at the output while sc_ref runs, against 200 mVpp | <= -60 dBc | -141.3 | | | `track` |
+| track_supply (project, R20): the added average vdd current, an update every 4 ms | <= 0.2 uA | 0.104 | | | `track` |
+| track_drift (project, R20): the model's cut-off 0..70 C and back with tracking, after a calibration at 0, 27 or 70 C | <= 1.5 % | 0.515 | | | `model` (model) |
 | core_dc_gain (`thetasf_core`): the drawn biquad alone, worst half | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `core_dc` |
 | core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 30 | 14 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
 | model_agreement: model against transistor cut-off, worst of codes 0, 48, 64, 127 | <= 3 % | 0.96 | 1.25 | 0.77 | `model` (model; its transistor runs with the drawn sf_biquad extracted) |
@@ -110,14 +118,17 @@ are printed, with an aim or none.
 | en_low_zout (stretch, R18): outp's impedance at 1 Hz with en low | none | 15.8 MOhm | 602.6 MOhm | 4.2 MOhm | `en_low` |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | | | `logic` (Verilator, no corners) |
 | logic_reset: unknown outputs with en low and the clock stopped | 0 | 0 | | | `logic` (Icarus, no corners) |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 497.96 ns, 0.125 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners) |
-| logic_idle_current (stretch, R18): the logic's vdd current after done, clk at 1 MHz | none | 1.59 uA (the flow's fast corner; 1.34 uA at its slow) | | | `flow` (routed netlist, the flow's power report) |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 497.40 ns, 0.110 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners; 508 cells, 6740 um^2) |
+| logic_idle_current (stretch, R18): the logic's vdd current after done, track low, clk at 1 MHz | none | 447.5 nA (the flow's slow corner; 308 nA at its fast; the clock gates closed) | | | `flow` (routed netlist, the flow's power report) |
+| logic_track_current (stretch): the same with track high (an estimate: toggle rates and an update's duty set by hand) | none | 1562 nA (the fast corner; 1460 nA at its slow) | | | `flow` |
 
 Supply current is the row's figure at tt only; slow and fast are printed for reference. The
 input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends);
 the output common mode is self-biased at V_ICM + V_SG, 0.685 V at tt (`core_dc`, extracted).
-The planted faults of `thetasf` are caught (faults: 3 of 3, each a patch applied to a copy by
-signoff): the follower's n-wells tied to its drain (node A) in schematic and layout fails
+The planted faults of `thetasf` are caught (faults: 4 of 4, each a patch applied to a copy by
+signoff): an update without the dead band (one trial at the held code, up or down on its
+decision) fails `spec:logic_bench` (10 failed checks: up to 300 moves in a steady run, design
+run on a patched copy); the follower's n-wells tied to its drain (node A) in schematic and layout fails
 `spec:model_agreement` (10.4..11.3 %, design run on a patched copy); the search strobing at the
 start of each bit, before the replica has settled, fails `spec:logic_bench` (9 failed checks);
 the neutralisers' gates on their own side's input (design review R14's slip) in schematic and
@@ -197,17 +208,17 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
 - `flow` (`flow/run.sh`): `rtl/thetasf_sar.sv` through the stock flow in `$FLOW_HOME`
   (ihp-sg13g2, read by yosys's read_slang), at the flow's slow (1.08 V, 125 C) and fast (1.32 V,
   -40 C) Liberty corners, 5 % derate (early 0.95, late 1.05, read back from the final SDC),
-  routed, in the CI run: @CELLS@ cells, @AREA@ um^2 of cells, no routing, antenna,
-  slew/capacitance/fanout or KLayout DRC violation, setup slack @SETUP@ ns (the I/O budget of
-  half a period each dominates), hold slack @HOLD@ ns. The two clock gates are the kit's
+  routed, in the CI run: 508 cells, 6740 um^2 of cells, no routing, antenna,
+  slew/capacitance/fanout or KLayout DRC violation, setup slack 497.40 ns (the I/O budget of
+  half a period each dominates), hold slack 0.110 ns. The two clock gates are the kit's
   sg13g2_lgcp_1 (the platform lists it as dont_use; `flow/run.sh` fails unless both instances
   are that cell in the final netlist and no latch cell is left). The KLayout DRC's 15 density
   and coverage items on the unfilled die are printed and not counted (`signoff/pending`,
   flow_density). The flow's power report after done with clk at 1 MHz (design review R18):
   with track low, every register static at its value after done (the gates then closed:
-  propagated from the registers, not set by hand), @IDLE@ nA (row `logic_idle_current`, the
+  propagated from the registers, not set by hand), 447.5 nA (row `logic_idle_current`, the
   larger corner; 1.34..1.59 uA before the gates); with track high, an estimate (the period
-  counter's toggle rates and an update's duty of 113 in 4000 clocks set by hand), @TRK@ nA (row
+  counter's toggle rates and an update's duty of 113 in 4000 clocks set by hand), 1562 nA (row
   `logic_track_current`). The first report of the gated logic gave every register a duty of
   0.5, which opened both gates (3677 nA); `flow/corner_reports.tcl` now sets each register to
   its state after done, with the complement where yosys built a set register from a reset-only
@@ -337,7 +348,8 @@ keeps the cut-off calibrated while the filter runs:
   step, which one ngspice run can't make: it moves I_F at a fixed code as warming moves gm); (B)
   a fresh search with track low at the stepped bias; (C) an .ac at the code that A's tracking
   reached, half high, at the stepped bias (the -3 dB point by the fit that `cal` uses).
-  In the design run (`signoff sim signoff/thetasf.toml track --corner tt`, branch track-bench at 0200386, the circuit of the CI run below):
+  In the CI run (Results; the same figures as the design run `signoff sim signoff/thetasf.toml
+  track --corner tt` on branch track-bench at 0200386, the same circuit):
 
   | row (project) | limit | tt |
   |---|---|---|
@@ -472,7 +484,7 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
 review of the first landing (R8..R13), of the review of the third landing (R14..R18) and the
 track mode's (R20), each
-with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit d9c0681
+with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit 77225ad
 (drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
 crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit and `cal` bench (sections Crossings and Mismatch).
 
@@ -496,7 +508,7 @@ crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit a
 | R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default) | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 97.79..102.43 kHz, codes 7..103 (crossings run) |
 | R17 | `make demo` stopped at once in a fresh clone ("there is no file build/pex/sf_biquad.spice") | `demo` depends on the venv, the co-simulation library and `make pex`, and prints the result from the run's own files | `make demo` in a fresh clone with an empty HOME (`env -i`, PATH alone) | exit 0 in a fresh clone of 4290968 with an empty HOME: it built the venv, the co-simulation library and the extraction, then printed done high at 278.5 us (en at 5.0 us), 273.5 us, code 41, 100.11 kHz, 2.25 uA; 7 min 37 s |
 | R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..170 nA, outputs near 0.40..0.47 V behind 4.2..603 MOhm; the logic 1.34..1.59 uA after done with clk running (CI run) |
-| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | @R20@ |
+| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | the tracked code 43 equals a fresh search's after a -2.5 % bias step (41 -> 42 -> 43, held), 99.88 kHz (0.120 %); 50.2 uV over three updates, -141.3 dBc spur, 0.104 uA at the 4 ms period (CI run); the model within 0.515 % over 0..70 C from each calibration (CI run); the track cases pass and `track_no_deadband` fails `spec:logic_bench` (CI run) |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows
@@ -508,7 +520,7 @@ docs/design_review.rst.
 
 - `ip/`: one block a file; `layout/`: the drawn core's script, the finger merge, the CDL form for
   the kit's LVS, the pictures.
-- `benches/`: plain ngspice decks and two command benches (`filter.py`, `model.py`; the
+- `benches/`: plain ngspice decks and three command benches (`filter.py`, `model.py`, `track.py`; the
   `logic` and `flow` benches are `logic/run.sh` and `flow/run.sh`), each a `[[bench]]` of
   `signoff/thetasf.toml` (and `core_dc`, `startup` of `signoff/thetasf_core.toml`);
   `benches/fixture.spice` holds what the chip provides around the IP (the ibias PMOS mirror, the
