@@ -27,7 +27,9 @@ through the kit's sg13g2_buf_1 cells.
 | inp, inn | thetasf | input | common mode 0.40 V, 200 mVpp differential | filter input, driven through 10 kOhm per side |
 | outp, outn | thetasf | output | common mode V_ICM + V_SG (0.685 V at tt: `core_dc`, extracted, the run named under Figures) | filter output, 0.5 pF + one gate per side |
 | code[6:0] | logic -> thetasf | output / input | CMOS | DAC code |
-| done | logic -> thetasf | output / input | CMOS | calibration finished: the output is valid from here on; switches in the DAC's half-LSB cell |
+| done | logic -> chip | output | CMOS | calibration finished: the output is valid from here on; stays high through track-mode updates |
+| half | logic -> thetasf | output / input | CMOS | switches in the DAC's half-LSB cell: high after done, low during a track-mode update (the trials compare at code + 1 and code, as the search did) |
+| track | chip -> logic | input | CMOS | track mode: high after done runs a background update every 4 ms (one LSB at most, dead band of one LSB); low holds the code until en falls, as without the mode (section Track mode) |
 | en_cal | logic -> thetasf | output / input | CMOS | powers the replica, SC resistor and comparator while calibrating |
 | strobe | logic -> thetasf | output / input | CMOS | comparator clock |
 | cmp | thetasf -> logic | output / input | CMOS | comparator decision (1 = gm too high for the trial code) |
