@@ -70,7 +70,10 @@ failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (35 of 35 spec i
 of 4), 186 pytest cases passed, exit 0; 40 min 26 s on 8 cores with a design run of two to four
 more ngspice processes on the machine throughout, 183.2 CPU-minutes (user) and 1.4 CPU-minutes
 (system); every figure of the rows that the previous run on d9c0681 also had is the same, apart
-from the logic's and the flow's (the track mode's logic). Netlists: sf_biquad and
+from the logic's and the flow's (the track mode's logic). The clean-clone CI run on 73b14f7 (the track rows moved first
+among the project's, docs) gave the same verdicts and every figure the same, in 45 min 28 s and
+186.4 CPU-minutes with `make demo` and design runs beside it: both miss issue 13's 25 minutes
+and 150 CPU-minutes (`signoff/pending`, ci_time). Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -288,7 +291,8 @@ at sf_hot_lv (`make hot-seeds`, section Mismatch) reached codes 99..110, 99.64..
 ## Mismatch (CI's 8 samples; `make hot-seeds` and `make mc`, outside CI)
 
 CI's 8 fixed-seed samples at tt (row `fc_cal_mismatch`, seeds 1..8) and `make hot-seeds MC_J=3`
-on commit 4290968 (the circuit and `cal` bench of the CI run; drawn core extracted): `cal` at the
+on commit 4290968 (the analog circuit of the CI run, before the track mode renamed the half-LSB
+pin and gave the logic its track input; `cal` gives the same figures on both; drawn core extracted): `cal` at the
 hottest, lowest-bias crossing (sf, 70 C, 1.14 V, wcs passives, 80 nA), the one whose code is
 highest (design review R15), with the 8 fixed seeds 20001..20008 (`signoff sim
 crossings/thetasf_crossings.toml cal --corner sf_hot_lv --samples 8 --seed 2`). Every sample
@@ -445,8 +449,10 @@ keeps the cut-off calibrated while the filter runs:
   and sf_replica extracted); it builds what it simulates (the Python venv, the logic's
   co-simulation library, the drawn core and its extraction) and prints when done rose, the
   calibration time, the code, the cut-off and the supply current, read from the run's own files
-  (build/demo). In a fresh clone of 4290968 with an empty HOME (`env -i`, PATH alone): exit 0,
-  7 min 37 s and 7.6 CPU-minutes, most of it the one `cal` run (design review R17).
+  (build/demo). In a fresh clone of 73b14f7 with an empty HOME (`env -i`, PATH alone): exit 0,
+  done at 278.5 us, 273.5 us, code 41, 100.11 kHz, 2.25 uA; 12 min 33 s with a CI run beside it
+  (7 min 37 s alone on 4290968) and 7.9 CPU-minutes, most of it the one `cal` run (design
+  review R17).
 - `make check`: the whole check, as CI runs it (`.ci/run` calls it): installs the pinned Python
   packages, builds the co-simulation library from `rtl/` with Verilator (ngspice's `vlnggen`),
   draws the core (`make layout`), extracts it (`make pex`), runs the kit's KLayout LVS on it
@@ -486,7 +492,9 @@ review of the first landing (R8..R13), of the review of the third landing (R14..
 track mode's (R20), each
 with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit 77225ad
 (drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
-crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same circuit and `cal` bench (sections Crossings and Mismatch).
+crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same analog circuit, before the
+track mode (the half pin's name and the logic's track input; `cal` at tt, slow and fast and the 8
+mismatch samples give the same figures on both: sections Crossings and Mismatch).
 
 | id | finding | fix in the design | shown by | result |
 |---|---|---|---|---|

@@ -482,3 +482,14 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    set register from a reset-only flop with inverted data (code[6]), and the enables propagate
    closed: 447.5 nA at the larger corner (design run `signoff sim ... flow` on branch
    track-logic at 886af19).
+4. **The whole check misses issue 13's time budget** (25 minutes on 8 cores, 150 CPU-minutes;
+   `signoff/pending`, ci_time). Attempt 1, the `track` bench shortened to two runs at once (a
+   tracking run of 600 us and a fresh search of 290 us, 21 CPU-minutes together, 13.5 minutes of
+   wall for the longer): the clean-clone CI run on 77225ad took 40 min 26 s and 183.2
+   CPU-minutes, with a design run of two to four ngspice processes on the machine; signoff
+   started the bench 25 minutes in, after the locked rows' benches. Attempt 2, the bench's rows
+   moved first among the project's rows: the CI run on 73b14f7 started it 26.5 minutes in (45 min
+   28 s and 186.4 CPU-minutes in all, with `make demo` and design runs beside it), so the rows'
+   place does not set when signoff starts a bench. What is left to try: the CPU that the
+   check spends twice (the `filter` bench's first pass repeats `cal`'s search at each corner;
+   the start-up bench runs in both configurations), and a tracking run with fewer updates.
