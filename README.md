@@ -26,7 +26,7 @@ with track low.
 `signoff/thetasf_core.toml`, whose one open row (core_replica_startup, met) signoff holds open
 while the start-up bench's other blocks are undrawn. The project's own open items (mismatch
 sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items, the
-logic's current with track high) are in `signoff/pending`. The datasheet is `docs/datasheet.md`.
+logic's current with track high, the check's time) are in `signoff/pending`. The datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
