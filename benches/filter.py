@@ -18,7 +18,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import rawfile, spice, thd  # noqa: E402
+from meas import decks, rawfile, spice, thd  # noqa: E402
 from meas.fc import MeasureError  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
@@ -38,17 +38,8 @@ def head() -> str:
 
 def pass1_code() -> int:
     """The calibration circuit of cal.sp, run to done; returns the final code."""
-    with open(os.path.join(ROOT, "benches", "cal.sp")) as fh:
-        deck = fh.read()
-    body = deck.split("\n", 1)[1]                       # drop the title line
-    body = re.sub(r"^\.include .*$", "", body, flags=re.M)
-    body = body.replace("$ROOT", ROOT)
-    body = re.sub(r"^\.control.*?^\.endc", "", body, flags=re.M | re.S)
-    body = body.replace(".end\n", "")
     # the code alone is wanted here: the multitone input at 0 (a quiet input, fewer time steps)
-    body, n = re.subn(r"^(\.param vicm=\S+) tone=\S+", r"\1 tone=0", body, flags=re.M)
-    if n != 1:
-        raise MeasureError("pass 1: the tone parameter of benches/cal.sp was not found")
+    body = decks.cal_circuit(ROOT, [(r"^(\.param vicm=\S+) tone=\S+", r"\1 tone=0")])
     # the largest step bounded at 50 ns as in cal.sp (its comment: sc_ref's switch events)
     control = (".control\nset num_threads=1\ntran 100n 290u 0 50n\n"
                               "write pass1.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
@@ -63,33 +54,8 @@ def pass1_code() -> int:
 
 def pass2(code: int) -> dict:
     vdd = float(os.environ["SIGNOFF_VDD"])
-    bits = "\n".join(f"Vc{i} code{i} 0 {vdd if code >> i & 1 else 0}" for i in range(7))
-    deck = head() + f"""
-.param vicm=0.40
-Vdd vdd 0 {{vdd}}
-Vddb vddb 0 {{vdd}}
-Xib vddb ibias tb_ibias iset={{ibias}}
-Vens ens 0 {{vdd}}
-Xben en ens vddb 0 sg13g2_buf_1
-Vclk clk 0 0
-{bits}
-Vhalf half 0 {{vdd}}
-Vencal en_cal 0 0
-Vstrobe strobe 0 0
-Vcm cm 0 {{vicm}}
-* the differential source: v(srcp) - v(srcn) = v(vd), so gain and noise are referred to the
-* differential input; 0.1 V peak is 200 mVpp differential
-Vdiff vd 0 DC 0 AC 1 SIN(0 0.1 {F_SIG:g} 0 0 0)
-Ep srcp cm vd 0 0.5
-En srcn cm vd 0 -0.5
-Rsp srcp inp 10k
-Rsn srcn inn 10k
-Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ half en_cal strobe cmp thetasf
-Xlp outp 0 tb_load
-Xln outn 0 tb_load
-.options method=gear
-.control
+    # 0.1 V peak is 200 mVpp differential
+    deck = head() + decks.tied_circuit(code, vdd, f"DC 0 AC 1 SIN(0 0.1 {F_SIG:g} 0 0 0)") + f""".control
 set num_threads=1
 op
 let codeback = 0

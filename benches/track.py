@@ -37,7 +37,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from meas import acfc, rawfile, spice  # noqa: E402
+from meas import acfc, decks, rawfile, spice  # noqa: E402
 from meas.fc import MeasureError  # noqa: E402
 
 RUN = os.environ.get("SIGNOFF_DIR", ".")
@@ -65,21 +65,11 @@ def head() -> str:
 def cal_body(lib: str, track: str, step_at: float) -> str:
     """cal.sp's circuit with its control block taken out, the input steady, the logic library
     LIB, track driven by the source TRACK, and the pin's current stepped down at STEP_AT."""
-    with open(os.path.join(ROOT, "benches", "cal.sp")) as fh:
-        deck = fh.read()
-    body = deck.split("\n", 1)[1]
-    body = re.sub(r"^\.include .*$", "", body, flags=re.M)
-    body = re.sub(r"^\.control.*?^\.endc", "", body, flags=re.M | re.S)
-    body = body.replace(".end\n", "")
-    subs = [
+    body = decks.cal_circuit(ROOT, [
         (r"^(\.param vicm=\S+) tone=\S+", r"\1 tone=0"),            # a steady input
         (r"^Vtrack track 0 0$", track),                             # the track pin
-        (r"\$ROOT/build/cosim/thetasf_sar_cosim\.so", f"{ROOT}/build/{lib}/thetasf_sar_cosim.so"),
-    ]
-    for pat, rep in subs:
-        body, n = re.subn(pat, rep, body, flags=re.M)
-        if n != 1:
-            raise MeasureError(f"benches/cal.sp: {pat!r} was not found once")
+        (rf"{re.escape(ROOT)}/build/cosim/thetasf_sar_cosim\.so", f"{ROOT}/build/{lib}/thetasf_sar_cosim.so"),
+    ])
     # the bias step: a sink of STEP * ibias out of the pin, from STEP_AT on (1 us ramp)
     if step_at <= 0:
         body += f"Istep ibias 0 DC {{{STEP}*ibias}}\n"
@@ -107,32 +97,8 @@ def run_fresh() -> None:
 
 
 def run_ac(code: int) -> float:
-    bits = "\n".join(f"Vc{i} code{i} 0 {VDD if code >> i & 1 else 0}" for i in range(7))
-    deck = head() + f"""
-.param vicm=0.40
-Vdd vdd 0 {{vdd}}
-Vddb vddb 0 {{vdd}}
-Xib vddb ibias tb_ibias iset={{ibias}}
-Istep ibias 0 DC {{{STEP}*ibias}}
-Vens ens 0 {{vdd}}
-Xben en ens vddb 0 sg13g2_buf_1
-Vclk clk 0 0
-{bits}
-Vhalf half 0 {{vdd}}
-Vencal en_cal 0 0
-Vstrobe strobe 0 0
-Vcm cm 0 {{vicm}}
-Vdiff vd 0 DC 0 AC 1
-Ep srcp cm vd 0 0.5
-En srcn cm vd 0 -0.5
-Rsp srcp inp 10k
-Rsn srcn inn 10k
-Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 code0
-+ half en_cal strobe cmp thetasf
-Xlp outp 0 tb_load
-Xln outn 0 tb_load
-.options method=gear
-.control
+    deck = head() + decks.tied_circuit(code, VDD, "DC 0 AC 1",
+                                       f"Istep ibias 0 DC {{{STEP}*ibias}}\n") + """.control
 set num_threads=1
 op
 ac dec 40 1k 1meg
