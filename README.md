@@ -370,7 +370,8 @@ keeps the cut-off calibrated while the filter runs:
   code. The disturbance is the edges of an update (en_cal switching the replica's and sc_ref's
   sinks onto nbias, the half cell and the trial code on the shared DAC), against a quiet window
   just before the first update; it is the largest over the three updates.
-- **The model's tracking** (`model` at tt, `meas/track.py`): the dead band applied to the
+- **The model's tracking** (`model` at tt, `meas/track.py`; model, parameters from block runs with
+  sf_biquad extracted, in the CI run): the dead band applied to the
   model's cut-off at each code, stepping 1 C at a time from the calibration temperature up to
   70 C, down to 0 C and back (parameters interpolated between the bench's block runs), a
   trial counting as "gm too high" where the bench's own choice of the code nearest 100 kHz
@@ -379,8 +380,8 @@ keeps the cut-off calibrated while the filter runs:
   panel), against 20.6 and 25.4 % frozen. (At 27 C the drift sweep's block run holds code 40,
   99.64 kHz, where the bench's corner parameters gave 41, 100.61 kHz: the first update after a
   27 C calibration moves the code once; the two parameter sets differ by about 1 % at 27 C.)
-- **The logic** (`logic` bench, a second build with TPER = 16 besides the product's; the bench's
-  own model of the update checked on every edge): a steady loop over 10,500 updates (35 targets
+- **The logic** (`logic` bench in the CI run, RTL; a second build with TPER = 16 besides the
+  product's; the bench's own model of the update checked on every edge): a steady loop over 10,500 updates (35 targets
   0.02..0.98 LSB above a code: no move), a target drifting 0.3 and 0.9 LSB an update (followed
   one LSB an update, within one LSB), both range ends (0 and 127 held, rail), en dropping, the
   clock stopping and track toggled mid-update at 5 to 7 positions each, half low exactly through

@@ -147,11 +147,11 @@ to 70 C). Low, the code is frozen until en falls, exactly as without the mode.
   rail is high while the held code is 0 or 127. track falling mid-update ends it with the code
   unchanged; en low resets everything; clk must run while track is high (a gap mid-update costs
   at most that update).
-- **What it costs** (tt): the analog macro 0.104 uA on average at the 4 ms period (the
+- **What it costs** (tt, the run named under Figures): the analog macro (`track`, transistors) 0.104 uA on average at the 4 ms period (the
   largest update's charge, 0.415 nC, above the idle current; `track_supply`); the logic 1562 nA
-  with track high (the period counter clocked; the flow's power report, an estimate) against
+  with track high (the period counter clocked; the flow's power report of the routed netlist, an estimate) against
   447.5 nA with track low (`logic_idle_current`, the clock gates closed).
-- **What the live filter sees** (the `track` bench at tt, whole circuit, sf_biquad and
+- **What the live filter sees** (the `track` bench at tt of the run named under Figures, whole circuit, sf_biquad and
   sf_replica extracted, other blocks schematic, logic acting, input steady at its common mode):
   the largest differential output excursion over three updates 50.2 uV (`track_disturb`;
   the filter's integrated noise is about 100 uV), the 1 MHz clock's spur while sc_ref runs
@@ -159,11 +159,11 @@ to 70 C). Low, the code is frozen until en falls, exactly as without the mode.
   off), and half an LSB higher for trial 1 (code + 1), for 32 to 80 us: about -0.4 to +0.4 % of
   the cut-off, which a passband signal hardly sees (at 20 kHz a 1 % shift of the cut-off moves
   the gain by about 3e-5 and the phase by about 0.16 degrees).
-- **How well it follows** (the same bench): after a -2.5 % step of the chip's bias current,
+- **How well it follows** (the same bench and run): after a -2.5 % step of the chip's bias current,
   the code went 41 -> 42 -> 43 in two updates and held 43 in the third; a fresh search at the
   new bias finds 43 (`track_code_err` 0 LSB); the cut-off at the tracked code 99.88 kHz
-  (`track_fc_err` 0.120 %). On the model, over 0..70 C and back after a calibration at 0, 27
-  or 70 C, the tracked cut-off stays within 99.49..100.51 kHz (`track_drift` 0.515 %; the drift
+  (`track_fc_err` 0.120 %). On the model (the `model` bench of the same run, parameters from block runs), over 0..70 C and
+  back after a calibration at 0, 27 or 70 C, the tracked cut-off stays within 99.49..100.51 kHz (`track_drift` 0.515 %; the drift
   plot's right panel).
 - **When to use it**: when the die temperature moves by more than a few C while the filter runs
   and a re-enable (273.5 us with the output not valid) can't be afforded. Leave it low when the
