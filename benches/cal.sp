@@ -70,19 +70,25 @@ Xln outn 0 tb_load
 * one mismatch draw (seed 10007) the step collapsed there (design review R13); at 1e-13 that
 * draw simulates, the run takes half the time points, and vrk - vr1 at every strobe of the tt
 * run moves by at most 36 uV (0.03 LSB; the failure notes, section Simulation).
-* The largest step, 50 ns (tran's fourth argument; 100 ns by default): sc_ref's switch events
+* The largest step, 20 ns (tran's fourth argument; 100 ns by default): sc_ref's switch events
 * come 80..150 ns after each clk edge, and a step grown to 100 ns since the edge stepped onto
 * them from afar; the Newton iteration there then failed at every smaller step ("Timestep too
 * small") at a skew crossing (sf/70 C/1.14 V/wcs/80 nA, at 242.65 us, node xip.xbias.xd) with
 * chgtol 1e-13, and at 31.6 us (node xip.xbias.pv) with the default 1e-14. Bounded at 20 or
-* 50 ns the same deck runs; 50 ns costs the fewest time points (the failure notes, The whole
-* circuit).
+* 50 ns the same deck ran. With trtol at 7 (below) the steps reach the bound more often, and
+* at 50 ns the track bench's fresh search at slow stopped so at 5.185 us (node xib.pd); at 20 ns
+* it runs (the failure notes, The check's time).
+* xtrtol 7: with the logic's XSPICE devices in the circuit ngspice lowers the truncation-error
+* factor trtol from its default 7 to 1 for the whole circuit; `set xtrtol=7` keeps the default,
+* as in every bench of this project without XSPICE devices. The logic's devices (the d_cosim
+* library and its bridges) are digital and hold no analog state that trtol would guard.
 .options method=gear chgtol=1e-13
 .save v(inp) v(inn) v(outp) v(outn) v(en) v(done) v(code6) v(code5) v(code4) v(code3)
 + v(code2) v(code1) v(code0) i(Vdd) v(en_cal) v(strobe) v(cmp) v(xip.hf) v(xip.nbias) v(rail) v(half)
 .control
 set num_threads=1
-tran 100n $&tstop_c 0 50n
+set xtrtol=7
+tran 100n $&tstop_c 0 20n
 meas tran t_en WHEN v(en)=halfvdd RISE=LAST
 meas tran t_done WHEN v(done)=halfvdd RISE=1
 let t_cal = (t_done - t_en)*1e6

@@ -434,12 +434,16 @@ keeps the cut-off calibrated while the filter runs:
 - **DAC start-up**: a header PMOS opens the whole array (reference included) while en is low and
   the reference node is held at vss, so it starts below its operating point (replica start-up).
 - **bias**: the ibias pin is the reference node itself (one net, one port; no nref port).
-- **The whole-circuit transients** (`cal` and `filter`'s first pass) bound ngspice's largest
-  time step at 50 ns (design review R16): with the 100 ns default a skew crossing's nominal run
-  (sf, 70 C, 1.14 V, wcs, 80 nA) stopped at 242.65 us ("timestep too small") at one of sc_ref's
-  switch events; 20 ns and 50 ns both run it, 50 ns at less cost (docs/failures.md). The
-  `replica` bench, which stepped at its 20 ns output step by default, takes the same 50 ns
-  bound (the largest part of the CI's wall time was its slow run).
+- **The whole-circuit transients** (`cal`, `filter`'s first pass and the `track` bench's runs)
+  bound ngspice's largest time step (design review R16): with the 100 ns default a skew
+  crossing's nominal run (sf, 70 C, 1.14 V, wcs, 80 nA) stopped at 242.65 us ("timestep too
+  small") at one of sc_ref's switch events; 20 ns and 50 ns both ran it (docs/failures.md).
+  They also keep ngspice's truncation-error factor trtol at its default 7 (`set xtrtol=7`),
+  which ngspice otherwise lowers to 1 for the whole circuit because of the logic's XSPICE
+  devices: a `cal` run takes about half the time points and CPU. With trtol at 7 the bound is
+  20 ns: at 50 ns the track bench's fresh search at slow stopped at 5.185 us (failure notes,
+  the track mode, 5). The `replica` bench, which stepped at its 20 ns output step by default,
+  takes a 50 ns bound (the largest part of the CI's wall time was once its slow run).
 - **The drawn cells are simulated** from signoff's own extraction with each device's parallel
   fingers merged into one instance (`make pex`), which signoff matches to the schematic; Magic's
   finger-by-finger netlist made `cal` slower than 30 minutes.

@@ -493,3 +493,28 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    place does not set when signoff starts a bench. What is left to try: the CPU that the
    check spends twice (the `filter` bench's first pass repeats `cal`'s search at each corner;
    the start-up bench runs in both configurations), and a tracking run with fewer updates.
+5. **ci_time, attempt 3: the whole-circuit runs at ngspice's default trtol.** With the logic's
+   XSPICE devices in the circuit ngspice lowers its truncation-error factor trtol from 7 to 1
+   for the whole circuit (its log: "Reducing trtol to 1 for xspice 'A' devices"); those
+   devices (the d_cosim library and its bridges) are digital and hold no analog state. `set
+   xtrtol=7` keeps the default. Design runs (`signoff sim signoff/thetasf.toml BENCH --corner C
+   --samples 0` on 19c67c1 with the change, transistors, the drawn core extracted):
+   - `cal` at tt with the 50 ns bound: 21220 time points and 182 s of CPU against 46303 and
+     422 s, every printed figure the same (code 41, 100.11 kHz, 273.5 us, 2.2489 uA).
+   - Failed: `track` at slow with the 50 ns bound: its fresh search (the stepped bias from
+     t = 0) stopped at 5.185 us, "timestep too small", node xib.pd (the fixture's ibias diode),
+     where at trtol 1 it runs (code 66). The cause is the one of design review R16: with trtol
+     at 7 the steps grow to the bound more often and step onto sc_ref's switch events from
+     afar. With the bound at 20 ns it runs (code 66; 23336 points and 231 s against 41217 and
+     366 s at trtol 1 and 50 ns, on a machine with five other runs).
+   - Also at the 50 ns bound, `cal` at fast found code 30 (99.15 kHz) where trtol 1 found 31
+     (100.22 kHz): one decision within the simulator's error of its threshold. At 20 ns it
+     finds 31 (100.24 kHz).
+   - So the bound is 20 ns with trtol at 7: `cal` at tt 41, 100.13 kHz, 2.2484 uA (227 s of
+     CPU); at fast 31, 100.24 kHz (216 s); `track` at tt code error 0, 0.120 %, 50.11 uV,
+     -139.9 dBc, 0.1086 uA (428 s of wall against 836 s in the CI run on 77225ad).
+   - `track` at slow and fast (outside CI): the -2.5 % step moves the code by 3 LSB there
+     (slow 63 -> 64 -> 65 -> 66 at the 20 ns bound, the fresh search 66; fast 30 -> 31 -> 32
+     -> 33 at the 50 ns bound), and the tracking run of 600 us ends after the third update,
+     which moved the code: the bench reports "not settled" there. At tt the step moves it
+     2 LSB and the third update holds it.
