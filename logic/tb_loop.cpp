@@ -27,7 +27,12 @@
 // exactly when done is high and the code is 0 or 127, checked on every edge of every search.
 //
 // Random initial states: Verilator's random reset of every variable (--x-initial unique,
-// randReset(2)) with fixed seeds, one model a seed.
+// randReset(2)) with fixed seeds, one model a seed (the period count's ripple prescaler
+// excepted where its reset is held: Bench::hold_prescaler_reset).
+//
+// The period count (the logic's header): per is read from prun and the ripple prescaler's
+// stages (State::per); prescaler_product checks the stages' activity over a period (the one
+// that the flow's power report gives them), their rest with track low and their reset.
 //
 // The track mode (issue 13; the logic's header): with track high after done, an update every
 // TPER clocks: en_cal high and half low from its start edge; a wake of W0 = 48 edges at the held
@@ -43,6 +48,7 @@
 // code, done, en_cal, strobe, rail and half; and the two gated clocks (gclk_s: search and update
 // state; gclk_p: period domain) with the edges that the header says they run on.
 #include <verilated.h>
+#include <verilated_syms.h>
 
 #include <algorithm>
 #include <cmath>
@@ -82,6 +88,10 @@ constexpr int BOUND_QUIET = 3;
 constexpr int TPER = TB_TPER;
 constexpr int UEND = W0 + 2 * TBIT;     // 112: the longest update
 constexpr int TPER_PRODUCT = 4000;      // the product's period (the contract: 4 ms at 1 MHz)
+// The period count's ripple prescaler (the logic's header): NW stages, pq[0] on gclk_p and
+// stage k on stage k-1's rise (a down counter); NW = clog2(TPER - 1), as the RTL's.
+constexpr int clog2(int n) { return n <= 1 ? 0 : 1 + clog2((n + 1) / 2); }
+constexpr int NW = clog2(TPER - 1);
 
 // --- the loop ----------------------------------------------------------------------------------
 constexpr double N0 = 56.0;
@@ -100,13 +110,18 @@ constexpr double DRIFT_LSB_PER_US = 30.0 / 0.940;
 
 struct State {  // the flops, read through --public-flat-rw
   int en_meta, en_sync, t, code, done, en_cal, strobe;
-  int upd, u, trk_meta, trk_sync, per, rail, half;  // the track mode's and the flag flops
+  int upd, u, trk_meta, trk_sync, rail, half;  // the track mode's and the flag flops
+  int prun, pq;  // the period count: prun and the prescaler's stages (pq[0] the first)
+  // per, the clocks since the last update's start (the header): the prescaler's count (it
+  // counts down from 0) plus one while prun is high, else 0
+  int per() const { return prun ? ((-pq) & ((1 << NW) - 1)) + 1 : 0; }
 };
 
 // The states that the search reaches from reset (the bench's own statement of the sequence).
 // Before done: no update, the period domain at reset, rail and half low.
 bool quiet(const State& s) {
-  return !s.upd && s.u == 0 && !s.trk_meta && !s.trk_sync && s.per == 0 && !s.rail && !s.half;
+  return !s.upd && s.u == 0 && !s.trk_meta && !s.trk_sync && !s.prun && s.pq == 0 && !s.rail &&
+         !s.half;
 }
 bool reachable(const State& s) {
   if (!s.en_sync) return s.t == 0 && s.code == 64 && !s.done && !s.en_cal && !s.strobe && quiet(s);
@@ -120,8 +135,9 @@ bool reachable(const State& s) {
            (s.code & ((1 << b) - 1)) == 0 && quiet(s);
   }
   if (s.t == TEND) {
-    // done; trk_meta, trk_sync free; per below TPER; then no update, or one under way
-    if (!s.done || s.per >= TPER) return false;
+    // done; trk_meta, trk_sync free; per below TPER (with prun low the prescaler at 0); then
+    // no update, or one under way
+    if (!s.done || s.per() >= TPER || (!s.prun && s.pq != 0)) return false;
     if (!s.upd) {
       return s.u == 0 && !s.en_cal && !s.strobe && s.half &&
              s.rail == (s.code == 0 || s.code == 127);
@@ -248,8 +264,9 @@ class Bench {
             dut_->done,                    dut_->en_cal,
             dut_->strobe,                  r->thetasf_sar__DOT__upd,
             r->thetasf_sar__DOT__u,        r->thetasf_sar__DOT__trk_meta,
-            r->thetasf_sar__DOT__trk_sync, r->thetasf_sar__DOT__per,
-            dut_->rail,                    dut_->half};
+            r->thetasf_sar__DOT__trk_sync, dut_->rail,
+            dut_->half,                    r->thetasf_sar__DOT__prun,
+            static_cast<int>(r->thetasf_sar__DOT__pq)};
   }
   int outputs() const {
     return pack(dut_->code, dut_->done, dut_->en_cal, dut_->strobe, dut_->rail, dut_->half);
@@ -365,9 +382,32 @@ class Bench {
     dut_->track = track;
     dut_->cmp = drive_cmp ? cmp_forced : cmp;
     dut_->eval();
+    if (edges == 0 && hold_prescaler_reset()) dut_->eval();
     ctx_->timeInc(1);
     if (dut_->strobe && !prev_strobe) cmp = v > 0.0;  // the comparator decides on the strobe's rise
     prev_strobe = dut_->strobe;
+  }
+  // The prescaler's stages 1 .. NW-1 are held at 0 while their reset (en and prun) is low. A
+  // random start (--x-initial unique) gives them random values even where that reset is low
+  // from time 0, and Verilator clears them only on an edge of it; a flop whose reset is held
+  // reads 0, so until the first rising edge of clk the bench clears them there (through
+  // Verilator's scopes). Returns whether it changed one.
+  bool hold_prescaler_reset() {
+    if (dut_->en && dut_->rootp->thetasf_sar__DOT__prun) return false;
+    bool changed = false;
+    for (int k = 1; k < NW; ++k) {
+      const std::string scope = "TOP.thetasf_sar.g_pre[" + std::to_string(k) + "]";
+      const VerilatedScope* sc = ctx_->scopeFind(scope.c_str());
+      VerilatedVar* q = sc ? sc->varFind("q") : nullptr;
+      if (!q) {
+        std::printf("tb_loop: no prescaler stage %s.q\n", scope.c_str());
+        std::exit(1);
+      }
+      CData* d = static_cast<CData*>(q->datap());
+      if (*d) changed = true;
+      *d = 0;
+    }
+    return changed;
   }
   void relax(double us) {
     const double e = error();
@@ -1271,6 +1311,107 @@ void case_track_period_product() {
              std::to_string(upd_edges) + "); " + ref_note(b));
 }
 
+// The period count's ripple prescaler at the product's period (the logic's header): track high
+// after done for two whole periods, from an update's start edge to the one after the next.
+// Promised: each stage's output makes, over a period, the transitions and spends the edges
+// high that a down count from 0 to -(TPER-2) and its clear give (the bench's own count: these
+// are the activities that the flow's power report, flow/corner_reports.tcl, gives the stages),
+// stage k is clocked (stage k-1 rises) TPER / 2^k times a period or so; the period domain's own
+// clock runs on every edge. Then track low: prun and every stage at 0 from the third edge on,
+// and no stage moves for 5000 clocks; then track high again, and en low mid-count: every stage
+// at 0 at once (the asynchronous reset), before any edge.
+void case_prescaler_product() {
+  Bench b(1, false);
+  calibrate(b, N0 + 45.25);
+  b.clocks(10);
+  b.half();
+  b.set_track(true);
+  Watch w;
+  auto pq = [&b]() { return static_cast<int>(b.dut().rootp->thetasf_sar__DOT__pq); };
+  // to the first update's start edge
+  long k = 0;
+  while (w.started < 1 && k < TPER + 10) {
+    b.to_rise();
+    w.edge(b);
+    ++k;
+  }
+  std::vector<long> trans(NW, 0), high(NW, 0), rises(NW, 0);
+  long edges = 0, gp = 0;
+  int prev = pq();
+  while (w.started < 3 && edges < 3 * TPER) {
+    const long gp0 = b.gp_edges;
+    b.to_rise();
+    w.edge(b);
+    gp += b.gp_edges - gp0;
+    ++edges;
+    const int now = pq();
+    for (int j = 0; j < NW; ++j) {
+      const int a = (prev >> j) & 1, c = (now >> j) & 1;
+      if (a != c) ++trans[j];
+      if (!a && c) ++rises[j];
+      high[j] += c;
+    }
+    prev = now;
+    if (w.started == 3) break;  // the third start edge (its clear) closes the two periods
+  }
+  // the bench's own count over one period: edges 0 (the start edge) and 1 at 0, then count n
+  // on edge n (n = 1 .. TPER-2: the stages at -n mod 2^NW), back to 0 on the next start edge
+  std::vector<long> want_trans(NW, 0), want_high(NW, 0);
+  const int mask = (1 << NW) - 1;
+  std::vector<int> seq = {0, 0};
+  for (int n = 1; n <= TPER - 2; ++n) seq.push_back((-n) & mask);
+  for (int j = 0; j < NW; ++j) {
+    int p = (seq.back() >> j) & 1;
+    for (int v : seq) {
+      const int c = (v >> j) & 1;
+      if (c != p) ++want_trans[j];
+      want_high[j] += c;
+      p = c;
+    }
+  }
+  int bad = 0;
+  std::string info = "2 periods, " + std::to_string(edges) + " edges, gclk_p on " + std::to_string(gp) +
+                     "; transitions a period, stage 0..: ";
+  for (int j = 0; j < NW; ++j) {
+    // the two periods counted from the edge after a start edge to the third start edge (its
+    // clear included); a period's figures are half of theirs
+    if (trans[j] != 2 * want_trans[j] || high[j] != 2 * want_high[j]) ++bad;
+    info += std::to_string(trans[j] / 2) + (j + 1 < NW ? "," : "");
+  }
+  // the clock of stage k (the rises of stage k-1): TPER / 2^k a period, within one
+  for (int j = 1; j < NW; ++j) {
+    const double want = static_cast<double>(TPER) / (1 << j);
+    if (std::fabs(rises[j - 1] / 2.0 - want) > 1.0) ++bad;
+  }
+  // track low: prun and the stages at rest from the third edge, then still
+  b.half();
+  b.set_track(false);
+  b.clocks(3);
+  const State r = b.state();
+  const bool rest = !r.prun && r.pq == 0;
+  int moved = 0;
+  for (long i = 0; i < 5000; ++i) {
+    b.to_rise();
+    if (pq() != 0 || b.state().prun) ++moved;
+  }
+  // track high again, then en low mid-count (between edges): the stages at 0 at once
+  b.half();
+  b.set_track(true);
+  for (long i = 0; i < 777; ++i) b.to_rise();
+  const int before = pq();
+  const bool spec = ref_clean(b);
+  const std::string spec_note = ref_note(b);
+  b.half();
+  b.set_en(false);
+  const bool cleared = pq() == 0 && !b.state().prun;
+  const bool ok = bad == 0 && gp == edges && edges == 2 * TPER && w.started == 3 && rest && moved == 0 && before != 0 &&
+                  cleared && spec;
+  info += std::string("; track low: ") + (rest ? "at rest" : "NOT at rest") + ", " + std::to_string(moved) +
+          " edges moved of 5000; en low mid-count (stages " + std::to_string(before) + "): " +
+          (cleared ? "cleared at once" : "NOT cleared") + "; " + spec_note;
+  report("prescaler_product", ok, info);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1291,6 +1432,7 @@ int main(int argc, char** argv) {
     case_rail_en();
     case_gates_idle();
     case_track_period_product();
+    case_prescaler_product();
   } else if (mode == "track") {
     std::printf("track mode: TPER %d (the track build), the same loop model\n", TPER);
     case_track_steady();

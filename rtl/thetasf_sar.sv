@@ -40,12 +40,38 @@
 // high": no code above) and trial 2 follows the wake at once; at h = 0 a trial 1 that says
 // "too high" ends the update at 0 (no code below: trial 2 could not move it). rail is high
 // with done while the held code is 0 or 127 (during trial 1, when code is h+1, of h).
-// The period: a counter per (its own clock domain, below) counts the clocks with track high
-// after done, from the synchronised track's rise; an update starts on the edge after per
-// reaches TPER-1, and per restarts there, so updates start every TPER clocks (TPER + 2 after
-// track rises). With TPER shorter than an update (the track bench's builds) per waits at TPER-1
-// and the next update starts on the edge after one ends. track is asynchronous: it reaches the
-// state only through a two-flop synchroniser (trk_meta, trk_sync) in per's domain.
+// The period: per counts the clocks with track high after done, from the synchronised track's
+// rise; an update starts on the edge after per reaches TPER-1, and per restarts there, so
+// updates start every TPER clocks (TPER + 2 after track rises). With TPER shorter than an
+// update (the track bench's builds) per waits at TPER-1 and the next update starts on the edge
+// after one ends. track is asynchronous: it reaches the state only through a two-flop
+// synchroniser (trk_meta, trk_sync) in the period domain (below).
+// per is not a register: it is read from prun and a ripple prescaler pq (NW = clog2(TPER-1)
+// stages), per = 0 while prun is low, else the prescaler's count plus one. prun follows
+// trk_sync (it rises on the edge after trk_sync is first seen high, and falls on the edge on
+// which trk_sync is seen low) and is low for the one edge that starts an update (the count's
+// restart). The prescaler's first stage pq0 is clocked with the period domain; it toggles on
+// each edge with prun high before and after it (but for the hold at TPER-1 while an update
+// runs), and is cleared on the others. Stage k (k >= 1) toggles on each rise of stage k-1 (a
+// down counter: the count is the stages' two's complement), and is held at 0, asynchronously,
+// while prun (or en) is low: a clear gives only falling edges, which clock no stage, and prun
+// rises on an edge on which pq0 holds 0, so no stage is clocked near its reset's release. So
+// per takes exactly the values of a synchronous counter (0 at rest and on the start edge, 1 on
+// the edge after, then one more an edge) and the updates start on the same edges.
+// Why a ripple prescaler: with track high, between updates, the period domain's clock reaches
+// four flops (trk_meta, trk_sync, prun, pq0) on every 1 MHz edge; the other NW-1 stages are
+// clocked at 1/2, 1/4, ... of it, together about one flop an edge: about 5 flop clocks an
+// edge against 14 for a synchronous 12-bit counter (2 + 12). In the flow's power estimate with
+// track high (fast corner, routed netlist with extracted wires; design run `signoff sim ...
+// flow` on branch logic-power, flow/corner_reports.tcl) a flop clocked on every edge draws
+// 80 nW with its data still (trk_meta, trk_sync, prun) and 130 nW toggling (pq0), and the
+// eleven later stages 139 nW together: 508 nW for the period domain's flops. The other
+// arrangement, a short synchronous low counter of L bits on the gated clock and the rest of
+// the count on a third clock gate opened once in 2^L edges (cascaded from gclk_p), keeps
+// 2 + L flops and that gate's latch on every edge; at its best (L = 3) those figures give it
+// about 620 nW (trk_meta, trk_sync 160, the low bits about 330, the gate about 30, the 9 high
+// bits clocked once in 8 edges about 100), so the ripple prescaler is the lower by about
+// 110 nW, at the price of its generated clocks in the SDC and prun for its clear.
 // track falling mid-update: the edge on which trk_sync is seen low ends the update with the
 // code at h (a trial code in place is taken back), half high, en_cal and strobe low; that
 // edge wins over a decision edge. track low after done: no update starts; the code is held.
@@ -62,13 +88,15 @@
 //     upd, u, rail, half): clocked while done is low (en low, synchronising, searching), while
 //     an update runs, on the edge that starts one, and on any edge from a state off the list
 //     below (or with en_meta low).
-//   gate_p, the period domain (trk_meta, trk_sync, per): clocked only after done with track
-//     or its synchronised copies high (and one edge more to clear per after they fall), and
-//     from a state off the list. The raw track reaches nothing but this gate's enable and
-//     trk_meta: the gate's latch and trk_meta are the only elements that may see it change at
-//     an edge (every other flop of the domain holds its value at rest: per 0, trk_sync 0).
-// After done with track low (and trk_meta, trk_sync, per at rest) neither gate opens: no flop
-// of the logic is clocked; the clock drives only the two gates' clock pins.
+//   gate_p, the period domain (trk_meta, trk_sync, prun, pq0): clocked only after done with
+//     track or its synchronised copies high (and one edge more to clear prun after they
+//     fall), and from a state off the list. The raw track reaches nothing but this gate's
+//     enable and trk_meta: the gate's latch and trk_meta are the only elements that may see it
+//     change at an edge (every other flop of the domain holds its value at rest: prun and pq0
+//     0, trk_sync 0). The prescaler's later stages have no gate: each is clocked by the stage
+//     before it, and at rest they are held at 0 (prun low) and see no edge.
+// After done with track low (and trk_meta, trk_sync, prun, the prescaler at rest) neither gate
+// opens: no flop of the logic is clocked; the clock drives only the two gates' clock pins.
 //
 // rail (design review R15): high with done when the held code is 0 or 127, the DAC's ends,
 // where the target may lie beyond the range (a search whose every trial said "too high" ends
@@ -86,9 +114,12 @@
 //   en_sync high, 0 < t < TEND      done low, en_cal high, strobe high exactly at phase
 //                                   TSTROBE of a bit; the bit under trial (6 through the
 //                                   wait) set and every bit below it clear; bits above free
-//     (in those three: no update (upd, u 0), the period domain at reset (trk_meta, trk_sync
-//     and per 0), rail and half low: nothing but done opens gate_p, and done is low)
-//   en_sync high, t = TEND          done high; trk_meta, trk_sync free; per 0 .. TPER-1;
+//     (in those three: no update (upd, u 0), the period domain at reset (trk_meta, trk_sync,
+//     prun, pq0 0, and so per 0), rail and half low: nothing but done opens gate_p, and done
+//     is low)
+//   en_sync high, t = TEND          done high; trk_meta, trk_sync, prun free; per 0 .. TPER-1
+//                                   (prun high: the prescaler's count 0 .. TPER-2; prun
+//                                   low: pq0 0);
 //                                   rail high exactly when h is 0 or 127; and either
 //     no update (upd low):          u 0, en_cal and strobe low, half high; code (= h) free
 //     an update (upd high):         u 0 .. W0+2*TBIT-1, en_cal high, half low, strobe high
@@ -97,10 +128,13 @@
 //                                   has a trial 2); through the wake code free
 // (per may stand anywhere in 0 .. TPER-1 with trk_sync low for one edge after track falls,
 // and upd may be high with trk_sync low for the edge that ends the update: both free.)
+// (The prescaler's stages 1 .. NW-1 are 0 whenever prun is low, held so by their reset: the
+// list does not read them then.)
 // `legal` is that list read from the flops (en_meta left out: the synchroniser's first stage
 // feeds nothing but the second and gate_s's enable; trk_meta, free, is not read either). A
 // state off the list is put back to the reset state, both synchronisers included, on the next
-// rising edge of clk: each gate opens for it. The one unreachable kind that the list can't
+// rising edge of clk: each gate opens for it (the prescaler's later stages with them: prun
+// falls on that edge and holds them at 0). The one unreachable kind that the list can't
 // see, en_meta low with en_sync high, opens gate_s (its enable reads en_meta, whose value is
 // settled whenever done is high: en has then been high for 274 edges) and leaves en_sync low
 // with t or done moved one edge later, which the list does see. So from any state, with en
@@ -137,6 +171,7 @@ module thetasf_sar #(
   localparam int UEND = W0 + 2 * TBIT;  // the longest update's count (112)
   localparam int UW   = $clog2(UEND);   // u: 0 .. UEND-1
   localparam int PW   = $clog2(TPER);   // per: 0 .. TPER-1
+  localparam int NW   = $clog2(TPER - 1);  // pq, pcnt: 0 .. TPER-2
 
   // The two gated clocks (header): gclk_s for the search and update state, gclk_p for the
   // period domain.
@@ -185,7 +220,14 @@ module thetasf_sar #(
   logic          upd;
   logic [UW-1:0] u;
   logic          trk_meta, trk_sync;  // track's synchroniser (period domain)
-  logic [PW-1:0] per;                 // clocks since the last update's start (period domain)
+  logic          prun;                // the period count runs (period domain; header)
+  logic          pq0;                 // the prescaler's first stage (period domain)
+  wire  [NW-1:0] pq;                  // the ripple prescaler: pq[0] on gclk_p, pq[k] on pq[k-1]
+  logic [NW-1:0] pcnt;                // the prescaler's count: edges counted since prun rose
+  logic [PW-1:0] per;                 // clocks since the last update's start (from prun, pcnt)
+  logic          at_top;              // per = TPER-1
+  logic          prun_nx;             // prun after this edge
+  logic          prst_n;              // the prescaler's reset (stages 1 .. NW-1), active low
   logic [4:0]    uphase;              // clock within a trial
   logic          in_tr1, in_tr2;      // trial 1 (code h+1), trial 2 (code h)
   logic [6:0]    hcode;               // the held code h
@@ -194,7 +236,12 @@ module thetasf_sar #(
   assign in_tr1 = upd && (u >= UW'(W0)) && (u < UW'(W0 + TBIT));
   assign in_tr2 = upd && (u >= UW'(W0 + TBIT));
   assign hcode  = code - {6'd0, in_tr1};
-  assign start  = done && !upd && trk_sync && (per == PW'(TPER - 1));
+  // The prescaler counts down (a stage toggles on its lower neighbour's rise), so the count is
+  // its complement plus one; per is that count plus one while prun is high, else 0.
+  assign pcnt   = NW'(0) - pq;
+  assign per    = prun ? PW'(pcnt) + PW'(1) : '0;
+  assign at_top = per == PW'(TPER - 1);
+  assign start  = done && !upd && trk_sync && at_top;
 
   // The reachable states (header): the bit under trial and the code that goes with it.
   logic [2:0] btrial;   // bit under trial: 6 through the wait
@@ -204,12 +251,14 @@ module thetasf_sar #(
   logic       strobe_ok;
   logic       quiet;    // before done: no update, the period domain at reset, rail, half low
   logic       rail_ok, rest_ok, upd_ok;
+  logic       per_ok;   // the period domain: prescaler at rest with prun low, count in range
   assign btrial    = searching ? bidx : 3'd6;
   assign trial     = 7'd1 << btrial;
   assign below     = trial - 7'd1;
   assign code_ok   = (code & (trial | below)) == trial;
   assign strobe_ok = strobe == (searching && (phase == 5'(TSTROBE)));
-  assign quiet     = !upd && (u == '0) && !trk_meta && !trk_sync && (per == '0) && !rail && !half;
+  assign quiet     = !upd && (u == '0) && !trk_meta && !trk_sync && !prun && !pq0 && !rail && !half;
+  assign per_ok    = prun ? ({1'b0, pcnt} <= (NW + 1)'(TPER - 2)) : !pq[0];
   assign rail_ok   = rail == ((hcode == 7'd0) || (hcode == 7'd127));
   assign rest_ok   = (u == '0) && !en_cal && !strobe && half;
   assign upd_ok    = (u < UW'(UEND)) && en_cal && !half &&
@@ -219,15 +268,14 @@ module thetasf_sar #(
     if (t == 9'd0)               legal = (code == 7'd64) && !done && !en_cal && !strobe && quiet;
     else if (!en_sync)           legal = 1'b0;
     else if (t < 9'(TEND))       legal = code_ok && !done && en_cal && strobe_ok && quiet;
-    else if (t == 9'(TEND))      legal = done && rail_ok && ({1'b0, per} < (PW + 1)'(TPER)) &&
-                                         (upd ? upd_ok : rest_ok);
+    else if (t == 9'(TEND))      legal = done && rail_ok && per_ok && (upd ? upd_ok : rest_ok);
     else                         legal = 1'b0;
   end
 
   // The gates' enables (header). gate_s reads en_meta only when done is high (en settled);
   // gate_p reads the raw track only when done is high.
   assign gate_s = !done || upd || start || !legal || !en_meta;
-  assign gate_p = (done && (track || trk_meta || trk_sync || (per != '0))) || !legal;
+  assign gate_p = (done && (track || trk_meta || trk_sync || prun)) || !legal;
 
   // The state after this edge.
   logic [8:0]    t_nx;
@@ -332,23 +380,43 @@ module thetasf_sar #(
     end
   end
 
-  // The period domain: track's synchroniser and the period counter.
+  // The period domain: track's synchroniser, prun and the prescaler's first stage (gclk_p).
+  // prun follows trk_sync, and falls for one edge at the edge that starts an update (at_top,
+  // no update: the count restarts). pq[0] toggles on the edges with prun high before and
+  // after them, but for the hold at TPER-1 while an update runs; else it is cleared.
+  assign prun_nx = trk_sync && !(at_top && !upd);
   always_ff @(posedge gclk_p or negedge en) begin
     if (!en) begin
       trk_meta <= 1'b0;
       trk_sync <= 1'b0;
-      per      <= '0;
+      prun     <= 1'b0;
+      pq0      <= 1'b0;
     end else if (!legal) begin
       trk_meta <= 1'b0;
       trk_sync <= 1'b0;
-      per      <= '0;
+      prun     <= 1'b0;
+      pq0      <= 1'b0;
     end else begin
       trk_meta <= track;
       trk_sync <= trk_meta;
-      if (!trk_sync) per <= '0;                         // track low: at rest
-      else if (per != PW'(TPER - 1)) per <= per + PW'(1);
-      else if (!upd) per <= '0;                         // the edge that starts an update
+      prun     <= prun_nx;
+      if (!(prun && prun_nx)) pq0 <= 1'b0;          // at rest, and the edge that restarts
+      else if (!(at_top && upd)) pq0 <= !pq0;       // count (down: pq0 rises on the first)
     end
+  end
+
+  // The prescaler's later stages: each toggles on its lower neighbour's rising edge (a ripple
+  // down counter), and is held at 0 while prun is low (or en low). Only falling edges come from
+  // a clear, and they clock no stage.
+  assign prst_n = en && prun;
+  assign pq[0]  = pq0;
+  for (genvar k = 1; k < NW; k++) begin : g_pre
+    logic q;  // stage k
+    always_ff @(posedge pq[k-1] or negedge prst_n) begin
+      if (!prst_n) q <= 1'b0;
+      else         q <= !q;
+    end
+    assign pq[k] = q;
   end
 
 endmodule
