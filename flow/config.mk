@@ -36,6 +36,17 @@ export PLACE_DENSITY     = 0.70
 # buffer every 100 um from the root (signoff's notes on ihp-sg13g2).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# The clock trees: clk and gclk_s only. The period domain's gated clock gclk_p reaches four
+# flops (rtl/thetasf_sar.sv), which the clock gate drives without a tree (a tree of three
+# buffers that the stock CTS built for them drew 188 nW at fast with track high, where the
+# clock runs on every edge; design run, docs/failures.md). The period count's ripple
+# prescaler clocks each of its later stages from the stage before it: those clocks (the SDC's
+# generated clocks pre0 ..) each reach one flop and need no tree, and the stock CTS, left to
+# find its roots from the SDC's clocks, crashed (signal 11) on them. The stock script's
+# arguments as above, with the roots named (CTS_ARGS replaces them whole).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -clk_nets {clk gclk_s}
 
 # Routing tracks on the cells' grid, and the global router's layer adjustment 0.3
 export MAKE_TRACKS   = $(THETASF_FLOW)/tracks.tcl

@@ -23,11 +23,17 @@ foreach corner $::env(CORNERS) {
 #     high, track low, cmp at either level), every register output static at its value in that
 #     state (the table below: a calibrated logic at rest, code 64), the clock from its definition
 #     (two transitions a period). The gates' enables follow from the registers (propagated), so
-#     the figure shows what the gates do: neither opens, and no flop is clocked.
+#     the figure shows what the gates do: neither opens, and no flop is clocked (the ripple
+#     prescaler's later stages are clocked by the stage outputs before them, static at 0 here,
+#     as their generated clocks' pins take the activity of the pins that drive them).
 #   REPORTS_DIR/6_final_power_track_CORNER.rpt  track high after done, an estimate of the
 #     average: track static high; the period domain clocked on every edge (u_cg_period's enable
-#     held high) with per counting (bit k: 2^-k transitions a clock) and track's synchroniser
-#     high; an update every TPER = 4000 clocks, each the longest (both trials: the steady case),
+#     held high): track's synchroniser (trk_meta, trk_sync) static high, prun high but for the
+#     one edge a period at an update's start (2 transitions a period), and the ripple
+#     prescaler counting down (its stage outputs at their transitions and duty over one period
+#     of the count, worked out below: stage k about 2^-k transitions a clock; the output of
+#     each stage is the clock of the next, so stage k+1 is clocked 2^-(k+1) times a clock);
+#     an update every TPER = 4000 clocks, each the longest (both trials: the steady case),
 #     so u_cg_state's enable is high on UPD_EDGES = 113 of every 4000 edges (its start edge and
 #     the 112 after); the update's own registers at their average activities over a period (upd,
 #     en_cal, half: 2 transitions; strobe: 2 pulses; u[k]: 112 / 2^k transitions; code[0]: h+1
@@ -38,8 +44,37 @@ foreach corner $::env(CORNERS) {
 set ::THETASF_TPER 4000
 set ::THETASF_UPD_EDGES 113
 # A calibrated logic at rest after done (rtl/thetasf_sar.sv's header): every register's value.
+# pq: the ripple prescaler's stages (pq0 is its bit 0, g_pre[K].q its bit K).
 set ::thetasf_rest [dict create en_meta 1 en_sync 1 t 272 code 64 done 1 en_cal 0 strobe 0 \
-                    upd 0 u 0 rail 0 half 1 trk_meta 0 trk_sync 0 per 0]
+                    upd 0 u 0 rail 0 half 1 trk_meta 0 trk_sync 0 prun 0 pq 0]
+
+# The prescaler over one period of TPER edges with track high (rtl/thetasf_sar.sv's header):
+# the edge that starts an update (prun low, the stages cleared to 0), the edge after it (prun
+# high again, the stages still 0), then one count an edge, the stages (a down counter) at
+# -n mod 2^NW after count n, n = 1 .. TPER-2, and back to 0 on the next start. For each bit:
+# its transitions over the period (the clear included) and the edges it spends high.
+proc thetasf_prescaler_period {tper} {
+  set nw 0
+  while {(1 << $nw) < $tper - 1} { incr nw }
+  set mask [expr {(1 << $nw) - 1}]
+  set seq [list 0 0]
+  for {set n 1} {$n <= $tper - 2} {incr n} { lappend seq [expr {(-$n) & $mask}] }
+  set stats [dict create]
+  for {set k 0} {$k < $nw} {incr k} {
+    set tr 0
+    set high 0
+    set prev [expr {([lindex $seq end] >> $k) & 1}]
+    foreach v $seq {
+      set b [expr {($v >> $k) & 1}]
+      if {$b != $prev} { incr tr }
+      incr high $b
+      set prev $b
+    }
+    dict set stats $k [list [expr {double($tr) / $tper}] [expr {double($high) / $tper}]]
+  }
+  return $stats
+}
+set ::thetasf_pq_track [thetasf_prescaler_period $::THETASF_TPER]
 
 # Set every register's output pin to (activity, duty) from proc `act`, called with the
 # register's name, bit and value at rest; a register not in the table is an error (so that none
@@ -56,7 +91,12 @@ proc thetasf_set_registers {act} {
       error "register $name: cell $ref, not the kit's reset flop sg13g2_dfrbp*: its output's polarity is not known here"
     }
     set inv [regexp {\$_DFFE?_[PN][PN]1} $name]
-    if {![regexp {^\\?([A-Za-z_]+)(?:\\?\[([0-9]+)\\?\])?\$} $name -> reg bit]} {
+    if {[regexp {^\\?pq0\$} $name]} {
+      set reg pq
+      set bit 0
+    } elseif {[regexp {^\\?g_pre\\?\[([0-9]+)\\?\]\.q\$} $name -> bit]} {
+      set reg pq
+    } elseif {![regexp {^\\?([A-Za-z_]+)(?:\\?\[([0-9]+)\\?\])?\$} $name -> reg bit]} {
       error "register $name: no register name and bit read from it"
     }
     if {$bit eq ""} { set bit 0 }
@@ -88,7 +128,12 @@ proc thetasf_track_activity {reg bit value} {
   set f [expr {double($THETASF_UPD_EDGES - 1) / $per}]
   switch -- $reg {
     trk_meta - trk_sync { return [list 0 1] }
-    per { return [list [expr {pow(2.0, -$bit)}] 0.5] }
+    prun { return [list [expr {2.0 / $per}] [expr {1.0 - 1.0 / $per}]] }
+    pq {
+      global thetasf_pq_track
+      if {![dict exists $thetasf_pq_track $bit]} { error "prescaler stage $bit: beyond its width" }
+      return [dict get $thetasf_pq_track $bit]
+    }
     upd - en_cal { return [list [expr {2.0 / $per}] $f] }
     half { return [list [expr {2.0 / $per}] [expr {1.0 - $f}]] }
     strobe { return [list [expr {4.0 / $per}] [expr {2.0 / $per}]] }

@@ -493,3 +493,26 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    place does not set when signoff starts a bench. What is left to try: the CPU that the
    check spends twice (the `filter` bench's first pass repeats `cal`'s search at each corner;
    the start-up bench runs in both configurations), and a tracking run with fewer updates.
+5. **The logic's current with track high** (`signoff/pending`, track_logic_current): 1562 nA
+   against 447.5 nA with track low (the flow's power estimate, routed netlist with extracted
+   wires, the larger of its corners; `signoff sim ... flow` on main at 19c67c1): the 12-bit
+   period counter and track's synchroniser, 14 flops, clocked on every 1 MHz edge through the
+   whole period. The counter became a ripple prescaler (rtl/thetasf_sar.sv; design runs of
+   `signoff sim signoff/thetasf.toml flow` on branch logic-power). Attempt 1, the SDC's
+   generated clocks at the stages' outputs: 1049.6 nA with track high, 493.6 nA idle, a hold
+   slack of -2.794 ns and one fanout violation. Causes: each stage's toggle became a
+   clock-as-data path between two generated clocks whose latencies the timer took apart, a
+   pessimism that grew by a stage's delay at each stage; and the removal checks of the stages'
+   reset against the stage clocks on the same edge (void: no stage is clocked on the edge that
+   releases it) made the flow lay 22 delay cells on the reset net, whose leakage raised the idle
+   figure. On the way, the stock CTS crashed (signal 11) on the stage clocks, and a generated
+   clock whose -source was its own stage's clock pin hung the timer. Attempt 2, the clocks
+   defined at the stages' clock pins and the removal check waived (flow/thetasf_sar.sdc), the
+   CTS roots named (flow/config.mk): no violation, 1002.8 nA with track high, 458.1 nA idle; the
+   period domain's four flops had been given a tree of three buffers (188 nW at fast). Attempt
+   3, gclk_p driven by its clock gate without a tree: 894.4 nA with track high, 448.9 nA idle,
+   setup slack 497.03 ns and hold slack 0.119 ns at the worse corners. The logic still adds
+   0.45 uA with track high (the aim for the whole track mode: 0.2 uA): the four flops clocked on
+   every edge (370 nW at fast) and the prescaler's later stages (139 nW). Left to try: track's
+   synchroniser and prun clocked only around the updates (a change of when a fall of track
+   between updates is seen).
