@@ -21,12 +21,16 @@ The track mode (issue 13, design review R20) is built: with `track` high after d
 updates the code every 4 ms by one LSB at most, with a dead band of one LSB, on the shared DAC;
 the `track` bench follows a -2.5 % bias step to a fresh search's code, and the model holds the
 cut-off within 0.52 % of 100 kHz over 0..70 C; two clock gates stop the logic's clock after done
-with track low.
+with track low, and with track high a ripple prescaler counts the period (four flops clocked on
+every edge).
 `signoff run` gives SIGNOFF PASS for `signoff/thetasf.toml` and SIGNOFF OPEN for
 `signoff/thetasf_core.toml`, whose one open row (core_replica_startup, met) signoff holds open
 while the start-up bench's other blocks are undrawn. The project's own open items (mismatch
 sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items, the
-logic's current with track high, the check's time) are in `signoff/pending`. The datasheet is `docs/datasheet.md`.
+logic's current with track high, a near-threshold decision against sc_ref's switch events) are
+in `signoff/pending`. The whole check (`.ci/run`) took 20 min 48 s on 8 cores and 126.4
+CPU-minutes in the CI run below, within issue 13's 25 minutes and 150 CPU-minutes. The
+datasheet is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -55,7 +59,7 @@ logic's current with track high, the check's time) are in `signoff/pending`. The
 | `ip/strongarm.spice` | PMOS-input StrongARM comparator with SR latch |
 | `ip/thetasf.spice` | the top: instances only, with the kit's sg13g2_buf_1 at the logic boundary |
 | `layout/thetasf_core.py` | the drawn core: sf_biquad and sf_replica, one klayout.db script placing the kit's PCells |
-| `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait (start code loaded), 7 bits of 32 clocks, strobe, en_cal, done, half, the range flag `rail`; the track mode (an update every TPER = 4000 clocks with track high: trials at code + 1 and code, a dead band of one LSB); two clock gates (the kit's sg13g2_lgcp_1); every state that reset can't reach goes back to reset on the next edge |
+| `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait (start code loaded), 7 bits of 32 clocks, strobe, en_cal, done, half, the range flag `rail`; the track mode (an update every TPER = 4000 clocks with track high: trials at code + 1 and code, a dead band of one LSB; the period counted by a ripple prescaler); two clock gates (the kit's sg13g2_lgcp_1); every state that reset can't reach goes back to reset on the next edge |
 | `rtl/sg13g2_lgcp_1.sv` | a behavioural model of the kit's clock-gate cell, for Verilator, Icarus and the co-simulation only (the flow maps the kit's cell) |
 | `model/thetasf_biquad.va` | the Verilog-A model of sf_biquad with cs_dac7's law (OpenVAF) |
 | `logic/` | the logic's bench: a Verilator bench around a model of the loop (`tb_loop.cpp`), the Icarus reset test (`tb_reset.sv`), its driver (`run.sh`) |
@@ -64,16 +68,22 @@ logic's current with track high, the check's time) are in `signoff/pending`. The
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it, `env -i` with PATH alone) on commit 77225ad, which ran `signoff run` whole on
+beside it, `env -i` with PATH alone) on commit 0c8ec53, which ran `signoff run` whole on
 `signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its one
 failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (35 of 35 spec items; faults 4
-of 4), 186 pytest cases passed, exit 0; 40 min 26 s on 8 cores with a design run of two to four
-more ngspice processes on the machine throughout, 183.2 CPU-minutes (user) and 1.4 CPU-minutes
-(system); every figure of the rows that the previous run on d9c0681 also had is the same, apart
-from the logic's and the flow's (the track mode's logic). The clean-clone CI run on 73b14f7 (the track rows moved first
-among the project's, docs) gave the same verdicts and every figure the same, in 45 min 28 s and
-186.4 CPU-minutes with `make demo` and design runs beside it: both miss issue 13's 25 minutes
-and 150 CPU-minutes (`signoff/pending`, ci_time). Netlists: sf_biquad and
+of 4), 186 pytest cases passed, exit 0; 20 min 48 s on 8 cores with nothing else running,
+126.4 CPU-minutes (user) and 1.2 CPU-minutes (system). Against the previous CI run (77225ad),
+the whole-circuit runs keep ngspice's trtol at 7 with their largest step at 20 ns (section
+Departures from the plan, the whole-circuit transients): every calibrated code is the same
+except mismatch sample 5's (43, 97.41 kHz, then 44, 98.26 kHz: one decision within the
+simulator's error of its threshold), the cut-offs after calibration read 0.02 kHz higher, the
+track bench's disturbance 50.11 uV (was 50.24), spur -139.9 dBc (-141.3) and added current
+0.1086 uA (0.1037); the logic's and flow's figures follow the ripple prescaler; every other
+figure is the same. The clean-clone CI run on
+9c5475a (the same analog circuit and benches, before the prescaler) took 20 min 16 s and
+112.5 CPU-minutes with a helper's flow runs beside it, and gave the same figures apart from the
+logic's and flow's. The two CI runs before the trtol change (77225ad, 73b14f7) took 40 min 26 s
+and 45 min 28 s, 183.2 and 186.4 CPU-minutes. Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -86,8 +96,8 @@ are printed, with an aim or none.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.11 | 101.24 | 100.22 | `cal` (whole circuit, logic acting) |
-| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.41..101.18 (sigma 1.26 %) | | | `cal` |
+| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.13 | 101.27 | 100.24 | `cal` (whole circuit, logic acting) |
+| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.87..101.20 (sigma 1.14 %) | | | `cal` |
 | calibrated code | | 41 | 63 | 31 | `cal`, `filter` |
 | cal_time: en rise to done rise | <= 300 us | 273.5 | 273.5 | 273.5 | `cal` |
 | supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.25 | (2.11) | (2.59) | `cal` |
@@ -108,9 +118,9 @@ are printed, with an aim or none.
 | range_flag (project, R15): `rail` after the search | = 0 | 0 | 0 | 0 | `cal` |
 | track_code_err (project, R20): the code after tracking a -2.5 % bias step against a fresh search's | <= 1 LSB | 0 (43 and 43) | | | `track` (whole circuit, logic acting) |
 | track_fc_err (project, R20): the cut-off after tracking against 100 kHz | <= 1.5 % | 0.120 (99.88 kHz) | | | `track` (.ac at the tracked code) |
-| track_disturb (project, R20): largest differential output excursion over the updates, steady input | <= 100 uV | 50.2 | | | `track` |
-| track_spur (project, R20): the 1 MHz component at the output while sc_ref runs, against 200 mVpp | <= -60 dBc | -141.3 | | | `track` |
-| track_supply (project, R20): the added average vdd current, an update every 4 ms | <= 0.2 uA | 0.104 | | | `track` |
+| track_disturb (project, R20): largest differential output excursion over the updates, steady input | <= 100 uV | 50.1 | | | `track` |
+| track_spur (project, R20): the 1 MHz component at the output while sc_ref runs, against 200 mVpp | <= -60 dBc | -139.9 | | | `track` |
+| track_supply (project, R20): the added average vdd current, an update every 4 ms | <= 0.2 uA | 0.109 | | | `track` |
 | track_drift (project, R20): the model's cut-off 0..70 C and back with tracking, after a calibration at 0, 27 or 70 C | <= 1.5 % | 0.515 | | | `model` (model) |
 | core_dc_gain (`thetasf_core`): the drawn biquad alone, worst half | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `core_dc` |
 | core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 30 | 14 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
@@ -121,9 +131,9 @@ are printed, with an aim or none.
 | en_low_zout (stretch, R18): outp's impedance at 1 Hz with en low | none | 15.8 MOhm | 602.6 MOhm | 4.2 MOhm | `en_low` |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | | | `logic` (Verilator, no corners) |
 | logic_reset: unknown outputs with en low and the clock stopped | 0 | 0 | | | `logic` (Icarus, no corners) |
-| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 497.40 ns, 0.110 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners; 508 cells, 6740 um^2) |
-| logic_idle_current (stretch, R18): the logic's vdd current after done, track low, clk at 1 MHz | none | 447.5 nA (the flow's slow corner; 308 nA at its fast; the clock gates closed) | | | `flow` (routed netlist, the flow's power report) |
-| logic_track_current (stretch): the same with track high (an estimate: toggle rates and an update's duty set by hand) | none | 1562 nA (the fast corner; 1460 nA at its slow) | | | `flow` |
+| flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 497.03 ns, 0.119 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners; 505 cells, 6760 um^2) |
+| logic_idle_current (stretch, R18): the logic's vdd current after done, track low, clk at 1 MHz | none | 448.9 nA (the flow's slow corner; 311 nA at its fast; the clock gates closed) | | | `flow` (routed netlist, the flow's power report) |
+| logic_track_current (stretch): the same with track high (an estimate: toggle rates and an update's duty set by hand) | none | 894.4 nA (the slow corner; 861 nA at its fast) | | | `flow` |
 
 Supply current is the row's figure at tt only; slow and fast are printed for reference. The
 input common mode is 0.40 V at every corner (window 0.23..0.58 V with 50 mV kept at both ends);
@@ -211,18 +221,24 @@ reach the row are in docs/failures.md (the header's equation alone missed by 9 %
 - `flow` (`flow/run.sh`): `rtl/thetasf_sar.sv` through the stock flow in `$FLOW_HOME`
   (ihp-sg13g2, read by yosys's read_slang), at the flow's slow (1.08 V, 125 C) and fast (1.32 V,
   -40 C) Liberty corners, 5 % derate (early 0.95, late 1.05, read back from the final SDC),
-  routed, in the CI run: 508 cells, 6740 um^2 of cells, no routing, antenna,
-  slew/capacitance/fanout or KLayout DRC violation, setup slack 497.40 ns (the I/O budget of
-  half a period each dominates), hold slack 0.110 ns. The two clock gates are the kit's
+  routed, in the CI run: 505 cells, 6760 um^2 of cells, no routing, antenna,
+  slew/capacitance/fanout or KLayout DRC violation, setup slack 497.03 ns (the I/O budget of
+  half a period each dominates), hold slack 0.119 ns. The two clock gates are the kit's
   sg13g2_lgcp_1 (the platform lists it as dont_use; `flow/run.sh` fails unless both instances
   are that cell in the final netlist and no latch cell is left). The KLayout DRC's 15 density
   and coverage items on the unfilled die are printed and not counted (`signoff/pending`,
   flow_density). The flow's power report after done with clk at 1 MHz (design review R18):
   with track low, every register static at its value after done (the gates then closed:
-  propagated from the registers, not set by hand), 447.5 nA (row `logic_idle_current`, the
-  larger corner; 1.34..1.59 uA before the gates); with track high, an estimate (the period
-  counter's toggle rates and an update's duty of 113 in 4000 clocks set by hand), 1562 nA (row
-  `logic_track_current`). The first report of the gated logic gave every register a duty of
+  propagated from the registers, not set by hand), 448.9 nA (row `logic_idle_current`, the
+  larger corner; 1.34..1.59 uA before the gates); with track high, an estimate (the prescaler
+  stages' toggle rates over one period and an update's duty of 113 in 4000 clocks set by hand),
+  894.4 nA (row `logic_track_current`; 1562 nA with the 12-bit synchronous counter that the
+  prescaler replaced). The period count is a ripple prescaler: track's synchroniser, its run
+  flop prun and its first stage are clocked by the period domain's gate on every edge, each
+  later stage by the rise of the one before (the SDC defines a generated clock at each stage's
+  clock pin; the removal check of the stages' reset is waived, since no stage is clocked on the
+  edge that releases it; CTS builds trees for clk and gclk_s alone, `flow/config.mk`). The
+  first report of the gated logic gave every register a duty of
   0.5, which opened both gates (3677 nA); `flow/corner_reports.tcl` now sets each register to
   its state after done, with the complement where yosys built a set register from a reset-only
   flop with inverted data (code[6]).
@@ -300,7 +316,7 @@ simulated (design review R13); none is outside 94..106 kHz, none set the range f
 
 | samples | code | min | max | mean | sigma |
 |---|---|---|---|---|---|
-| 8 of CI at tt (seeds 1..8; nominal code 41) | | 97.41 kHz | 101.18 kHz | 98.98 kHz | 1.25 kHz (1.26 %) |
+| 8 of CI at tt (seeds 1..8; nominal code 41) | 37..44 | 97.87 kHz | 101.20 kHz | 99.10 kHz | 1.13 kHz (1.14 %) |
 | 8 of `make hot-seeds` at sf_hot_lv (seeds 20001..20008; nominal code 103, 101.33 kHz) | 99..110 | 99.64 kHz | 103.75 kHz | 101.60 kHz | 1.62 kHz (1.60 %) |
 
 Per seed at sf_hot_lv (code, kHz): 20001 104 99.64, 20002 99 100.26, 20003 108 103.50, 20004
@@ -352,24 +368,29 @@ keeps the cut-off calibrated while the filter runs:
   step, which one ngspice run can't make: it moves I_F at a fixed code as warming moves gm); (B)
   a fresh search with track low at the stepped bias; (C) an .ac at the code that A's tracking
   reached, half high, at the stepped bias (the -3 dB point by the fit that `cal` uses).
-  In the CI run (Results; the same figures as the design run `signoff sim signoff/thetasf.toml
-  track --corner tt` on branch track-bench at 0200386, the same circuit):
+  In the CI run (Results):
 
   | row (project) | limit | tt |
   |---|---|---|
   | track_code_err: the code after tracking against a fresh search's at the new bias | <= 1 LSB | 0 (41 after the search, then 42, 43, 43; fresh search 43) |
   | track_fc_err: the cut-off after tracking against 100 kHz | <= 1.5 % | 0.120 % (99.88 kHz) |
-  | track_disturb: the largest differential output excursion over the updates, steady input | <= 100 uV (the filter's integrated noise, about 100 uV) | 50.2 uV |
-  | track_spur: the 1 MHz component at the output while sc_ref runs (an update's trials), against 200 mVpp | <= -60 dBc | -141.3 dBc |
-  | track_supply: the added average vdd current at the 4 ms period (the largest update's charge above the idle current, over 4 ms) | <= 0.2 uA | 0.104 uA (0.415 nC an update) |
+  | track_disturb: the largest differential output excursion over the updates, steady input | <= 100 uV (the filter's integrated noise, about 100 uV) | 50.1 uV |
+  | track_spur: the 1 MHz component at the output while sc_ref runs (an update's trials), against 200 mVpp | <= -60 dBc | -139.9 dBc |
+  | track_supply: the added average vdd current at the 4 ms period (the largest update's charge above the idle current, over 4 ms) | <= 0.2 uA | 0.109 uA (0.434 nC an update) |
   | track_drift (`model`): the model's cut-off 0..70 C and back with tracking, after a calibration at 0, 27 or 70 C | <= 1.5 % | 0.515 % |
-  | logic_track_current (stretch, `flow`): the logic's vdd current after done with track high | none | 1562 nA (an estimate of the power report: the period counter's toggling, an update's duty) |
+  | logic_track_current (stretch, `flow`): the logic's vdd current after done with track high | none | 894.4 nA (an estimate of the power report: the prescaler's stages' toggling, an update's duty) |
 
   The updates (en_cal high) ran 296.5..376.5, 377.5..457.5 and 458.5..570.5 us; the code went 41 -> 42 -> 43 in the first two (80
   clocks each: trial 1 said "gm too low") and the third held 43 (112 clocks), the fresh search's
   code. The disturbance is the edges of an update (en_cal switching the replica's and sc_ref's
   sinks onto nbias, the half cell and the trial code on the shared DAC), against a quiet window
-  just before the first update; it is the largest over the three updates.
+  just before the first update; it is the largest over the three updates. At slow and fast
+  (design runs `signoff sim signoff/thetasf.toml track --corner slow|fast` on 19c67c1 with the
+  trtol change, outside CI) the same step moves the code by 3 LSB, and the 600 us run ends
+  after the third update, which still moved it, so the bench reports "not settled" there: at
+  slow 63 -> 64 -> 65 -> 66, the fresh search's 66 (20 ns bound); at fast 30 -> 31 -> 32 -> 33
+  (the 50 ns bound, whose calibration there found 30 where the 20 ns bound finds 31). CI runs
+  the bench at tt alone (failure notes, the track mode, 5).
 - **The model's tracking** (`model` at tt, `meas/track.py`; model, parameters from block runs with
   sf_biquad extracted, in the CI run): the dead band applied to the
   model's cut-off at each code, stepping 1 C at a time from the calibration temperature up to
@@ -454,10 +475,10 @@ keeps the cut-off calibrated while the filter runs:
   and sf_replica extracted); it builds what it simulates (the Python venv, the logic's
   co-simulation library, the drawn core and its extraction) and prints when done rose, the
   calibration time, the code, the cut-off and the supply current, read from the run's own files
-  (build/demo). In a fresh clone of 73b14f7 with an empty HOME (`env -i`, PATH alone): exit 0,
-  done at 278.5 us, 273.5 us, code 41, 100.11 kHz, 2.25 uA; 12 min 33 s with a CI run beside it
-  (7 min 37 s alone on 4290968) and 7.9 CPU-minutes, most of it the one `cal` run (design
-  review R17).
+  (build/demo). In a fresh clone of 9c5475a with an empty HOME (`env -i`, PATH alone): exit 0,
+  done at 278.5 us, 273.5 us, code 41, 100.13 kHz, 2.25 uA; 5 min 18 s with a helper's flow run
+  beside it and 5.3 CPU-minutes, most of it the one `cal` run (design review R17; before the
+  trtol change, 7 min 37 s alone on 4290968).
 - `make check`: the whole check, as CI runs it (`.ci/run` calls it): installs the pinned Python
   packages, builds the co-simulation library from `rtl/` with Verilator (ngspice's `vlnggen`),
   draws the core (`make layout`), extracts it (`make pex`), runs the kit's KLayout LVS on it
@@ -495,33 +516,34 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
 review of the first landing (R8..R13), of the review of the third landing (R14..R18) and the
 track mode's (R20), each
-with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit 77225ad
+with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit 0c8ec53
 (drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
 crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same analog circuit, before the
-track mode (the half pin's name and the logic's track input; `cal` at tt, slow and fast and the 8
-mismatch samples give the same figures on both: sections Crossings and Mismatch).
+track mode (the half pin's name and the logic's track input) and before the whole-circuit runs
+kept trtol at 7 (at the trtol of 1 of those runs, `cal` at tt, slow and fast and the 8 mismatch
+samples gave the same figures on both: sections Crossings and Mismatch).
 
 | id | finding | fix in the design | shown by | result |
 |---|---|---|---|---|
 | R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 41/63/31, CI run; every crossing and seed, crossings run) |
 | R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each | rows `cmp_offset_sigma` and `offset_sigma`, 20 fixed-seed samples at tt | sigma_os = 0.65 mV; offset_sigma = 0.48 % (CI run) |
-| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.691 (tt), 3.779 (slow), 3.618 (fast), against a +-0.5 % budget: open (`signoff/pending`, r3_g_spread); the cut-off after calibration 100.11/101.24/100.22 kHz (CI run); G at balance 3.636..3.779 at the crossings (crossings run) |
+| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.691 (tt), 3.779 (slow), 3.618 (fast), against a +-0.5 % budget: open (`signoff/pending`, r3_g_spread); the cut-off after calibration 100.13/101.27/100.24 kHz (CI run); G at balance 3.636..3.779 at the crossings (crossings run) |
 | R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v; `dac`: done_step_lsb | the cell's control is 0 V before done and vdd 10 us after it at every corner (CI run) |
 | R5 | the DAC range held only because the corners pair 80 nA with 0 C | first N0 = 66 (span 0.59..1.67); then R15's N0 = 56, I_u x 1.19 | `dac` bench span_lo, span_hi; `cal` at the DAC range's ends and the skew crossings (`make crossings`) | span 0.547..1.737 (rows `dac_span_low`, `dac_span_high`, CI run); codes 7..103 over every crossing, each at least 6.1 sigma from code 0 and 10.6 sigma from code 127 (crossings run): closed by R15 |
 | R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 41, 63, 31 (CI run), the same as `cal`'s |
 | R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser | `make restart-run` (outside CI) | a 0.5 us en dropout at 120.7 us: the search restarted, code 50, 99.70 kHz (first landing, schematic; not rerun on this commit) |
-| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.194 V at balance (tt); G 3.691/3.779/3.618 beside 100.11/101.24/100.22 kHz (CI run) |
+| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.194 V at balance (tt); G 3.691/3.779/3.618 beside 100.13/101.27/100.24 kHz (CI run) |
 | R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.924 / 2.114 / 1.734 pF (tt / slow / fast, 12 units and a trim at the corners' cap models); slope 129.8..131.5 mV in the 20 offset samples; offset_sigma 0.48 % (CI run) |
 | R10 | the search relied on its reset value | the start code loaded through the wait; every state off the list reachable from reset back to the reset state on the next edge (the RTL's header); en low while vdd ramps is a datasheet requirement | `logic` bench: random initial states, en high (2000 seeds) and low (300) | failures 0 (CI run): reset state within 2 edges, done within 276, the right code from every start off the list; the RTL before the repair failed the same case (973 of 2000 seeds off the list after 2 edges, 1440 wrong codes); `cal` at tt unchanged by the repair (code 52, 99.27 kHz on 74f3d76's circuit) |
 | R11 | a clock gap mid-search corrupts the next decision | no detector: the datasheet requires clk to run while calibrating and states what a gap costs; the logic keeps its count and decided bits across a gap | `make clock-gap-run` at slow (outside CI); the `logic` bench's clock-stop case | gaps of 5 clocks in bits 6 and 2: code 83, 101.12 kHz (unchanged); in bit 1 (trial 1 LSB below the answer): code 81, 99.90 kHz (-1.2 %) (on 74f3d76's circuit); clock-stop case passes (CI run) |
-| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks; then (R15) the pin's diode and the DAC's copy sized for matching | `mirrors` bench (contributors), CI's 8 samples, `make hot-seeds` | sigma of the cut-off 1.26 % over CI's 8 samples (97.41..101.18 kHz) and 1.60 % over the 8 hot-end seeds (crossings run), against the 1.5 % aimed at (before R15: 1.72 % over 32 samples of fd0c296); open until `make mc` is rerun on this design (`signoff/pending`, r12_sigma) |
+| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks; then (R15) the pin's diode and the DAC's copy sized for matching | `mirrors` bench (contributors), CI's 8 samples, `make hot-seeds` | sigma of the cut-off 1.14 % over CI's 8 samples (97.87..101.20 kHz) and 1.60 % over the 8 hot-end seeds (crossings run), against the 1.5 % aimed at (before R15: 1.72 % over 32 samples of fd0c296); open until `make mc` is rerun on this design (`signoff/pending`, r12_sigma) |
 | R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | every sample simulated | every one of CI's 8 samples and the 8 hot-end seeds simulated (CI run, crossings run); 24 of 24 in `make mc` on fd0c296 |
 | R14 | the drawn biquad's response floored at -32.5 dB from 5 to 30 MHz: the follower's gate capacitance carries the input to the output | per side a neutraliser (three quarters of the follower, gate on the other input, on this side's output), schematic and layout; Cb and C_sc re-centred; the model's term Cn | `stopband` bench (whole circuit, code nearest 100 kHz, 1 kHz..100 MHz); fault `neutral_same_side`; `model` | worst 1..30 MHz 43.13 / 42.37 / 43.69 dB (tt / slow / fast), the same to 100 MHz (rows `stopband`, `stopband_100meg`, CI run); the neutralisers on their own side's input fail `spec:stopband` (25.7..27.2 dB); the model within 1.25 % with Cn (CI run) |
 | R15 | the DAC's range left no room for mismatch at the hot, low-bias end (code 123..126 of 127) | N0 = 56 and I_u x 1.19 (span 0.55..1.73 of code 48); the pin's diode and the DAC's copy 1u x 32u fingers (the `mirrors` bench's largest term); the range flag `rail` | `make crossings` (each code with its 3 sigma margins), `make hot-seeds`; `logic` cases; row `range_flag` | codes 7..103, at least 6.1 sigma from 0 and 10.6 from 127; the 8 hot-end seeds codes 99..110, 99.64..103.75 kHz (crossings run); `rail` 0 at every corner (CI run); the logic's range cases pass (CI run) |
-| R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default) | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 97.79..102.43 kHz, codes 7..103 (crossings run) |
+| R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default), and at 20 ns since the whole-circuit runs keep trtol at 7 | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 97.79..102.43 kHz, codes 7..103 (crossings run) |
 | R17 | `make demo` stopped at once in a fresh clone ("there is no file build/pex/sf_biquad.spice") | `demo` depends on the venv, the co-simulation library and `make pex`, and prints the result from the run's own files | `make demo` in a fresh clone with an empty HOME (`env -i`, PATH alone) | exit 0 in a fresh clone of 4290968 with an empty HOME: it built the venv, the co-simulation library and the extraction, then printed done high at 278.5 us (en at 5.0 us), 273.5 us, code 41, 100.11 kHz, 2.25 uA; 7 min 37 s |
-| R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..170 nA, outputs near 0.40..0.47 V behind 4.2..603 MOhm; the logic 1.34..1.59 uA after done with clk running (CI run) |
-| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | the tracked code 43 equals a fresh search's after a -2.5 % bias step (41 -> 42 -> 43, held), 99.88 kHz (0.120 %); 50.2 uV over three updates, -141.3 dBc spur, 0.104 uA at the 4 ms period (CI run); the model within 0.515 % over 0..70 C from each calibration (CI run); the track cases pass and `track_no_deadband` fails `spec:logic_bench` (CI run) |
+| R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..170 nA, outputs near 0.40..0.47 V behind 4.2..603 MOhm; the logic 448.9 nA after done with clk running and track low (the clock gates; 1.34..1.59 uA before them) (CI run) |
+| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | the tracked code 43 equals a fresh search's after a -2.5 % bias step (41 -> 42 -> 43, held), 99.88 kHz (0.120 %); 50.1 uV over three updates, -139.9 dBc spur, 0.109 uA at the 4 ms period (CI run); the model within 0.515 % over 0..70 C from each calibration (CI run); the track cases pass and `track_no_deadband` fails `spec:logic_bench` (CI run) |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows

@@ -113,7 +113,7 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
 - **After done with track low the logic's clock stops at its two clock gates** (the kit's
   sg13g2_lgcp_1): no flop is clocked until en falls, and only the gates' clock pins toggle. The
   flow's power report of the routed logic (the `flow` bench of the run named under Figures,
-  every register at its state after done) gives 447.5 nA (`logic_idle_current`, the larger of
+  every register at its state after done) gives 448.9 nA (`logic_idle_current`, the larger of
   the flow's corners), against 1.34..1.59 uA before the gates. The chip may still stop clk after
   done with track low, and must run it again before the next rise of en; with track high clk
   must run (section Track mode).
@@ -147,15 +147,18 @@ to 70 C). Low, the code is frozen until en falls, exactly as without the mode.
   rail is high while the held code is 0 or 127. track falling mid-update ends it with the code
   unchanged; en low resets everything; clk must run while track is high (a gap mid-update costs
   at most that update).
-- **What it costs** (tt, the run named under Figures): the analog macro (`track`, transistors) 0.104 uA on average at the 4 ms period (the
-  largest update's charge, 0.415 nC, above the idle current; `track_supply`); the logic 1562 nA
-  with track high (the period counter clocked; the flow's power report of the routed netlist, an estimate) against
-  447.5 nA with track low (`logic_idle_current`, the clock gates closed).
+- **What it costs** (tt, the run named under Figures): the analog macro (`track`, transistors)
+  0.109 uA on average at the 4 ms period (the largest update's charge, 0.434 nC, above the idle
+  current; `track_supply`); the logic 894.4 nA with track high (`logic_track_current`: track's
+  synchroniser, the period count's run flop and the first stage of its ripple prescaler clocked
+  on every edge, the later stages at halved rates; the flow's power report of the routed
+  netlist, an estimate) against 448.9 nA with track low (`logic_idle_current`, the clock gates
+  closed). The mode adds about 0.55 uA in all, against its aim of 0.2 uA, mostly in the logic.
 - **What the live filter sees** (the `track` bench at tt of the run named under Figures, whole circuit, sf_biquad and
   sf_replica extracted, other blocks schematic, logic acting, input steady at its common mode):
-  the largest differential output excursion over three updates 50.2 uV (`track_disturb`;
+  the largest differential output excursion over three updates 50.1 uV (`track_disturb`;
   the filter's integrated noise is about 100 uV), the 1 MHz clock's spur while sc_ref runs
-  -141.3 dBc of 200 mVpp (`track_spur`). During an update the cut-off is half an LSB lower (half
+  -139.9 dBc of 200 mVpp (`track_spur`). During an update the cut-off is half an LSB lower (half
   off), and half an LSB higher for trial 1 (code + 1), for 32 to 80 us: about -0.4 to +0.4 % of
   the cut-off, which a passband signal hardly sees (at 20 kHz a 1 % shift of the cut-off moves
   the gain by about 3e-5 and the phase by about 0.16 degrees).
@@ -202,13 +205,15 @@ after one at 70 C (the power-up section's table, and how often to re-enable).
 
 `rtl/thetasf_sar.sv`, synthesisable SystemVerilog, with the kit's clock-gate cell
 sg13g2_lgcp_1 instantiated twice; through the stock OpenROAD flow on sg13g2_stdcell (`flow/`,
-the `flow` bench in the run named under Figures): 508 cells, 6740 um^2 of cells, routed
-with no violation, setup slack 497.40 ns and hold slack 0.110 ns (worst of the flow's slow,
+the `flow` bench in the run named under Figures): 505 cells, 6760 um^2 of cells, routed
+with no violation, setup slack 497.03 ns and hold slack 0.119 ns (worst of the flow's slow,
 1.08 V / 125 C, and fast, 1.32 V / -40 C, Liberty corners, 5 % derate). The SDC takes clk at
 1 MHz, inputs and outputs with half a period of budget each, en's removal check waived (a
-synchronised asynchronous reset; recovery timed). The routed block's KLayout DRC has no
+synchronised asynchronous reset; recovery timed), and the track mode's period count's ripple
+prescaler as generated clocks, one at each stage's clock pin (the removal check of the stages'
+reset waived: no stage is clocked on the edge that releases it; recovery timed). The routed block's KLayout DRC has no
 violation apart from 15 density and coverage items on its unfilled die, left to the chip's
-fill. After done it draws 447.5 nA with track low and 1562 nA with track high (the flow's
+fill. After done it draws 448.9 nA with track low and 894.4 nA with track high (the flow's
 power report; the latter an estimate). The range flag `rail` and `half` are flops, set on the
 edge that sets done or ends an update, so neither glitches while an update moves the code; the
 `logic` bench's cases set rail in exactly the searches and updates that end at code 0 or 127,
@@ -224,17 +229,17 @@ logic co-simulated).
 
 <!-- FIGURES: from here to the END marker, made by docs/plots.py; do not edit by hand -->
 
-Figures of the clean-clone CI run on commit 77225ad (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
+Figures of the clean-clone CI run on commit 0c8ec53 (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
 over the codes, samples or supply ends where the row has them (blank where the row is
 taken at tt alone), typical at tt. Rows at tt alone are so by the specification
 (mismatch, supply current, the logic and the flow, the model's drift).
 
 | figure | min | typ | max | unit | taken | from | row |
 |---|---|---|---|---|---|---|---|
-| -3 dB cut-off | 100.1 | 100.1 | 101.2 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
-| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.41 | mean 98.98, sigma 1.26 % | 101.2 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
+| -3 dB cut-off | 100.1 | 100.1 | 101.3 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
+| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.87 | mean 99.10, sigma 1.14 % | 101.2 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
 | calibration time, en rise to done rise | 273.5 | 273.5 | 273.5 | us | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cal_time` |
-| supply current after calibration, ibias excluded |  | 2.249 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `supply_current` |
+| supply current after calibration, ibias excluded |  | 2.248 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `supply_current` |
 | differential DC gain | -0.0103 | -0.0096 | -0.0095 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `dc_gain` |
 | THD, 200 mVpp differential at 20 kHz | -49.12 | -46.81 | -45.71 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `thd` |
 | input-referred noise, 100 Hz..200 kHz (.noise estimate) | 81.26 | 91.41 | 101.6 | uVrms | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `noise` |
@@ -254,9 +259,9 @@ taken at tt alone), typical at tt. Rows at tt alone are so by the specification
 | range flag after calibration (1: code 0 or 127) | 0 | 0 | 0 |  | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `range_flag` |
 | track mode: code after a -2.5 % bias step against a fresh search's |  | 0 |  | LSB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_code_err` |
 | track mode: cut-off after tracking against 100 kHz |  | 0.1203 |  | % | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_fc_err` |
-| track mode: largest differential output excursion at an update, steady input |  | 50.24 |  | uV | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_disturb` |
-| track mode: 1 MHz spur at the output while sc_ref runs, against 200 mVpp |  | -141.3 |  | dBc | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_spur` |
-| track mode: added average vdd current, an update every 4 ms |  | 0.1037 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_supply` |
+| track mode: largest differential output excursion at an update, steady input |  | 50.11 |  | uV | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_disturb` |
+| track mode: 1 MHz spur at the output while sc_ref runs, against 200 mVpp |  | -139.9 |  | dBc | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_spur` |
+| track mode: added average vdd current, an update every 4 ms |  | 0.1086 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_supply` |
 | input window margin, low end (1.14 and 1.32 V) | 171.9 | 179.5..179.9 | 179.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_low` |
 | input window margin, high end (1.14 and 1.32 V) | 184.1 | 244.2..424.1 | 498.8 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_high` |
 | input window margin, sink at A (1.14 and 1.32 V) | 89.33 | 204.3..204.7 | 298.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_sink` |
@@ -267,11 +272,11 @@ taken at tt alone), typical at tt. Rows at tt alone are so by the specification
 | failed checks of the logic's self-checking bench |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_bench` |
 | unknown outputs in the reset test |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_reset` |
 | routing and DRC violations of the routed logic |  | 0 |  |  |  | routed netlist (OpenROAD) | `flow_violations` |
-| worst setup slack, slow and fast |  | 497.4 |  | ns |  | routed netlist (OpenROAD) | `flow_setup_slack` |
-| worst hold slack, slow and fast |  | 0.1101 |  | ns |  | routed netlist (OpenROAD) | `flow_hold_slack` |
+| worst setup slack, slow and fast |  | 497.0 |  | ns |  | routed netlist (OpenROAD) | `flow_setup_slack` |
+| worst hold slack, slow and fast |  | 0.1190 |  | ns |  | routed netlist (OpenROAD) | `flow_hold_slack` |
 | on-chip-variation derate applied by the flow |  | 5.000 |  | % |  | routed netlist (OpenROAD) | `flow_derate` |
-| the logic's supply current after done, track low, clk running (power report) |  | 447.5 |  | nA |  | routed netlist (OpenROAD) | `logic_idle_current` |
-| the logic's supply current after done, track high, clk running (power report, estimate) |  | 1562 |  | nA |  | routed netlist (OpenROAD) | `logic_track_current` |
+| the logic's supply current after done, track low, clk running (power report) |  | 448.9 |  | nA |  | routed netlist (OpenROAD) | `logic_idle_current` |
+| the logic's supply current after done, track high, clk running (power report, estimate) |  | 894.4 |  | nA |  | routed netlist (OpenROAD) | `logic_track_current` |
 | DC gain of the drawn biquad alone, worst half | -0.0104 | -0.0096 | -0.0093 | dB | before calibration (code tied) | extracted | `core_dc_gain` |
 
 <!-- END FIGURES -->

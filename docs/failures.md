@@ -518,6 +518,13 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
      -> 33 at the 50 ns bound), and the tracking run of 600 us ends after the third update,
      which moved the code: the bench reports "not settled" there. At tt the step moves it
      2 LSB and the third update holds it.
+   - The clean-clone CI run on 9c5475a (this change alone): exit 0, every verdict as before,
+     20 min 16 s and 112.5 CPU-minutes with a helper's flow runs beside it; signoff started the
+     track bench 10.75 minutes into the spec check (25 before). Every calibrated code as in the
+     run on 77225ad except mismatch sample 5 (43, 97.41 kHz, then 44, 98.26 kHz), the cut-offs
+     0.02 kHz higher. The run on 0c8ec53 (with the prescaler, item 6), nothing else on the
+     machine: 20 min 48 s and 126.4 CPU-minutes, the same analog figures. Within the budget:
+     ci_time is closed.
 6. **The logic's current with track high** (`signoff/pending`, track_logic_current): 1562 nA
    against 447.5 nA with track low (the flow's power estimate, routed netlist with extracted
    wires, the larger of its corners; `signoff sim ... flow` on main at 19c67c1): the 12-bit
@@ -540,4 +547,5 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    0.45 uA with track high (the aim for the whole track mode: 0.2 uA): the four flops clocked on
    every edge (370 nW at fast) and the prescaler's later stages (139 nW). Left to try: track's
    synchroniser and prun clocked only around the updates (a change of when a fall of track
-   between updates is seen).
+   between updates is seen). The clean-clone CI run on 0c8ec53 gives the same figures (894.4 nA,
+   448.9 nA, setup 497.03 ns, hold 0.119 ns, logic failures 0).
