@@ -40,9 +40,9 @@ def pass1_code() -> int:
     """The calibration circuit of cal.sp, run to done; returns the final code."""
     # the code alone is wanted here: the multitone input at 0 (a quiet input, fewer time steps)
     body = decks.cal_circuit(ROOT, [(r"^(\.param vicm=\S+) tone=\S+", r"\1 tone=0")])
-    # the largest step bounded at 20 ns and trtol kept at 7 (xtrtol), as in cal.sp (its comments)
-    control = (".control\nset num_threads=1\nset xtrtol=7\ntran 100n 290u 0 20n\n"
-                              "write pass1.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
+    # stepped as cal.sp steps it (decks.cal_tran: trtol and the largest step, cal.sp's comments)
+    control = (".control\n" + decks.cal_tran(ROOT, "290u") +
+               "write pass1.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
                ".endc\n.end\n")
     ngspice("pass1", head() + body + control)
     plot = rawfile.read(os.path.join(RUN, "pass1.raw"))[0]

@@ -80,8 +80,7 @@ def cal_body(lib: str, track: str, step_at: float) -> str:
 
 def run_track() -> None:
     deck = cal_body("cosim_track", "Vtrack track 0 {vdd}", T_STEP)
-    deck += (".control\nset num_threads=1\nset xtrtol=7\n"  # as cal.sp (its comment)
-             f"tran 100n {T_STOP_A:g} 0 20n\n"
+    deck += (".control\n" + decks.cal_tran(ROOT, f"{T_STOP_A:g}") +  # stepped as cal.sp
              "write track.raw v(outp) v(outn) v(done) v(en_cal) v(half) v(strobe) i(Vdd) "
              "v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n.endc\n.end\n")
     ngspice("track", deck)
@@ -89,8 +88,7 @@ def run_track() -> None:
 
 def run_fresh() -> None:
     deck = cal_body("cosim", "Vtrack track 0 0", 0.0)
-    deck += (".control\nset num_threads=1\nset xtrtol=7\n"  # as cal.sp (its comment)
-             f"tran 100n {T_STOP_B:g} 0 20n\n"
+    deck += (".control\n" + decks.cal_tran(ROOT, f"{T_STOP_B:g}") +  # stepped as cal.sp
              "write fresh.raw v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)\n"
              ".endc\n.end\n")
     ngspice("fresh", deck)

@@ -3,6 +3,9 @@
 cal_circuit: benches/cal.sp's circuit (the whole IP with the search logic acting) without its
 title, includes, control block and .end, $ROOT resolved, and a list of substitutions applied,
 each of which must match exactly once (a bench that no longer matches cal.sp fails).
+cal_tran: cal.sp's own simulator lines for the transient (its `set` lines and its `tran` with
+the stop time replaced), so that a bench that runs cal.sp's circuit steps it as cal.sp does
+(trtol kept at 7, the largest step: cal.sp's comments).
 tied_circuit: the IP with its code tied through its own buffer cells, half high, en high,
 en_cal, strobe and clk low, the input's common mode at 0.40 V and a differential source
 v(srcp) - v(srcn) = v(vd) (given as the source's value), the bench loads on both outputs.
@@ -29,6 +32,23 @@ def cal_circuit(root: str, subs: list[tuple[str, str]]) -> str:
         if n != 1:
             raise MeasureError(f"benches/cal.sp: {pat!r} was not found once")
     return body
+
+
+def cal_tran(root: str, tstop: str) -> str:
+    with open(os.path.join(root, "benches", "cal.sp")) as fh:
+        deck = fh.read()
+    m = re.search(r"^\.control\n(.*?)^\.endc", deck, flags=re.M | re.S)
+    if not m:
+        raise MeasureError("benches/cal.sp: no control block")
+    lines = m.group(1).splitlines()
+    sets = [ln for ln in lines if ln.startswith("set ")]
+    trans = [ln for ln in lines if ln.startswith("tran ")]
+    if len(trans) != 1:
+        raise MeasureError("benches/cal.sp: not one tran line in its control block")
+    f = trans[0].split()
+    if len(f) != 5 or f[2] != "$&tstop_c":
+        raise MeasureError(f"benches/cal.sp: tran line {trans[0]!r} is not 'tran STEP $&tstop_c 0 MAX'")
+    return "\n".join(sets + [f"tran {f[1]} {tstop} 0 {f[4]}"]) + "\n"
 
 
 def tied_circuit(code: int, vdd: float, vdiff: str, extra: str = "") -> str:
