@@ -1,37 +1,57 @@
-offset: cut-off shift that the comparator's offset causes, one mismatch sample a run
-* fc_shift_pct = 100 * os_mv / slope_mv (signed). os_mv: this sample's strongarm offset, found as
-* in benches/comparator.sp (clk 1 MHz through an sg13g2_buf_1, inn at vcm, inp ramped -3..+3 mV
-* over 60 decisions (0.1 mV apart), input where outp first rises; sigma_os is about 0.65 mV, so +-3 mV is
-* beyond 4.5 sigma). slope_mv: the error slope at balance, d(vrk - vr1)/d(ln gm), taken in this
-* run (design review R9) from the circuit's sf_replica, vref from the IP's bias at the corner's
-* ibias: vrk - vr1 = I_sc*R_sc - dV(I_F), and at balance I_sc*R_sc = dV, so the loop's slope
-* d(vrk - vr1)/d(ln I_F) is dV - d(dV)/d(ln I_F), dV = vr1 - vrk with both followers' gates on
-* one node, from I_F = 245 nA +-5 % (around the balance; the replica bench prints it, if_bal_na).
-* It is divided by d(ln gm)/d(ln I_F) of one filter follower (unit device, own well, gate 0.40 V,
-* drain 0.25 V) from currents 5 % apart. This DC form leaves out the SC path's own change with
-* I_F; the clocked loop (sf_replica and sc_ref at 245 and 257.25 nA, read at the strobe phase
-* after each level settled) read 128.74 mV at tt against the DC form's 130.29 mV (+1.2 %; both
-* schematic, design runs), at nine times the run time.
+offset: cut-off shift that the comparator's offset causes, at the replica's level, one mismatch sample a run
+* fc_shift_pct = 100 * os_mv / slope_mv (signed), at the corner's balance of the loop.
+* vcm_mv: the comparator's input level, taken in this run from the circuit: the replica (the
+* circuit's sf_replica, vref from the IP's bias at the corner's ibias, a copy of I_F returned
+* into vref as sc_ref returns its own) in its DC form, both followers' gates on vref, so vr1 =
+* vref + V_SG(I_F); in the loop at balance vrk = vr1, so vr1 at the balance current is the level
+* of both comparator inputs at the strobes. ibal_na: the DC form's balance, I_F*R_sc = dV(I_F),
+* R_sc = 1/(f_clk*C_sc), C_sc sc_ref's own flying capacitor (its subcircuit sc_ref_csc, read by
+* an .ac at 1 MHz in this run), dV = vr1 - vrk. The DC form leaves out the clocked loop's own
+* terms (sc_ref's copy of I_F, the ripple at the strobe phase); vcm_mv reads a few mV below the
+* level at the strobes of `cal` (failure notes, the comparator's level).
+* os_mv: this sample's strongarm offset at vcm (clk 1 MHz through an sg13g2_buf_1, outp into the
+* sg13g2_buf_1 that carries it to the logic), by bisection on inp - inn (below): the input
+* difference at which the decision turns from 0 to 1, after a decision 0.
+* slope_mv: the error slope at balance, d(vrk - vr1)/d(ln gm) (design review R9): vrk - vr1 =
+* I_sc*R_sc - dV(I_F), and at balance I_sc*R_sc = dV, so d(vrk - vr1)/d(ln I_F) = dV -
+* d(dV)/d(ln I_F), from I_F = ibal +-5 %, divided by d(ln gm)/d(ln I_F) of one filter follower
+* (unit device, own well, gate 0.40 V, drain 0.25 V) from currents 5 % apart around ibal. This
+* DC form leaves out the SC path's own change with I_F; the clocked loop (sf_replica and sc_ref
+* at 245 and 257.25 nA, read at the strobe phase after each level settled) read 128.74 mV at tt
+* against the DC form's 130.29 mV (+1.2 %; both schematic, design runs), at nine times the run
+* time.
 .include benches/fixture.spice
-.param vcm=0.6
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
-* --- comparator
+* --- comparator: strobe through its buffer, its decision into the buffer that carries it out
 Vck ck0 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 XB clk ck0 vdd 0 sg13g2_buf_1
-Vn inn 0 {vcm}
-Vp inp 0 pwl(0 {vcm-3m} 3u {vcm-3m} 63u {vcm+3m})
+* inp = inn + Vp after a first decision at -100 mV (Vpre): each decision under test follows a
+* decision 0, as in a rising ramp; Vn and Vp are set in .control
+Vn inn 0 0
+Vp xp inn 0
+Vpre inp xp pwl(0 -100m 1u -100m 1.01u 0)
 XCMP vdda 0 inp inn clk outp strongarm
+XBO cmpo outp vdd 0 sg13g2_buf_1
+* the SR latch holds a decision 0 at the start of each run (its operating point is otherwise
+* often its metastable middle, from which a transient without noise does not resolve cleanly)
+.ic v(outp)=0
 * --- the replica (en_cal high), both followers' gates on vref (from the IP's bias at the corner's
-* ibias, with a bench copy of I_F returned into it as sc_ref returns its own); I_F from a
-* unit-sink diode, swept 245 nA +-5 %
+* ibias); I_F from a unit-sink diode, swept; Fret returns a copy of I_F into vref, as sc_ref does
 Vddc vddc 0 {vdd}
-Iif0 vdd nbias 245n
-Iret vdd vref 245n
+Iif0 vdd nbi 245n
+Vsi nbi nbias 0
+Fret vdd vref Vsi 1
 XND nbias nbias 0 0 sg13_lv_nmos W=2u L=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Xib vdd ibias tb_ibias iset={ibias}
 Xbias vdd 0 ibias vdd vdd vref bias
 XRP vddc 0 nbias vdd vref vref vr1 vrk sf_replica
+* --- C_sc: sc_ref's own flying capacitor (its subcircuit sc_ref_csc, in sc_ref's file), driven by
+* a 1 A ac current
+.include ip/sc_ref.spice
+XCs ct 0 sc_ref_csc
+Ic 0 ct dc 0 ac 1
+Rct ct 0 10G
 * --- one filter follower for d(ln gm)/d(ln I_F), fed by a bench current
 Iif vdd nb0 250n
 Vsn nb0 sf 0
@@ -39,31 +59,51 @@ Vgf gf 0 0.40
 Vdf df 0 0.25
 XF df gf sf sf sg13_lv_pmos W=32u L=2u ng=4 ad=10.88p as=10.88p pd=16.68u ps=16.68u
 .options method=gear reltol=1e-4 rshunt=1e12
-.save v(inp) v(inn) v(outp) v(sf) i(Vsn) v(vr1) v(vrk)
+.save v(inp) v(inn) v(outp) v(sf) i(Vsn) i(Vsi) v(vr1) v(vrk) v(vref) v(ct)
 .control
 set num_threads=1
-* the follower at the loop's lower level (245 nA) and 5 % steps
-let ifa = 245e-9
+* --- C_sc at 1 MHz: |v(ct)| = 1/(2 pi f C_sc)
+ac lin 1 1meg 1meg
+let csc = 1/(2*pi*1e6*mag(v(ct)))
+let csc_pf = csc*1e12
+echo "csc_pf = $&csc_pf"
+set csc_s = "$&csc"
+* --- the DC form's balance and the level there: tight tolerances (second differences below)
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
+dc Iif0 100e-9 500e-9 2e-9
+let csc = $csc_s
+let err = i(Vsi)/(1e6*csc) - (v(vr1) - v(vrk))
+meas dc ibal when err=0
+meas dc vcm_v find v(vr1) at=ibal
+meas dc vref_v find v(vref) at=ibal
+let ibal_na = ibal*1e9
+let vcm_mv = vcm_v*1000
+let vref_mv = vref_v*1000
+echo "ibal_na = $&ibal_na"
+echo "vcm_mv = $&vcm_mv"
+echo "vref_bal_mv = $&vref_mv"
+set vcm_s = "$&vcm_v"
+set ibal_s = "$&ibal"
+* --- d(ln gm)/d(ln I_F) of one filter follower around ibal: three currents 5 % apart
+let ifa = $ibal_s*0.95
 let ifs = 0.05*ifa
 let ifc = ifa + 2.5*ifs
-* three currents 5 % apart from the balance current (one dc sweep, one plot); tight tolerances,
-* since gm's 5 % change is a second difference of the source voltage
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
 dc Iif $&ifa $&ifc $&ifs
 let cur = i(Vsn)
 let sfv = v(sf)
-* gm around the lower and the upper pair of points, then d(ln gm)/d(ln I_F)
 let gma = (cur[1]-cur[0])/(sfv[1]-sfv[0])
 let gmb = (cur[2]-cur[1])/(sfv[2]-sfv[1])
 let dlngm_dlni = ln(gmb/gma)/ln(cur[2]/cur[1])
 echo "dlngm_dlni = $&dlngm_dlni"
 set dln_s = "$&dlngm_dlni"
-* the loop's slope at balance: vrk - vr1 = I_sc*R_sc - dV(I_F), with I_sc*R_sc = dV at balance,
-* so d(vrk - vr1)/d(ln I_F) = dV - d(dV)/d(ln I_F), dV = vr1 - vrk with both gates on one node
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
-dc Iif0 232.75e-9 257.5e-9 12.25e-9
+* --- the loop's slope at balance: d(vrk - vr1)/d(ln I_F) = dV - d(dV)/d(ln I_F) from ibal +-5 %
+let ila = $ibal_s*0.95
+let ils = $ibal_s*0.05
+let ilc = ila + 2.5*ils
+dc Iif0 $&ila $&ilc $&ils
 let dv = v(vr1) - v(vrk)
-let dvdln = (dv[2] - dv[0])/ln(257.25/232.75)
+let cur = i(Vsi)
+let dvdln = (dv[2] - dv[0])/ln(cur[2]/cur[0])
 let loop_mv = (dv[1] - dvdln)*1000
 let dv_mv = dv[1]*1000
 echo "dv_mv = $&dv_mv"
@@ -71,16 +111,35 @@ echo "loop_slope_mv = $&loop_mv"
 let slope_mv = loop_mv/$dln_s
 echo "slope_mv = $&slope_mv"
 set slope_s = "$&slope_mv"
-* --- the comparator's offset
+* --- the comparator's offset at vcm: a bisection on inp - inn over +-50 mV, 12 decisions, each
+* a run of two strobes (0.5 us: at -100 mV, so the latch holds 0; 1.5 us: at the trial value,
+* read at 2.4 us); the last interval is 0.024 mV wide.
 option reltol=1e-4 vntol=1e-6 abstol=1e-12
-tran 10n 65u
-let vd = v(inp)-v(inn)
-meas tran tflip when v(outp)=0.6 rise=1 from=3u to=64u
-meas tran vflip find vd at=tflip
-let os_mv = vflip*1000
-echo "os_mv = $&os_mv"
-let slope_mv = $slope_s
-let fc_shift_pct = 100*os_mv/slope_mv
-echo "fc_shift_pct = $&fc_shift_pct"
+alter Vn dc = $vcm_s
+set lo_s = "-50e-3"
+set hi_s = "50e-3"
+repeat 12
+  let mid = ($lo_s + $hi_s)/2
+  set mid_s = "$&mid"
+  alter Vp dc = $mid_s
+  tran 10n 2.4u
+  let q = v(outp)[length(v(outp))-1]
+  if q > 0.6
+    set hi_s = "$mid_s"
+  else
+    set lo_s = "$mid_s"
+  end
+end
+let os_v = ($lo_s + $hi_s)/2
+* a sample beyond the search's range prints no offset (the run then has no figure and fails)
+if abs(os_v) < 49e-3
+  let os_mv = os_v*1000
+  echo "os_mv = $&os_mv"
+  let slope_mv = $slope_s
+  let fc_shift_pct = 100*os_mv/slope_mv
+  echo "fc_shift_pct = $&fc_shift_pct"
+else
+  echo "offset beyond +-49 mV: no figure"
+end
 .endc
 .end
