@@ -5,7 +5,9 @@ comparator: strongarm offset, decision time and static current (R2)
 * pin) 50 % to outp 50 %, the larger of rise and fall. idd_static_na: the comparator's own
 * supply with clk low (its resting state),
 * averaged away from the edges; idd_clk_high_na: the same 250..450 ns after a decided rising edge.
-.param vcm=0.6
+* vcm: the inputs' level, the replica's level at tt (the `offset` bench's vcm_mv); at slow and
+* fast give theirs with --at vcm=0.54 or 0.41
+.param vcm=0.48
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 Vck ck0 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)

@@ -3,7 +3,7 @@
 *
 * R_sc = 1/(f_clk*C_sc) between vx and vref, f_clk = 1 MHz. A PMOS copy of I_F flows into vx,
 * through the SC resistor into vref (bias's rppd takes it: vref moves, which cancels).
-* C_sc (flying): 12 units of cap_cmim 10u x 10u (151.6 fF each at tt) and a 10u x 6.9u trim, 1.92 pF, bottom plate
+* C_sc (flying): 12 units of cap_cmim 10u x 10u (151.6 fF each at tt) and a 10u x 11.2u trim, 1.99 pF, bottom plate
 * (MINUS) on vref, top plate ns switched:
 *   phi1 (clk low):  ns to vx  -> C_sc charges to vx - vref;
 *   phi2 (clk high): ns to vref -> C_sc is shorted; its charge stays inside (vref does not jump).
@@ -31,6 +31,12 @@
 * wt-stopband at 9b88e86): C_sc x 1/1.024, so the 13th unit is a 10u x 6.9u trim again (104 fF;
 * 1.5 fF/um^2 and 0.04 fF/um of edge). With it: 100.05 / 101.19 / 100.16 kHz (`cal`, the
 * merged design with the R15 DAC, codes 41 / 63 / 31).
+* The comparator with a current-limiting tail (strongarm's header) kicks the replica's outputs at
+* the strobe a quarter as hard as the wide switch did, and that kick, which grew towards fast, had
+* been part of the balance: with C_sc unchanged the loop calibrated to 96.33 / 99.72 / 93.77 kHz
+* (codes 37 / 61 / 25; `cal`, design runs), the spread of G over the corners (r3_g_spread) no
+* longer offset by it. C_sc x 1.034, centred between slow and fast: the trim 10u x 11.2u (170 fF),
+* 13.12 units in all; 100.13 / 102.81 / 97.01 kHz (codes 41 / 65 / 28; design runs).
 * Non-overlap generator: NAND(clk, en_cal), a four-inverter delay (~80 ns at tt) and
 * cross-coupled NORs whose feedback runs through slow (long-L) inverter pairs. Each delayed clk
 * edge opens the conducting switch at once and closes the other one D ~ 40 ns later (tt), so no
@@ -212,7 +218,7 @@ Cw_phi phi1 vss 2f  $ estimated wire load
 Cw_phi2 phi2 vss 2f  $ estimated wire load
 .ends sc_ref
 
-* C_sc, the flying capacitor of the SC resistor: 12 units of cap_cmim 10u x 10u and a 10u x 6.9u
+* C_sc, the flying capacitor of the SC resistor: 12 units of cap_cmim 10u x 10u and a 10u x 11.2u
 * trim (the count and the trim centre the calibrated cut-off, see the header). benches/replica.sp measures
 * it by instantiating this subcircuit (design review R9).
 .subckt sc_ref_csc ns vref
@@ -228,5 +234,5 @@ XCSC9 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12
 XCSC10 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
 XCSC11 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
 XCSC12 ns vref cap_cmim w=10u l=10u  $ C_sc unit: 10u x 10u MIM, the one unit; 12 units and a trim centre the calibrated cut-off
-XCSC13 ns vref cap_cmim w=10u l=6.9u  $ C_sc trim: 10u x 6.9u (104 fF), 12.69 units in all, centred on the whole loop with the neutralised biquad (header)
+XCSC13 ns vref cap_cmim w=10u l=11.2u  $ C_sc trim: 10u x 11.2u (170 fF), 13.12 units in all, centred on the whole loop with the current-limited comparator (header)
 .ends sc_ref_csc
