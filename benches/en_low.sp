@@ -38,6 +38,11 @@ Xip vdd 0 ibias en clk inp inn outp outn code6 code5 code4 code3 code2 code1 cod
 + half en_cal strobe cmp thetasf
 Xlp outp 0 tb_load
 Xln outn 0 tb_load
+* The comparator's SR latch (its output cmpi) starts at 0: its operating point can be the latch's
+* metastable middle, an equilibrium that a transient without noise keeps, with current through
+* both NOR gates and the output buffer (37 uA at tt on 9dfa463); a latch powered up settles to
+* either state within nanoseconds, and either state draws no current.
+.ic v(xip.cmpi)=0
 * test current into outp for the impedance (.ac only)
 Iz 0 outp DC 0 AC 1
 .options method=gear

@@ -10,8 +10,8 @@ offset: cut-off shift that the comparator's offset causes, at the replica's leve
 * terms (sc_ref's copy of I_F, the ripple at the strobe phase); vcm_mv reads a few mV below the
 * level at the strobes of `cal` (failure notes, the comparator's level).
 * os_mv: this sample's strongarm offset at vcm (clk 1 MHz through an sg13g2_buf_1, outp into the
-* sg13g2_buf_1 that carries it to the logic), by bisection on inp - inn (below): the input
-* difference at which the decision turns from 0 to 1, after a decision 0.
+* sg13g2_buf_1 that carries it to the logic): inn at vcm, inp ramped from -3 to +3 mV over 60
+* decisions (0.1 mV apart), the input where outp first rises.
 * slope_mv: the error slope at balance, d(vrk - vr1)/d(ln gm) (design review R9): vrk - vr1 =
 * I_sc*R_sc - dV(I_F), and at balance I_sc*R_sc = dV, so d(vrk - vr1)/d(ln I_F) = dV -
 * d(dV)/d(ln I_F), from I_F = ibal +-5 %, divided by d(ln gm)/d(ln I_F) of one filter follower
@@ -26,15 +26,14 @@ Vdda vdda 0 {vdd}
 * --- comparator: strobe through its buffer, its decision into the buffer that carries it out
 Vck ck0 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 XB clk ck0 vdd 0 sg13g2_buf_1
-* inp = inn + Vp after a first decision at -100 mV (Vpre): each decision under test follows a
-* decision 0, as in a rising ramp; Vn and Vp are set in .control
+* inn at vcm (set in .control), inp = inn + Vp: -3 mV until 3 us, then a ramp to +3 mV at 63 us
+* (0.1 mV a decision)
 Vn inn 0 0
-Vp xp inn 0
-Vpre inp xp pwl(0 -100m 1u -100m 1.01u 0)
+Vp inp inn pwl(0 -3m 3u -3m 63u 3m)
 XCMP vdda 0 inp inn clk outp strongarm
 XBO cmpo outp vdd 0 sg13g2_buf_1
-* the SR latch holds a decision 0 at the start of each run (its operating point is otherwise
-* often its metastable middle, from which a transient without noise does not resolve cleanly)
+* the SR latch holds a decision 0 at the start (its operating point can be its metastable middle,
+* an equilibrium that a transient without noise keeps)
 .ic v(outp)=0
 * --- the replica (en_cal high), both followers' gates on vref (from the IP's bias at the corner's
 * ibias); I_F from a unit-sink diode, swept; Fret returns a copy of I_F into vref, as sc_ref does
@@ -70,7 +69,7 @@ echo "csc_pf = $&csc_pf"
 set csc_s = "$&csc"
 * --- the DC form's balance and the level there: tight tolerances (second differences below)
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
-dc Iif0 100e-9 500e-9 2e-9
+dc Iif0 100e-9 500e-9 4e-9
 let csc = $csc_s
 let err = i(Vsi)/(1e6*csc) - (v(vr1) - v(vrk))
 meas dc ibal when err=0
@@ -111,35 +110,21 @@ echo "loop_slope_mv = $&loop_mv"
 let slope_mv = loop_mv/$dln_s
 echo "slope_mv = $&slope_mv"
 set slope_s = "$&slope_mv"
-* --- the comparator's offset at vcm: a bisection on inp - inn over +-50 mV, 12 decisions, each
-* a run of two strobes (0.5 us: at -100 mV, so the latch holds 0; 1.5 us: at the trial value,
-* read at 2.4 us); the last interval is 0.024 mV wide.
+* --- the comparator's offset at vcm: the ramp's input where outp first rises. The ramp flips the
+* SR latch once a run; a flip is where ngspice can stop ("timestep too small": about one flip in
+* 600 in design runs of a bisection, which flips it in every trial decided 1, at every tolerance
+* tried; the failure notes, the comparator's level). A sample beyond +-3 mV finds no rise, and
+* its run fails.
 option reltol=1e-4 vntol=1e-6 abstol=1e-12
 alter Vn dc = $vcm_s
-set lo_s = "-50e-3"
-set hi_s = "50e-3"
-repeat 12
-  let mid = ($lo_s + $hi_s)/2
-  set mid_s = "$&mid"
-  alter Vp dc = $mid_s
-  tran 10n 2.4u
-  let q = v(outp)[length(v(outp))-1]
-  if q > 0.6
-    set hi_s = "$mid_s"
-  else
-    set lo_s = "$mid_s"
-  end
-end
-let os_v = ($lo_s + $hi_s)/2
-* a sample beyond the search's range prints no offset (the run then has no figure and fails)
-if abs(os_v) < 49e-3
-  let os_mv = os_v*1000
-  echo "os_mv = $&os_mv"
-  let slope_mv = $slope_s
-  let fc_shift_pct = 100*os_mv/slope_mv
-  echo "fc_shift_pct = $&fc_shift_pct"
-else
-  echo "offset beyond +-49 mV: no figure"
-end
+tran 10n 64u
+let vd = v(inp)-v(inn)
+meas tran tflip when v(outp)=0.6 rise=1 from=3u to=64u
+meas tran vflip find vd at=tflip
+let os_mv = vflip*1000
+echo "os_mv = $&os_mv"
+let slope_mv = $slope_s
+let fc_shift_pct = 100*os_mv/slope_mv
+echo "fc_shift_pct = $&fc_shift_pct"
 .endc
 .end

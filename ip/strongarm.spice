@@ -19,7 +19,7 @@
 * and the offset grew as the input level fell: the failure notes, the comparator's level.)
 * Offset: input pair W*L = 32 um^2 each, sigma(VT) = 2.2 mV*um/sqrt(32 um^2) = 0.39 mV each, the
 * floor; M5/M6 25 um^2 each. `offset` bench (20 fixed seeds, the inputs at the replica's level):
-* sigma 0.39 / 0.35 / 0.53 mV at tt / slow / fast. Decision (`comparator` bench, +-10 mV, clk
+* sigma 0.39 / 0.36 / 0.53 mV at tt / slow / fast. Decision (`comparator` bench, +-10 mV, clk
 * at the pin to outp, the inputs at 0.48 / 0.53 / 0.40 V): 57 / 77 / 48 ns at tt / slow / fast;
 * 106 ns at slow with the inputs at 0.60 V, 50 ns at fast at 0.35 V: far inside the 1 us strobe.
 * The strobe's kick on vrk - vr1 (the replica's outputs) is a quarter of the wide switch's:

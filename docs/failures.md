@@ -426,19 +426,23 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
 
 ## Open (not yet mended)
 
-- **G over corners** is 3.69 (tt), 3.78 (slow, +2.3 %) and 3.62 (fast, -2.0 %) against a
-  +-0.5 % budget (`replica`, CI runs on 144b28e and 5d188aa); the calibrated cut-off still lands at
-  99.27..101.10 kHz over the corners (`cal`, CI run on 5d188aa), since other terms move the other way. The likely cause, not yet separated from charge injection: the NMOS unit
-  sinks of the PMOS copies of I_F in sf_replica and sc_ref sit at V_DS ~ 0.6 V while the nbias
-  diode sits at 0.29 V (their currents read ~11 % above I_F). Proposed: cascode those sinks, then
-  re-centre C_sc.
-- **Comparator supply while strobed**: after deciding it draws 0.23..0.27 uA at tt and about
-  4 uA at slow (the slow L = 10 um latch pair); only while calibrating.
+- **G over corners** is 3.695 (tt), 3.780 (slow, +2.3 %) and 3.623 (fast, -1.9 %) against a
+  +-0.5 % budget (`replica`, the clean-clone CI run of the comparator's level). The wide-switch
+  comparator's kick on the replica's outputs offset most of it (99.27..101.27 kHz after
+  calibration over the corners in the CI runs on 5d188aa and 0c8ec53); with the
+  current-limiting tail it shows: 97.01 / 100.13 / 102.81 kHz at fast / tt / slow with C_sc
+  centred between slow and fast (The comparator's level, 3). The likely cause, not yet
+  separated from charge injection: the NMOS unit sinks of the PMOS copies of I_F in sf_replica
+  and sc_ref sit at V_DS ~ 0.6 V while the nbias diode sits at 0.29 V (their currents read
+  ~11 % above I_F). Proposed: cascode those sinks, then re-centre C_sc.
 - **The cut-off's mismatch spread is above the 1.5 % aimed at** (design review R12, a design
   target, not a limit): 1.72 % over 32 fixed-seed samples at tt (the CI run on 5d188aa and
   `make mc` at fd0c296), 96.80..103.60 kHz, every sample within 90..110 kHz. The ranked
   contributors (`mirrors`: sc_ref's copy of I_F and the filter's sinks, 0.67 % each; the
-  comparator 0.48 %) give ~1.04 % in quadrature; the rest is not broken down by a run yet.
+  comparator 0.48 %, at 0.60 V then) give ~1.04 % in quadrature; the rest is not broken down by
+  a run yet. With the current-limiting comparator (0.29 % at the replica's level): 1.00 % over
+  CI's 8 samples and 0.53 % over the 8 hot-end seeds (`make hot-seeds` on 9dfa463); `make mc`
+  not rerun.
 - **The logic's clock after done** (design review R18 (d)): 1.34..1.59 uA at the flow's corners
   while clk runs after done (Documentation and demo, item 3), of which the reports' leakage is
   95 nW (fast) and 157 nW (slow): a clock gate that closes at done would remove most of the
@@ -549,3 +553,71 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    synchroniser and prun clocked only around the updates (a change of when a fall of track
    between updates is seen). The clean-clone CI run on 0c8ec53 gives the same figures (894.4 nA,
    448.9 nA, setup 497.03 ns, hold 0.119 ns, logic failures 0).
+
+## The comparator's level
+
+1. **The comparator's offset was measured at a level its inputs never see.** `offset` and
+   `comparator` held inn at 0.60 V, and the locked row offset_sigma is judged at tt alone. In the
+   circuit the comparator's inputs (vrk, vr1) sit at the replica's level at balance: 0.488 /
+   0.539 / 0.425 V at the last strobe of `cal` at tt / slow / fast (design runs with vr1 and vrk
+   saved). The bench now takes that level from the circuit's replica in its own run (vr1 at the
+   balance of the replica's DC form: 0.48 / 0.53 / 0.40 V then), and the project's row
+   offset_sigma_corners holds the cut-off shift's sigma at tt, slow and fast. On that circuit
+   (20 fixed seeds a corner, `signoff sim signoff/thetasf.toml offset --samples 20`, commit
+   86e8681): offset sigma 5.29 mV at fast and 0.55 mV at slow, cut-off shift 3.40 % and 0.44 %
+   (row 2 %, missed at fast); at tt sample 12 a near-threshold decision of the bisection stopped
+   ngspice ("timestep too small" 113 ns after the strobe), and with trtol 1 (a design run) tt
+   read 1.75 mV and 1.30 % (cmp_offset_sigma's 1.2 mV missed). Cause: the tail was a wide switch
+   (W/L 31), so the input pair's V_SG was vdd less the level, 0.72 / 0.61 / 0.92 V: at fast the
+   pair ran in strong inversion with a low gm/I, and the NMOS cross pair decided before the pair
+   had gained, so its mismatch (200 um^2 devices) and the rest entered the input several times
+   over.
+2. **Attempt 1, the tail as a current limit** (design runs of the block alone: ideal inputs at
+   the replica's level, clk and outp through the kit's buffer, the offset bench's bisection,
+   seeds 1..10 or 1..20 a corner, offset sigma at tt / slow / fast). A narrow tail lets the tail
+   node fall until the pair carries what the tail passes, so the pair's V_SG is set by the tail
+   current: about 0.47 V at every corner 10 ns after the strobe. With the 200 um^2 cross pair:
+   tail 0.5u x 4u or 0.5u x 10u gave no decision at tt within the strobe (the gates of M5/M6
+   were too much to charge); 1u x 2u gave 0.37 / 0.32 / 0.71 mV and 1u x 1u 0.52 / 0.33 / 1.25
+   mV, but decisions of 290..430 ns at 1 mV. With the pair's gain the cross pair could shrink:
+   at 25 um^2 (5u x 5u) the tails 1u x 2u, 0.7u x 2u and 1u x 3u gave 0.42 / 0.35 / 0.60,
+   0.39 / 0.34 / 0.53 and 0.38 / 0.34 / 0.52 mV with decisions under 110 ns; 1u x 3u was kept
+   (the least at fast). In the offset bench (20 fixed seeds, the circuit's level): 0.39 / 0.35 /
+   0.53 mV, cut-off shift 0.29 / 0.28 / 0.34 %; `comparator` at the levels: 57 / 77 / 48 ns
+   (the wide switch: 82 / 95 / 84 ns), after deciding 83 / 95 / 212 nA (was 122 / 309 / 772 nA).
+3. **Attempt 1 moved the calibrated cut-off.** With C_sc unchanged, `cal` read 96.33 / 99.72 /
+   93.77 kHz, codes 37 / 61 / 25 (design runs): fast under 94 kHz. Cause: the wide switch's
+   kick on the replica's outputs had been part of the loop's balance: within 20 ns of the last
+   strobe vrk - vr1 fell by 7.4 mV at tt and 15.6 mV at fast, and their level rose by 22 and
+   44 mV (vr1's 1-unit follower restores slowly); the kick grew towards fast and so offset most
+   of G's spread over the corners (r3_g_spread, +2.4 / -2.0 %). The limited tail kicks 1.6 and
+   3.4 mV. Fix: C_sc x 1.034, centred between slow and fast (the trim 10u x 6.9u became 10u x
+   11.2u): 100.13 / 102.81 / 97.01 kHz, codes 41 / 65 / 28 (design runs; sc_ref's header).
+4. **The bench's bisection** (commit 86e8681: twelve runs of two strobes a sample, the second at
+   the trial input) first ran each trial from the operating point, where the SR latch often sat
+   at its metastable middle (outp and qb 0.61 V, 18 uA through both NORs): the first decision
+   read +-0.82 mV at tt with no mismatch, its sign set by the output buffer's load. A decision 0
+   before each trial and the latch started at 0 (`.ic`) mended that (-0.04 mV). But the clean-
+   clone CI run on 9dfa463 stopped at fast sample 15 ("timestep too small" 73 ns after the
+   strobe, node xb.net1): ngspice can stop while the SR latch flips. In design runs of the
+   bisection over 60 to 240 fixed-seed samples a setting, one sample in about 100 stopped so
+   (about one flip in 600, each trial decided 1 flipping the latch): with ngspice's default
+   tolerances, trtol 1, reltol 1e-5, the trapezoidal method, and chgtol 1e-13 (the `cal` mend of
+   design review R13, which ran the five stopped trials but stopped two other samples of 240);
+   backward Euler (maxord 1) ran 240. The stops came at trials far from the threshold too
+   (3.1 and 12.5 mV), so they belong to the flip, not to a slow decision. Fix: the bench measures
+   with the ramp again (60 decisions 0.1 mV apart over +-3 mV, one flip a run), which ran 240
+   samples at the corners' levels without a stop before the mend's CI run (design runs: the
+   ramp deck at 0.48 / 0.54 / 0.41 V, seeds of four draws), as did 120 of this bench (two draws,
+   design runs) and the CI run's 60.
+5. **The DC form's level against the loop's**: on the mended circuit the offset bench reads
+   483.2 / 538.5 / 405.6 mV (nominal), `cal` 484.4 / 539.6 / 408.1 mV at the last strobe (design
+   runs): 1.1..2.5 mV below, where the offset hardly depends on the level any more.
+6. **en_low's supply current read 37 uA at tt** (6.9 uA at slow, 128 uA at fast) in the CI run
+   on 9dfa463, against 12.7 nA before: that bench's transient starts from the operating point,
+   and there the comparator's SR latch sat at its metastable middle (its output 0.61 V at tt),
+   which a transient without noise keeps, with current through both NOR gates and the output
+   buffer. The wide-switch comparator's operating point had landed on a state. Fix: the bench
+   starts the latch at 0 (`.ic`; a latch powered up settles to either state, and neither draws
+   current): 12.6 / 1.95 / 164 nA at tt / slow / fast (design runs).
+
