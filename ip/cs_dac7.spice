@@ -25,17 +25,18 @@
 * while sigma of the code was 2.5 % of I_F (`mirrors`, tt, 20 samples: I_F at a fixed code from
 * the DAC and bias 2.84 %, of which the pin's diode against the DAC's copy 2.77 %). With the
 * diode and copy sized for matching (below) the code's sigma is 1.24 % (the same run after), and
-* the comparator's 0.48 % (`offset`) adds in quadrature: 1.33 %. The needed I_F runs from
+* the comparator's 0.48 % (`offset` then, at 0.60 V) adds in quadrature: 1.33 %. The needed I_F runs from
 * 0.64 to 1.53 of code 48's current (N0 = 56 cut); N0 = 56 units and I_u x 1.19 (2.13 -> 2.54
 * nA, dac bench) put those two ends (the cal runs at fs/0 C/1.32 V/bcs/120 nA and sf/70 C/1.14 V/
 * wcs/80 nA gave codes 10 and 110 at I_u 2.48 nA) about 9 sigma inside 0..127 (codes ~8 and ~106),
 * with room for crossings beyond them. DAC supply at tt, code 48: 1.5*ibias + 183.5*I_u =
 * 0.62 uA (dac bench; 0.62 before). The LSB is 1/(N0 + code) of I_F: 1.5 % at code 8, 0.61 %
 * at code 106 (+-0.5 LSB after the half-unit cell: within +-0.8 % of the cut-off).
-* `make crossings` (18 cal points incl. the sf/fs skew crossings, commit 2839f84, drawn core
-* extracted): codes 7..103, each at least 6.1 sigma from code 0 and 10.6 sigma from code 127
-* (sigma from `mirrors` at each point's code and `offset`); `make hot-seeds` at the hot end:
-* codes 99..110 over 8 seeds.
+* `make crossings` (18 cal points incl. the sf/fs skew crossings, commit 9dfa463, the comparator
+* with its current-limiting tail, drawn core extracted): codes 6..104, each at least 5.5 sigma
+* from code 0 and 10.7 sigma from code 127 (sigma from `mirrors` at each point's code and
+* `offset`, 0.29 % at the replica's level); `make hot-seeds` at the hot end: codes 100..110 over
+* 8 seeds.
 *
 * Matching: unit W*L = 8 um^2, sigma(V_T) = 2.2/sqrt(8) = 0.78 mV, sigma(I_u)/I_u =
 * 0.78 mV/(n*U_T = 34 mV) = 2.3 %; the worst step (63 -> 64) compares 64 units with 63:

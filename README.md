@@ -23,14 +23,19 @@ the `track` bench follows a -2.5 % bias step to a fresh search's code, and the m
 cut-off within 0.52 % of 100 kHz over 0..70 C; two clock gates stop the logic's clock after done
 with track low, and with track high a ripple prescaler counts the period (four flops clocked on
 every edge).
+The comparator's offset is judged at the level the replica gives its inputs, at every corner
+(design review R26): its current-limiting tail keeps the cut-off's shift from it at
+0.29..0.34 % sigma, where the wide switch before it reached 3.4 % at fast.
 `signoff run` gives SIGNOFF PASS for `signoff/thetasf.toml` and SIGNOFF OPEN for
-`signoff/thetasf_core.toml`, whose one open row (core_replica_startup, met) signoff holds open
-while the start-up bench's other blocks are undrawn. The project's own open items (mismatch
-sigma against the 1.5 % aimed at, G's spread over corners, the flow's density items, the
-logic's current with track high, a near-threshold decision against sc_ref's switch events) are
-in `signoff/pending`. The whole check (`.ci/run`) took 20 min 48 s on 8 cores and 126.4
-CPU-minutes in the CI run below, within issue 13's 25 minutes and 150 CPU-minutes. The
-datasheet is `docs/datasheet.md`.
+`signoff/thetasf_core.toml`, whose open rows signoff holds open while blocks in their benches
+are undrawn (core_replica_startup and core_filter_startup, both met) or are
+not built yet (the lock's rows of the drawn comparator, DAC and SC resistor; drawing those blocks
+and then the macro is the work after the specification). The project's own open items (mismatch
+sigma against the 1.5 % aimed at until `make mc` is rerun, G's spread over corners, the flow's
+density items, the logic's current with track high, a near-threshold decision against sc_ref's
+switch events, the track bench at slow and fast) are in `signoff/pending`. The whole check
+(`.ci/run`) took 21 min 55 s on 8 cores and 135.4 CPU-minutes in the CI run below. The datasheet
+is `docs/datasheet.md`.
 
 ## Block diagram
 
@@ -56,7 +61,7 @@ datasheet is `docs/datasheet.md`.
 | `ip/bias.spice` | ibias diode (the pin itself is the reference that cs_dac7 mirrors), vref (a copy of ibias through rppd, while calibrating), power-down |
 | `ip/sf_replica.spice` | 1-unit and 64-unit replicas of the filter's follower, gates on the SC resistor's terminals |
 | `ip/sc_ref.spice` | switched-capacitor resistor R_sc = 1/(f_clk C_sc) carrying a copy of I_F, non-overlap generator; C_sc is its own subcircuit `sc_ref_csc` |
-| `ip/strongarm.spice` | PMOS-input StrongARM comparator with SR latch |
+| `ip/strongarm.spice` | PMOS-input StrongARM comparator with a current-limiting tail (its offset hardly depends on the input level) and SR latch |
 | `ip/thetasf.spice` | the top: instances only, with the kit's sg13g2_buf_1 at the logic boundary |
 | `layout/thetasf_core.py` | the drawn core: sf_biquad and sf_replica, one klayout.db script placing the kit's PCells |
 | `rtl/thetasf_sar.sv` | the search: en as asynchronous reset, two-flop synchroniser, 48-clock wait (start code loaded), 7 bits of 32 clocks, strobe, en_cal, done, half, the range flag `rail`; the track mode (an update every TPER = 4000 clocks with track high: trials at code + 1 and code, a dead band of one LSB; the period counted by a ripple prescaler); two clock gates (the kit's sg13g2_lgcp_1); every state that reset can't reach goes back to reset on the next edge |
@@ -68,22 +73,22 @@ datasheet is `docs/datasheet.md`.
 ## Results
 
 All figures in this table come from one clean-clone run of `.ci/run` (an empty HOME, the lock
-beside it, `env -i` with PATH alone) on commit 0c8ec53, which ran `signoff run` whole on
-`signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its one
-failing item in `signoff/pending`) and SIGNOFF PASS for thetasf (35 of 35 spec items; faults 4
-of 4), 186 pytest cases passed, exit 0; 20 min 48 s on 8 cores with nothing else running,
-126.4 CPU-minutes (user) and 1.2 CPU-minutes (system). Against the previous CI run (77225ad),
-the whole-circuit runs keep ngspice's trtol at 7 with their largest step at 20 ns (section
-Departures from the plan, the whole-circuit transients): every calibrated code is the same
-except mismatch sample 5's (43, 97.41 kHz, then 44, 98.26 kHz: one decision within the
-simulator's error of its threshold), the cut-offs after calibration read 0.02 kHz higher, the
-track bench's disturbance 50.11 uV (was 50.24), spur -139.9 dBc (-141.3) and added current
-0.1086 uA (0.1037); the logic's and flow's figures follow the ripple prescaler; every other
-figure is the same. The clean-clone CI run on
-9c5475a (the same analog circuit and benches, before the prescaler) took 20 min 16 s and
-112.5 CPU-minutes with a helper's flow runs beside it, and gave the same figures apart from the
-logic's and flow's. The two CI runs before the trtol change (77225ad, 73b14f7) took 40 min 26 s
-and 45 min 28 s, 183.2 and 186.4 CPU-minutes. Netlists: sf_biquad and
+beside it, `env -i` with PATH alone) on commit d17b339, which ran `signoff run` whole on
+`signoff/thetasf_core.toml` and `signoff/thetasf.toml`: SIGNOFF OPEN for thetasf_core (its
+failing items in `signoff/pending`) and SIGNOFF PASS for thetasf (36 of 36 spec items; faults 4
+of 4), 189 pytest cases passed, exit 0; 21 min 55 s on 8 cores with nothing else running,
+135.4 CPU-minutes (user) and 1.2 (system). Against the CI run on 0c8ec53, the comparator's
+current-limiting tail and C_sc's re-centring (design review R26) moved the calibration: codes
+41 / 65 / 28 at tt / slow / fast (were 41 / 63 / 31), cut-offs 100.13 / 102.81 / 97.01 kHz
+(100.13 / 101.27 / 100.24), the 8 mismatch samples 97.17..100.27 kHz, sigma 1.00 %
+(97.87..101.20, 1.14 %); at slow and fast THD -46.1 / -48.3 dB (-45.7 / -49.1) and noise 79.6 /
+106.3 uVrms (81.3 / 101.6); the replica's start-up at fast 15 us (14); the track bench's spur
+-139.8 dBc (-139.9) and added current 0.106 uA (0.109); the offset rows take the comparator's
+inputs at the replica's level; every other figure is the same. The clean-clone CI run on
+9dfa463 (the mended circuit, before the offset bench's ramp, en_low's latch start and the
+lock's two new files) took 17 min 8 s and 104.5 CPU-minutes and exited 2: the lock check
+failed on those files, one offset sample stopped ngspice, and en_low read 37 uA at tt (failure
+notes, the comparator's level, 4 and 6); its other figures are those of this table. Netlists: sf_biquad and
 sf_replica **extracted** (capacitance only, fingers merged, `make pex`), the other blocks
 schematic; kit models, junction areas, the search logic acting in every `cal` run. Corners of
 the locked limits: tt (1.2 V, 27 C, 100 nA), slow (ss, 1.14 V, 0 C, wcs passives, 80 nA) and fast
@@ -96,20 +101,21 @@ are printed, with an aim or none.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.13 | 101.27 | 100.24 | `cal` (whole circuit, logic acting) |
-| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.87..101.20 (sigma 1.14 %) | | | `cal` |
-| calibrated code | | 41 | 63 | 31 | `cal`, `filter` |
+| fc_cal_typ, fc_cal: -3 dB cut-off after calibration | 94..106 kHz | 100.13 | 102.81 | 97.01 | `cal` (whole circuit, logic acting) |
+| fc_cal_mismatch: the same, 8 fixed-seed mismatch samples at tt | 90..110 kHz | 97.17..100.27 (sigma 1.00 %) | | | `cal` |
+| calibrated code | | 41 | 65 | 28 | `cal`, `filter` |
 | cal_time: en rise to done rise | <= 300 us | 273.5 | 273.5 | 273.5 | `cal` |
-| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.25 | (2.11) | (2.59) | `cal` |
-| dc_gain, at the calibrated code | -1..0 dB | -0.0096 | -0.0103 | -0.0095 | `filter` (two passes) |
-| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -46.8 | -45.7 | -49.1 | `filter` |
-| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 91.4 | 81.3 | 101.6 | `filter` (.noise estimate) |
+| supply_current: vdd current after calibration, ibias excluded | <= 4 uA at tt | 2.25 | (2.14) | (2.53) | `cal` |
+| dc_gain, at the calibrated code | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `filter` (two passes) |
+| thd, 200 mVpp differential, 20 kHz | <= -40 dB | -46.8 | -46.1 | -48.3 | `filter` |
+| noise, input-referred, 100 Hz..200 kHz | <= 150 uVrms | 91.4 | 79.6 | 106.3 | `filter` (.noise estimate) |
 | step_overshoot, worst of codes 0 and 127 | <= 10 % | 5.71 | 5.28 | 5.63 | `step` |
 | step_settle to 1 %, worst of codes 0 and 127 | <= 50 us | 18.0 | 21.3 | 16.2 | `step` |
-| replica_startup, from 0 V | <= 40 us | 24 | 30 | 14 | `startup` |
+| replica_startup, from 0 V | <= 40 us | 24 | 30 | 15 | `startup` |
 | filter_startup, from 0 V | <= 100 us | 7 | 11 | 5 | `startup` |
-| offset_sigma: cut-off shift from comparator offset, sigma of 20 samples | <= 2 % | 0.48 | | | `offset` |
-| cmp_offset_sigma (project): StrongARM offset, sigma of 20 samples | <= 1.2 mV | 0.65 | | | `offset` |
+| offset_sigma: cut-off shift from comparator offset, sigma of 20 samples, the inputs at the replica's level | <= 2 % | 0.29 | | | `offset` |
+| offset_sigma_corners (project, R26): the same at every corner | <= 2 % | 0.29 | 0.29 | 0.34 | `offset` |
+| cmp_offset_sigma (project): StrongARM offset at the replica's level, sigma of 20 samples | <= 1.2 mV | 0.39 | | | `offset` |
 | icm_window_low/high/sink (project), worst of 1.14 and 1.32 V | >= 50 mV | 179.5 / 244.2 / 204.3 | 175.2 / 184.1 / 298.5 | 171.9 / 318.9 / 89.3 | `biquad_window` |
 | replica_sign_change (project, R1) | = 1 | 1 | 1 | 1 | `replica` |
 | stopband (project, R14): worst attenuation 1..30 MHz, code nearest 100 kHz | >= 40 dB | 43.13 | 42.37 | 43.69 | `stopband` (whole circuit, code tied) |
@@ -119,16 +125,16 @@ are printed, with an aim or none.
 | track_code_err (project, R20): the code after tracking a -2.5 % bias step against a fresh search's | <= 1 LSB | 0 (43 and 43) | | | `track` (whole circuit, logic acting) |
 | track_fc_err (project, R20): the cut-off after tracking against 100 kHz | <= 1.5 % | 0.120 (99.88 kHz) | | | `track` (.ac at the tracked code) |
 | track_disturb (project, R20): largest differential output excursion over the updates, steady input | <= 100 uV | 50.1 | | | `track` |
-| track_spur (project, R20): the 1 MHz component at the output while sc_ref runs, against 200 mVpp | <= -60 dBc | -139.9 | | | `track` |
-| track_supply (project, R20): the added average vdd current, an update every 4 ms | <= 0.2 uA | 0.109 | | | `track` |
+| track_spur (project, R20): the 1 MHz component at the output while sc_ref runs, against 200 mVpp | <= -60 dBc | -139.8 | | | `track` |
+| track_supply (project, R20): the added average vdd current, an update every 4 ms | <= 0.2 uA | 0.106 | | | `track` |
 | track_drift (project, R20): the model's cut-off 0..70 C and back with tracking, after a calibration at 0, 27 or 70 C | <= 1.5 % | 0.515 | | | `model` (model) |
 | core_dc_gain (`thetasf_core`): the drawn biquad alone, worst half | -1..0 dB | -0.0096 | -0.0104 | -0.0093 | `core_dc` |
-| core_replica_startup (`thetasf_core`) | <= 40 us | 24 | 30 | 14 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
+| core_replica_startup, core_filter_startup (`thetasf_core`) | <= 40 us, <= 100 us | 24 / 7 | 30 / 11 | 15 / 5 | `startup`; held open by signoff while the bench's other blocks are undrawn (`signoff/pending`) |
 | model_agreement: model against transistor cut-off, worst of codes 0, 48, 64, 127 | <= 3 % | 0.96 | 1.25 | 0.77 | `model` (model; its transistor runs with the drawn sf_biquad extracted) |
 | drift_0_70C (stretch): cut-off change 0..70 C, code frozen at 27 C's (41) | <= 15 % | 12.6 | | | `model` (model) |
 | drift_cal0, drift_cal70 (stretch, R18): the same against a calibration at 0 C (code 31) and at 70 C (code 55) | none | 20.6 (at 70 C) / 25.4 (at 0 C) | | | `model` (model) |
-| en_low_current (stretch, R18): vdd current with en low | none | 12.7 nA | 2.0 nA | 170 nA | `en_low` |
-| en_low_zout (stretch, R18): outp's impedance at 1 Hz with en low | none | 15.8 MOhm | 602.6 MOhm | 4.2 MOhm | `en_low` |
+| en_low_current (stretch, R18): vdd current with en low | none | 12.6 nA | 2.0 nA | 164 nA | `en_low` |
+| en_low_zout (stretch, R18): outp's impedance at 1 Hz with en low | none | 15.8 MOhm | 606.5 MOhm | 4.2 MOhm | `en_low` |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | | | `logic` (Verilator, no corners) |
 | logic_reset: unknown outputs with en low and the clock stopped | 0 | 0 | | | `logic` (Icarus, no corners) |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0, 497.03 ns, 0.119 ns, 5 % | | | `flow` (stock OpenROAD flow, its slow and fast Liberty corners; 505 cells, 6760 um^2) |
@@ -174,8 +180,9 @@ and 8 ports), extraction capacitance only (wiring 1378 fF and 1192 fF).
 - sf_replica: the 64-unit follower on an 8 x 8 grid of the filter's own unit, the 1-unit at its
   centroid in its own well; the vr1 and vrk capacitors in one 6 x 5 array, both patterns
   centred. Extraction lowered the biquad's cut-off at a fixed I_F by 2.3 % (MIM bottom plates
-  on the outputs); C_sc was re-centred (13 units), and again after the neutralisers (12 units
-  and a 10u x 6.9u trim; `docs/failures.md`).
+  on the outputs); C_sc was re-centred (13 units), again after the neutralisers (12 units and
+  a 10u x 6.9u trim) and again for the comparator's current-limiting tail (a 10u x 11.2u trim;
+  `docs/failures.md`).
 
 ## The model (`make model`, bench `model`)
 
@@ -264,72 +271,81 @@ datasheet requires clk to run while calibrating and states this cost.
 
 ## Crossings (`make crossings`, outside CI)
 
-`make crossings XJ=4` on commit 2839f84 (the circuit and benches of the CI run; drawn core
-extracted, the other blocks schematic), `crossings/thetasf_crossings.toml`: `cal` at each
-crossing of the specification's ranges with ibias at both of its ends, at the DAC range's two
-ends (design review R5), and at the skew crossings (design review R16: sf and fs MOS at the hot,
-80 nA, wcs end and the cold, 120 nA, bcs end, at both supply ends); the table and margins by
-`crossings/table.py`. The margins (design review R15) are in sigmas of the code: the DAC's and
-bias's mismatch against what the loop asks for (`mirrors`, 20 fixed-seed samples at each
-crossing and its code, `crossings/mirrors_at_codes.py`) and the comparator's (`offset`, 0.479 %
-at tt) in quadrature, 1.31..1.81 % of I_F, 1.11..2.26 codes.
+`make crossings XJ=8` on commit 9dfa463 (the circuit of the CI run, its offset bench still a
+bisection; drawn core extracted, the other blocks schematic; 25 min on 8 cores, 103 CPU-minutes),
+`crossings/thetasf_crossings.toml`: `cal` at each crossing of the specification's ranges with
+ibias at both of its ends, at the DAC range's two ends (design review R5), and at the skew
+crossings (design review R16: sf and fs MOS at the hot, 80 nA, wcs end and the cold, 120 nA,
+bcs end, at both supply ends); the table and margins by `crossings/table.py`. The margins
+(design review R15) are in sigmas of the code: the DAC's and bias's mismatch against what the
+loop asks for (`mirrors`, 20 fixed-seed samples at each crossing and its code,
+`crossings/mirrors_at_codes.py`) and the comparator's (`offset`, 0.289 % at tt, the inputs at
+the replica's level; the ramp of the CI run reads 0.287 %) in quadrature, 1.27..1.76 % of I_F,
+1.10..2.15 codes.
 
 | crossing | ibias | fc after calibration | code | supply | margin to code 0 | margin to code 127 |
 |---|---|---|---|---|---|---|
-| ss / 0 C / 1.32 V, wcs passives (ss_hv) | 80 nA | 99.56 kHz | 60 | 2.11 uA | 29.2 sigma | 32.6 sigma |
-| ss / 0 C / 1.32 V, wcs passives (ss_hv) | 120 nA | 99.25 kHz | 21 | 2.35 uA | 16.3 sigma | 82.5 sigma |
-| ff / 70 C / 1.14 V, bcs passives (ff_lv) | 80 nA | 100.71 kHz | 76 | 2.30 uA | 39.7 sigma | 26.7 sigma |
-| ff / 70 C / 1.14 V, bcs passives (ff_lv) | 120 nA | 100.57 kHz | 32 | 2.54 uA | 25.6 sigma | 76.1 sigma |
-| ss / 0 C / 1.14 V, bcs passives (ss_bcs) | 80 nA | 101.85 kHz | 41 | 1.83 uA | 22.7 sigma | 47.5 sigma |
-| ss / 0 C / 1.14 V, bcs passives (ss_bcs) | 120 nA | 100.96 kHz | 8 | 2.06 uA | 7.2 sigma | 107.4 sigma |
-| ff / 70 C / 1.32 V, wcs passives (ff_wcs) | 80 nA | 98.39 kHz | 101 | 2.69 uA | 44.9 sigma | 11.6 sigma |
-| ff / 70 C / 1.32 V, wcs passives (ff_wcs) | 120 nA | 98.44 kHz | 49 | 2.93 uA | 34.6 sigma | 55.1 sigma |
-| tt / 70 C / 1.2 V, wcs (dac_hi, R5) | 80 nA | 99.52 kHz | 98 | 2.57 uA | 45.4 sigma | 13.4 sigma |
-| tt / 0 C / 1.2 V, bcs (dac_lo, R5) | 120 nA | 99.66 kHz | 9 | 2.06 uA | 7.9 sigma | 103.1 sigma |
-| sf / 70 C / 1.14 V, wcs (sf_hot_lv, R16) | 80 nA | 101.33 kHz | 103 | 2.59 uA | 45.6 sigma | 10.6 sigma |
-| sf / 70 C / 1.32 V, wcs (sf_hot_hv) | 80 nA | 100.16 kHz | 100 | 2.60 uA | 45.3 sigma | 12.2 sigma |
-| fs / 70 C / 1.14 V, wcs (fs_hot_lv) | 80 nA | 99.07 kHz | 97 | 2.56 uA | 45.2 sigma | 14.0 sigma |
-| fs / 70 C / 1.32 V, wcs (fs_hot_hv) | 80 nA | 98.45 kHz | 95 | 2.59 uA | 45.8 sigma | 15.4 sigma |
-| sf / 0 C / 1.14 V, bcs (sf_cold_lv) | 120 nA | 102.43 kHz | 12 | 2.08 uA | 9.9 sigma | 94.9 sigma |
-| sf / 0 C / 1.32 V, bcs (sf_cold_hv) | 120 nA | 101.71 kHz | 11 | 2.10 uA | 9.4 sigma | 98.6 sigma |
-| fs / 0 C / 1.14 V, bcs (fs_cold_lv) | 120 nA | 98.56 kHz | 8 | 2.05 uA | 6.9 sigma | 103.0 sigma |
-| fs / 0 C / 1.32 V, bcs (fs_cold_hv, R16) | 120 nA | 97.79 kHz | 7 | 2.07 uA | 6.1 sigma | 105.1 sigma |
+| ss / 0 C / 1.32 V, wcs passives (ss_hv) | 80 nA | 99.59 kHz | 60 | 2.11 uA | 30.0 sigma | 33.5 sigma |
+| ss / 0 C / 1.32 V, wcs passives (ss_hv) | 120 nA | 99.27 kHz | 21 | 2.35 uA | 16.8 sigma | 84.9 sigma |
+| ff / 70 C / 1.14 V, bcs passives (ff_lv) | 80 nA | 99.31 kHz | 74 | 2.27 uA | 41.0 sigma | 29.4 sigma |
+| ff / 70 C / 1.14 V, bcs passives (ff_lv) | 120 nA | 99.52 kHz | 31 | 2.51 uA | 27.1 sigma | 83.8 sigma |
+| ss / 0 C / 1.14 V, bcs passives (ss_bcs) | 80 nA | 102.84 kHz | 42 | 1.84 uA | 23.6 sigma | 47.8 sigma |
+| ss / 0 C / 1.14 V, bcs passives (ss_bcs) | 120 nA | 102.43 kHz | 9 | 2.08 uA | 8.2 sigma | 107.7 sigma |
+| ff / 70 C / 1.32 V, wcs passives (ff_wcs) | 80 nA | 97.25 kHz | 99 | 2.66 uA | 46.5 sigma | 13.2 sigma |
+| ff / 70 C / 1.32 V, wcs passives (ff_wcs) | 120 nA | 96.73 kHz | 47 | 2.89 uA | 34.7 sigma | 59.1 sigma |
+| tt / 70 C / 1.2 V, wcs (dac_hi, R5) | 80 nA | 100.13 kHz | 99 | 2.58 uA | 47.4 sigma | 13.4 sigma |
+| tt / 0 C / 1.2 V, bcs (dac_lo, R5) | 120 nA | 99.68 kHz | 9 | 2.06 uA | 8.1 sigma | 105.8 sigma |
+| sf / 70 C / 1.14 V, wcs (sf_hot_lv, R16) | 80 nA | 101.94 kHz | 104 | 2.61 uA | 48.3 sigma | 10.7 sigma |
+| sf / 70 C / 1.32 V, wcs (sf_hot_hv) | 80 nA | 99.60 kHz | 99 | 2.58 uA | 47.1 sigma | 13.3 sigma |
+| fs / 70 C / 1.14 V, wcs (fs_hot_lv) | 80 nA | 100.28 kHz | 99 | 2.59 uA | 47.5 sigma | 13.4 sigma |
+| fs / 70 C / 1.32 V, wcs (fs_hot_hv) | 80 nA | 97.87 kHz | 94 | 2.58 uA | 47.6 sigma | 16.7 sigma |
+| sf / 0 C / 1.14 V, bcs (sf_cold_lv) | 120 nA | 101.07 kHz | 11 | 2.06 uA | 9.5 sigma | 100.1 sigma |
+| sf / 0 C / 1.32 V, bcs (sf_cold_hv) | 120 nA | 98.95 kHz | 9 | 2.06 uA | 8.1 sigma | 105.6 sigma |
+| fs / 0 C / 1.14 V, bcs (fs_cold_lv) | 120 nA | 100.02 kHz | 9 | 2.07 uA | 8.1 sigma | 106.4 sigma |
+| fs / 0 C / 1.32 V, bcs (fs_cold_hv, R16) | 120 nA | 96.38 kHz | 6 | 2.05 uA | 5.5 sigma | 110.3 sigma |
 
-Every one of the 18 `cal` runs simulated and calibrated within 94..106 kHz (97.79..102.43 kHz) in
-273.5 us, the range flag 0 at each; the codes run from 7 to 103, each at least 6.1 sigma from
-code 0 (fs_cold_hv) and 10.6 sigma from code 127 (sf_hot_lv): at least 3 everywhere (no margin
-miss). In the same run the block benches at the four locked-corner crossings and at the DAC
-range's ends met every project row: DAC span 0.5465..0.5507 / 1.730..1.740, window margins
->= 89.3 mV, one sign change of the replica's error at each, G at balance 3.636..3.779; at the
-skew crossings `dac` and `bias_op` ran (span 0.5472..0.5507 / 1.730..1.738). The 8 fixed seeds
-at sf_hot_lv (`make hot-seeds`, section Mismatch) reached codes 99..110, 99.64..103.75 kHz.
+Every one of the 18 `cal` runs simulated and calibrated within 94..106 kHz (96.38..102.84 kHz)
+in 273.5 us, the range flag 0 at each; the codes run from 6 to 104, each at least 5.5 sigma
+from code 0 (fs_cold_hv) and 10.7 sigma from code 127 (sf_hot_lv): at least 3 everywhere (no
+margin miss). The spread is wider than before the comparator's current-limiting tail
+(97.79..102.43 kHz on 2839f84): the wide switch's kick on the replica's outputs had offset part
+of G's spread over the corners (docs/failures.md, the comparator's level; pending r3_g_spread).
+In the same run the block benches at the four locked-corner crossings and at the DAC range's
+ends met every project row: DAC span 0.5465..0.5502 / 1.730..1.740, window margins >= 89.3 mV,
+one sign change of the replica's error at each, G at balance 3.640..3.781; at the skew
+crossings `dac` and `bias_op` ran (span 0.5472..0.5507 / 1.730..1.738).
+The 8 fixed seeds at sf_hot_lv (`make hot-seeds`, section Mismatch) reached codes 100..110,
+100.83..102.59 kHz.
 
 ## Mismatch (CI's 8 samples; `make hot-seeds` and `make mc`, outside CI)
 
-CI's 8 fixed-seed samples at tt (row `fc_cal_mismatch`, seeds 1..8) and `make hot-seeds MC_J=3`
-on commit 4290968 (the analog circuit of the CI run, before the track mode renamed the half-LSB
-pin and gave the logic its track input; `cal` gives the same figures on both; drawn core extracted): `cal` at the
-hottest, lowest-bias crossing (sf, 70 C, 1.14 V, wcs passives, 80 nA), the one whose code is
-highest (design review R15), with the 8 fixed seeds 20001..20008 (`signoff sim
-crossings/thetasf_crossings.toml cal --corner sf_hot_lv --samples 8 --seed 2`). Every sample
-simulated (design review R13); none is outside 94..106 kHz, none set the range flag.
+CI's 8 fixed-seed samples at tt (row `fc_cal_mismatch`, seeds 1..8) and `make hot-seeds MC_J=8`
+on commit 9dfa463 (the analog circuit and `cal` bench of the CI run; drawn core extracted; 6 min
+39 s on 8 cores, 30.4 CPU-minutes): `cal` at the hottest, lowest-bias crossing (sf, 70 C, 1.14 V,
+wcs passives, 80 nA), the one whose code is highest (design review R15), with the 8 fixed seeds
+20001..20008 (`signoff sim crossings/thetasf_crossings.toml cal --corner sf_hot_lv --samples 8
+--seed 2`). Every sample simulated (design review R13); none is outside 94..106 kHz, none set
+the range flag.
 
 | samples | code | min | max | mean | sigma |
 |---|---|---|---|---|---|
-| 8 of CI at tt (seeds 1..8; nominal code 41) | 37..44 | 97.87 kHz | 101.20 kHz | 99.10 kHz | 1.13 kHz (1.14 %) |
-| 8 of `make hot-seeds` at sf_hot_lv (seeds 20001..20008; nominal code 103, 101.33 kHz) | 99..110 | 99.64 kHz | 103.75 kHz | 101.60 kHz | 1.62 kHz (1.60 %) |
+| 8 of CI at tt (seeds 1..8; nominal code 41) | 36..45 | 97.17 kHz | 100.27 kHz | 99.22 kHz | 0.99 kHz (1.00 %) |
+| 8 of `make hot-seeds` at sf_hot_lv (seeds 20001..20008; nominal code 104, 101.94 kHz) | 100..110 | 100.83 kHz | 102.59 kHz | 101.98 kHz | 0.54 kHz (0.53 %) |
 
-Per seed at sf_hot_lv (code, kHz): 20001 104 99.64, 20002 99 100.26, 20003 108 103.50, 20004
-110 102.56, 20005 107 102.28, 20006 103 99.99, 20007 107 100.81, 20008 103 103.75. The highest
-code, 110, leaves 17 codes to the end of the range, 7.5 sigma of that crossing's 2.26 codes.
+Per seed at sf_hot_lv (code, kHz): 20001 106 100.83, 20002 102 102.04, 20003 106 102.37, 20004
+110 102.59, 20005 107 102.31, 20006 106 101.72, 20007 109 101.95, 20008 100 102.00. The highest
+code, 110, leaves 17 codes to the end of the range, 7.9 sigma of that crossing's 2.15 codes.
+Before the comparator's current-limiting tail, with the wide switch, the same seeds gave
+99.64..103.75 kHz, sigma 1.60 % (4290968), and CI's 8 1.14 % (0c8ec53); the comparator's share fell with its offset
+at the replica's level (at tt 1.30 % with the wide switch, design run, and 0.29 % now, `offset`).
 
 `make mc` (24 further seeds at tt) was last run on fd0c296, before the neutralisers and the R15
 bias and DAC: 96.80..102.79 kHz, sigma 1.61 % (1.72 % over those 24 and that commit's 8 of CI).
 It was not rerun on this design (about 25 `cal` runs, 3 CPU-hours); the 1.5 % aimed at for sigma
 stays open (`signoff/pending`, r12_sigma). The largest mismatch contributors by the `mirrors`
 bench before R15 (24 fixed seeds, tt, schematic, DC; sigma in % of the cut-off): sc_ref's copy
-of I_F 0.67, the filter's unit sinks 0.67, the comparator 0.48 (`offset`), the replica's term
-0.30; after R15 the pin's diode and the DAC's copy were resized, the term that `mirrors` then
+of I_F 0.67, the filter's unit sinks 0.67, the comparator 0.48 (`offset` then, at 0.60 V; with
+the current-limiting tail 0.29 at the replica's level, CI run), the replica's term 0.30; after R15 the pin's diode and the DAC's copy were resized, the term that `mirrors` then
 named largest (cs_dac7's header: the code's sigma from the DAC and bias 2.84 % before, 1.24 %
 after). The crossings run's `mirrors` figures at each crossing's code are in section Crossings.
 
@@ -375,8 +391,8 @@ keeps the cut-off calibrated while the filter runs:
   | track_code_err: the code after tracking against a fresh search's at the new bias | <= 1 LSB | 0 (41 after the search, then 42, 43, 43; fresh search 43) |
   | track_fc_err: the cut-off after tracking against 100 kHz | <= 1.5 % | 0.120 % (99.88 kHz) |
   | track_disturb: the largest differential output excursion over the updates, steady input | <= 100 uV (the filter's integrated noise, about 100 uV) | 50.1 uV |
-  | track_spur: the 1 MHz component at the output while sc_ref runs (an update's trials), against 200 mVpp | <= -60 dBc | -139.9 dBc |
-  | track_supply: the added average vdd current at the 4 ms period (the largest update's charge above the idle current, over 4 ms) | <= 0.2 uA | 0.109 uA (0.434 nC an update) |
+  | track_spur: the 1 MHz component at the output while sc_ref runs (an update's trials), against 200 mVpp | <= -60 dBc | -139.8 dBc |
+  | track_supply: the added average vdd current at the 4 ms period (the largest update's charge above the idle current, over 4 ms) | <= 0.2 uA | 0.106 uA (0.422 nC an update) |
   | track_drift (`model`): the model's cut-off 0..70 C and back with tracking, after a calibration at 0, 27 or 70 C | <= 1.5 % | 0.515 % |
   | logic_track_current (stretch, `flow`): the logic's vdd current after done with track high | none | 894.4 nA (an estimate of the power report: the prescaler's stages' toggling, an update's duty) |
 
@@ -389,8 +405,9 @@ keeps the cut-off calibrated while the filter runs:
   trtol change, outside CI) the same step moves the code by 3 LSB, and the 600 us run ends
   after the third update, which still moved it, so the bench reports "not settled" there: at
   slow 63 -> 64 -> 65 -> 66, the fresh search's 66 (20 ns bound); at fast 30 -> 31 -> 32 -> 33
-  (the 50 ns bound, whose calibration there found 30 where the 20 ns bound finds 31). CI runs
-  the bench at tt alone (failure notes, the track mode, 5).
+  (the 50 ns bound, whose calibration there found 30 where the 20 ns bound finds 31); those runs
+  predate the comparator's current-limiting tail, with which `cal` finds 65 at slow and 28 at
+  fast. CI runs the bench at tt alone (failure notes, the track mode, 5).
 - **The model's tracking** (`model` at tt, `meas/track.py`; model, parameters from block runs with
   sf_biquad extracted, in the CI run): the dead band applied to the
   model's cut-off at each code, stepping 1 C at a time from the calibration temperature up to
@@ -434,15 +451,20 @@ keeps the cut-off calibrated while the filter runs:
   hot, low-bias, sf end). The pin's diode and the DAC's copy of it, which the `mirrors` bench
   named as the largest part of that sigma, are 1u x 32u fingers (self-cascoded).
 - **vref**: 4*ibias into 297 kOhm of rppd while calibrating, so the replica outputs (the
-  comparator's inputs) sit at 0.5..0.57 V, where the PMOS-input StrongARM decides at 1.14 V.
+  comparator's inputs) sit at 0.48 / 0.54 / 0.41 V at tt / slow / fast (the `offset` bench's
+  level; 0.40..0.54 V at the crossings), where the PMOS-input StrongARM decides at 1.14 V; its
+  current-limiting tail holds the input pair's V_SG near 0.47 V whatever that level, so its
+  offset hardly depends on it (design review R26).
 - **Replica outputs** carry 3.0 pF (vr1) and 1.5 pF (vrk) of MIM against the comparator's
   kickback, and sc_ref's switch events come ~80 ns after each clk edge.
-- **C_sc** is centred on the whole calibration loop at tt, not only on the replica bench's G,
-  and with the core drawn: 12 units of cap_cmim 10u x 10u and a 10u x 6.9u trim (1.92 pF at
-  tt in the CI run's `replica` bench). It was 12 units and a 10u x 7u trim on the schematic,
-  13 units once sf_biquad and sf_replica were extracted (97.74 kHz at tt before), and it came
-  back to 12 units and a trim after the neutralisers raised the cut-off at a fixed I_F by
-  2.4 % (docs/failures.md).
+- **C_sc** is centred on the whole calibration loop, not only on the replica bench's G, with
+  the core drawn, and between slow and fast: 12 units of cap_cmim 10u x 10u and a 10u x 11.2u
+  trim (1.99 pF at tt in the CI run's `replica` bench). It was 12 units and a 10u x 7u trim on
+  the schematic, 13 units once sf_biquad and sf_replica were extracted (97.74 kHz at tt before),
+  12 units and a 10u x 6.9u trim after the neutralisers raised the cut-off at a fixed I_F by
+  2.4 %, and grew by 3.4 % when the comparator's current-limiting tail took away most of its
+  kick on the replica's outputs, which had been part of the balance (docs/failures.md, the
+  comparator's level).
 - **Neutralisers** (design review R14): per side a copy of three of the follower's four fingers
   (W=24u L=2u), gate on the other side's input, source, drain and own n-well on this side's
   output, so that its gate capacitance carries the opposite input to the output and cancels the
@@ -475,10 +497,9 @@ keeps the cut-off calibrated while the filter runs:
   and sf_replica extracted); it builds what it simulates (the Python venv, the logic's
   co-simulation library, the drawn core and its extraction) and prints when done rose, the
   calibration time, the code, the cut-off and the supply current, read from the run's own files
-  (build/demo). In a fresh clone of 9c5475a with an empty HOME (`env -i`, PATH alone): exit 0,
-  done at 278.5 us, 273.5 us, code 41, 100.13 kHz, 2.25 uA; 5 min 18 s with a helper's flow run
-  beside it and 5.3 CPU-minutes, most of it the one `cal` run (design review R17; before the
-  trtol change, 7 min 37 s alone on 4290968).
+  (build/demo). In a fresh clone of d17b339 with an empty HOME (`env -i`, PATH alone): exit 0,
+  done at 278.5 us, 273.5 us, code 41, 100.13 kHz, 2.25 uA; 3 min 58 s and 4.0 CPU-minutes, most
+  of it the one `cal` run (design review R17; before the trtol change, 7 min 37 s on 4290968).
 - `make check`: the whole check, as CI runs it (`.ci/run` calls it): installs the pinned Python
   packages, builds the co-simulation library from `rtl/` with Verilator (ngspice's `vlnggen`),
   draws the core (`make layout`), extracts it (`make pex`), runs the kit's KLayout LVS on it
@@ -514,36 +535,34 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 ## Design review
 
 The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
-review of the first landing (R8..R13), of the review of the third landing (R14..R18) and the
-track mode's (R20), each
-with the run or test that shows its fix. "CI run" is the clean-clone `.ci/run` on commit 0c8ec53
-(drawn core extracted, the other blocks schematic, kit models); "crossings run" is `make
-crossings` on commit 2839f84 and `make hot-seeds` on 4290968, the same analog circuit, before the
-track mode (the half pin's name and the logic's track input) and before the whole-circuit runs
-kept trtol at 7 (at the trtol of 1 of those runs, `cal` at tt, slow and fast and the 8 mismatch
-samples gave the same figures on both: sections Crossings and Mismatch).
+review of the first landing (R8..R13), of the review of the third landing (R14..R18), the track
+mode's (R20) and the comparator's level (R26), each with the run or test that shows its fix.
+"CI run" is the clean-clone `.ci/run` on commit d17b339 (drawn core extracted, the other blocks
+schematic, kit models); "crossings run" is `make crossings` on commit 9dfa463 and "hot-seeds run"
+`make hot-seeds` on 9dfa463, the same analog circuit and `cal` bench as the CI run.
 
 | id | finding | fix in the design | shown by | result |
 |---|---|---|---|---|
-| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 41/63/31, CI run; every crossing and seed, crossings run) |
-| R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each, NMOS cross pair 200 um^2 each | rows `cmp_offset_sigma` and `offset_sigma`, 20 fixed-seed samples at tt | sigma_os = 0.65 mV; offset_sigma = 0.48 % (CI run) |
-| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.691 (tt), 3.779 (slow), 3.618 (fast), against a +-0.5 % budget: open (`signoff/pending`, r3_g_spread); the cut-off after calibration 100.13/101.27/100.24 kHz (CI run); G at balance 3.636..3.779 at the crossings (crossings run) |
+| R1 | the comparator could not decide sign(I_F R_sc - dV) as wired | the replica followers' gates on the SC resistor's two terminals (64-unit on the higher), PMOS-input StrongARM | `replica` bench: vrk - vr1 at I_F steps 1 LSB apart; `cal` | sign_changes = 1 at tt, slow and fast (row `replica_sign_change`, CI run); every `cal` run converges (codes 41/65/28, CI run; every crossing, crossings run; every hot-end seed) |
+| R2 | three comparator-offset budgets disagreed | one budget, sigma_os <= 1.2 mV; input pair 32 um^2 each; then (R26) a current-limiting tail and the NMOS cross pair 25 um^2 each | rows `cmp_offset_sigma` and `offset_sigma`, 20 fixed-seed samples at tt, the inputs at the replica's level | sigma_os = 0.39 mV; offset_sigma = 0.29 % (CI run) |
+| R3 | the balance sits ~3 % low at the real inversion level | G measured at balance by the replica bench, C_sc centred on the whole loop | `replica` bench prints g_bal; `cal` at every corner | G = 3.695 (tt), 3.780 (slow), 3.623 (fast), against a +-0.5 % budget: open (`signoff/pending`, r3_g_spread); the cut-off after calibration 100.13/102.81/97.01 kHz (CI run), C_sc centred between slow and fast; G at balance 3.640..3.781 at the crossings (crossings run) |
 | R4 | the search truncates (0 to -1 LSB) | a half-unit DAC cell switched in by done | `cal`: half_cell_pre_v / half_cell_post_v; `dac`: done_step_lsb | the cell's control is 0 V before done and vdd 10 us after it at every corner (CI run) |
-| R5 | the DAC range held only because the corners pair 80 nA with 0 C | first N0 = 66 (span 0.59..1.67); then R15's N0 = 56, I_u x 1.19 | `dac` bench span_lo, span_hi; `cal` at the DAC range's ends and the skew crossings (`make crossings`) | span 0.547..1.737 (rows `dac_span_low`, `dac_span_high`, CI run); codes 7..103 over every crossing, each at least 6.1 sigma from code 0 and 10.6 sigma from code 127 (crossings run): closed by R15 |
-| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 41, 63, 31 (CI run), the same as `cal`'s |
+| R5 | the DAC range held only because the corners pair 80 nA with 0 C | first N0 = 66 (span 0.59..1.67); then R15's N0 = 56, I_u x 1.19 | `dac` bench span_lo, span_hi; `cal` at the DAC range's ends and the skew crossings (`make crossings`) | span 0.547..1.737 (rows `dac_span_low`, `dac_span_high`, CI run); codes 6..104 over every crossing, each at least 5.5 sigma from code 0 and 10.7 sigma from code 127 (crossings run): closed by R15 |
+| R6 | .ac and .noise after the calibration transient linearise at t = 0 | `filter` is a command bench in two passes and fails if pass 2's code differs from pass 1's | `filter`: code and code_cal | equal at every corner: 41, 65, 28 (CI run), the same as `cal`'s |
 | R7 | reset and start needed a clock and an en edge | en is the asynchronous reset of every flop, released through a two-flop synchroniser | `make restart-run` (outside CI) | a 0.5 us en dropout at 120.7 us: the search restarted, code 50, 99.70 kHz (first landing, schematic; not rerun on this commit) |
-| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.194 V at balance (tt); G 3.691/3.779/3.618 beside 100.13/101.27/100.24 kHz (CI run) |
-| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.924 / 2.114 / 1.734 pF (tt / slow / fast, 12 units and a trim at the corners' cap models); slope 129.8..131.5 mV in the 20 offset samples; offset_sigma 0.48 % (CI run) |
+| R8 | the replica bench measured at a stale operating point | vref from the IP's own bias block at the corner's ibias | `replica` bench at each corner, beside `cal` | vref 0.197 V at balance (tt); G 3.695/3.780/3.623 beside 100.13/102.81/97.01 kHz (CI run) |
+| R9 | figures typed in from other benches | C_sc is sc_ref's subcircuit `sc_ref_csc`, charged and measured in the replica bench; the offset bench takes the loop's slope from the circuit's sf_replica in its own run | no such constant in a bench (`benches/replica.sp`, `benches/offset.sp`) | C_sc = 1.989 / 2.186 / 1.792 pF (tt / slow / fast, 12 units and a trim at the corners' cap models); the offset bench reads C_sc and the comparator's input level from the circuit too (R26); slope 134.8..136.7 mV in the 20 offset samples at tt; offset_sigma 0.29 % (CI run) |
 | R10 | the search relied on its reset value | the start code loaded through the wait; every state off the list reachable from reset back to the reset state on the next edge (the RTL's header); en low while vdd ramps is a datasheet requirement | `logic` bench: random initial states, en high (2000 seeds) and low (300) | failures 0 (CI run): reset state within 2 edges, done within 276, the right code from every start off the list; the RTL before the repair failed the same case (973 of 2000 seeds off the list after 2 edges, 1440 wrong codes); `cal` at tt unchanged by the repair (code 52, 99.27 kHz on 74f3d76's circuit) |
 | R11 | a clock gap mid-search corrupts the next decision | no detector: the datasheet requires clk to run while calibrating and states what a gap costs; the logic keeps its count and decided bits across a gap | `make clock-gap-run` at slow (outside CI); the `logic` bench's clock-stop case | gaps of 5 clocks in bits 6 and 2: code 83, 101.12 kHz (unchanged); in bit 1 (trial 1 LSB below the answer): code 81, 99.90 kHz (-1.2 %) (on 74f3d76's circuit); clock-stop case passes (CI run) |
-| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks; then (R15) the pin's diode and the DAC's copy sized for matching | `mirrors` bench (contributors), CI's 8 samples, `make hot-seeds` | sigma of the cut-off 1.14 % over CI's 8 samples (97.87..101.20 kHz) and 1.60 % over the 8 hot-end seeds (crossings run), against the 1.5 % aimed at (before R15: 1.72 % over 32 samples of fd0c296); open until `make mc` is rerun on this design (`signoff/pending`, r12_sigma) |
+| R12 | the calibrated cut-off's mismatch spread left thin margin | every unit sink of I_F at four times the area (W=2u L=16u, same W/L); sc_ref's copy from four sinks; then (R15) the pin's diode and the DAC's copy sized for matching | `mirrors` bench (contributors), CI's 8 samples, `make hot-seeds` | sigma of the cut-off 1.00 % over CI's 8 samples (97.17..100.27 kHz) and 0.53 % over the 8 hot-end seeds (hot-seeds run), against the 1.5 % aimed at (before R15: 1.72 % over 32 samples of fd0c296); open until `make mc` is rerun on this design (`signoff/pending`, r12_sigma) |
 | R13 | some mismatch draws could not be simulated | the circuit searched first (the node named, ibias, carries ~0.9 pF of gate; no stiff loop found); the time steps at sc_ref's switch events were set by ngspice's charge floor of the time-step error (chgtol, 1e-14 C): `cal` runs with chgtol=1e-13 | every sample simulated | every one of CI's 8 samples and the 8 hot-end seeds simulated (CI run, crossings run); 24 of 24 in `make mc` on fd0c296 |
 | R14 | the drawn biquad's response floored at -32.5 dB from 5 to 30 MHz: the follower's gate capacitance carries the input to the output | per side a neutraliser (three quarters of the follower, gate on the other input, on this side's output), schematic and layout; Cb and C_sc re-centred; the model's term Cn | `stopband` bench (whole circuit, code nearest 100 kHz, 1 kHz..100 MHz); fault `neutral_same_side`; `model` | worst 1..30 MHz 43.13 / 42.37 / 43.69 dB (tt / slow / fast), the same to 100 MHz (rows `stopband`, `stopband_100meg`, CI run); the neutralisers on their own side's input fail `spec:stopband` (25.7..27.2 dB); the model within 1.25 % with Cn (CI run) |
-| R15 | the DAC's range left no room for mismatch at the hot, low-bias end (code 123..126 of 127) | N0 = 56 and I_u x 1.19 (span 0.55..1.73 of code 48); the pin's diode and the DAC's copy 1u x 32u fingers (the `mirrors` bench's largest term); the range flag `rail` | `make crossings` (each code with its 3 sigma margins), `make hot-seeds`; `logic` cases; row `range_flag` | codes 7..103, at least 6.1 sigma from 0 and 10.6 from 127; the 8 hot-end seeds codes 99..110, 99.64..103.75 kHz (crossings run); `rail` 0 at every corner (CI run); the logic's range cases pass (CI run) |
-| R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default), and at 20 ns since the whole-circuit runs keep trtol at 7 | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 97.79..102.43 kHz, codes 7..103 (crossings run) |
-| R17 | `make demo` stopped at once in a fresh clone ("there is no file build/pex/sf_biquad.spice") | `demo` depends on the venv, the co-simulation library and `make pex`, and prints the result from the run's own files | `make demo` in a fresh clone with an empty HOME (`env -i`, PATH alone) | exit 0 in a fresh clone of 4290968 with an empty HOME: it built the venv, the co-simulation library and the extraction, then printed done high at 278.5 us (en at 5.0 us), 273.5 us, code 41, 100.11 kHz, 2.25 uA; 7 min 37 s |
-| R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..170 nA, outputs near 0.40..0.47 V behind 4.2..603 MOhm; the logic 448.9 nA after done with clk running and track low (the clock gates; 1.34..1.59 uA before them) (CI run) |
-| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | the tracked code 43 equals a fresh search's after a -2.5 % bias step (41 -> 42 -> 43, held), 99.88 kHz (0.120 %); 50.1 uV over three updates, -139.9 dBc spur, 0.109 uA at the 4 ms period (CI run); the model within 0.515 % over 0..70 C from each calibration (CI run); the track cases pass and `track_no_deadband` fails `spec:logic_bench` (CI run) |
+| R15 | the DAC's range left no room for mismatch at the hot, low-bias end (code 123..126 of 127) | N0 = 56 and I_u x 1.19 (span 0.55..1.73 of code 48); the pin's diode and the DAC's copy 1u x 32u fingers (the `mirrors` bench's largest term); the range flag `rail` | `make crossings` (each code with its 3 sigma margins), `make hot-seeds`; `logic` cases; row `range_flag` | codes 6..104, at least 5.5 sigma from 0 and 10.7 from 127 (crossings run); the 8 hot-end seeds codes 100..110, 100.83..102.59 kHz (hot-seeds run); `rail` 0 at every corner (CI run); the logic's range cases pass (CI run) |
+| R16 | `cal` at fs, 0 C, 1.32 V, bcs, 120 nA aborted 2.6 us after en ("timestep too small", node ibias) | the cause in the circuit: en_cal's switch-on of the vref branch kicked the ibias pin (+22 mV) through the gate-drain capacitance of the branch's top device, whose gate is the pin; that device is now 3u x 1u and the pin's diode larger (docs/failures.md, 5); then the largest time step bounded at 50 ns (a nominal sf crossing stopped at one of sc_ref's switch events with the default), and at 20 ns since the whole-circuit runs keep trtol at 7 | `make crossings` with sf and fs MOS at the ends that push the code furthest, at both supply ends | every one of 18 cal points simulated, 96.38..102.84 kHz, codes 6..104 (crossings run) |
+| R17 | `make demo` stopped at once in a fresh clone ("there is no file build/pex/sf_biquad.spice") | `demo` depends on the venv, the co-simulation library and `make pex`, and prints the result from the run's own files | `make demo` in a fresh clone with an empty HOME (`env -i`, PATH alone) | exit 0 in a fresh clone of d17b339 with an empty HOME: it built the venv, the co-simulation library and the extraction, then printed done high at 278.5 us (en at 5.0 us), 273.5 us, code 41, 100.13 kHz, 2.25 uA; 3 min 58 s |
+| R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..164 nA, outputs near 0.40..0.47 V behind 4.2..606.5 MOhm; the logic 448.9 nA after done with clk running and track low (the clock gates; 1.34..1.59 uA before them) (CI run) |
+| R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | the tracked code 43 equals a fresh search's after a -2.5 % bias step (41 -> 42 -> 43, held), 99.88 kHz (0.120 %); 50.1 uV over three updates, -139.8 dBc spur, 0.106 uA at the 4 ms period (CI run); the model within 0.515 % over 0..70 C from each calibration (CI run); the track cases pass and `track_no_deadband` fails `spec:logic_bench` (CI run) |
+| R26 | comparator offset judged at 0.60 V; its inputs sit at 0.40..0.54 V, where sigma reached 5.3 mV (fast) | current-limiting tail; C_sc re-centred | `offset_sigma_corners`, inputs at the replica's level | 0.29 / 0.29 / 0.34 % (CI run) |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows

@@ -100,9 +100,9 @@ wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
   | en low | slow | tt | fast |
   |---|---|---|---|
   | outp, outn (both sides alike) | 469 mV | 442 mV | 401 mV |
-  | outp's impedance at 1 Hz / 100 kHz (`en_low_zout` at 1 Hz) | 603 MOhm / 771 kOhm | 15.8 MOhm / 803 kOhm | 4.2 MOhm / 834 kOhm |
+  | outp's impedance at 1 Hz / 100 kHz (`en_low_zout` at 1 Hz) | 606 MOhm / 771 kOhm | 15.8 MOhm / 803 kOhm | 4.2 MOhm / 834 kOhm |
   | current drawn by the inputs from their source | 0.5 pA | 2.7 pA | 24.7 pA |
-  | vdd current, ibias excluded (`en_low_current`) | 2.0 nA | 12.7 nA | 170 nA |
+  | vdd current, ibias excluded (`en_low_current`) | 2.0 nA | 12.6 nA | 164 nA |
 
   The vdd current with en low is leakage. A hand run of the same deck (branch wt-docs at
   a4ddc25, the circuit before the R14 and R15 changes) with clk held low gave 12.60 nA at tt
@@ -148,7 +148,7 @@ to 70 C). Low, the code is frozen until en falls, exactly as without the mode.
   unchanged; en low resets everything; clk must run while track is high (a gap mid-update costs
   at most that update).
 - **What it costs** (tt, the run named under Figures): the analog macro (`track`, transistors)
-  0.109 uA on average at the 4 ms period (the largest update's charge, 0.434 nC, above the idle
+  0.106 uA on average at the 4 ms period (the largest update's charge, 0.422 nC, above the idle
   current; `track_supply`); the logic 894.4 nA with track high (`logic_track_current`: track's
   synchroniser, the period count's run flop and the first stage of its ripple prescaler clocked
   on every edge, the later stages at halved rates; the flow's power report of the routed
@@ -158,7 +158,7 @@ to 70 C). Low, the code is frozen until en falls, exactly as without the mode.
   sf_replica extracted, other blocks schematic, logic acting, input steady at its common mode):
   the largest differential output excursion over three updates 50.1 uV (`track_disturb`;
   the filter's integrated noise is about 100 uV), the 1 MHz clock's spur while sc_ref runs
-  -139.9 dBc of 200 mVpp (`track_spur`). During an update the cut-off is half an LSB lower (half
+  -139.8 dBc of 200 mVpp (`track_spur`). During an update the cut-off is half an LSB lower (half
   off), and half an LSB higher for trial 1 (code + 1), for 32 to 80 us: about -0.4 to +0.4 % of
   the cut-off, which a passband signal hardly sees (at 20 kHz a 1 % shift of the cut-off moves
   the gain by about 3e-5 and the phase by about 0.16 degrees).
@@ -229,26 +229,27 @@ logic co-simulated).
 
 <!-- FIGURES: from here to the END marker, made by docs/plots.py; do not edit by hand -->
 
-Figures of the clean-clone CI run on commit 0c8ec53 (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
+Figures of the clean-clone CI run on commit d17b339 (SIGNOFF PASS for thetasf, SIGNOFF OPEN for thetasf_core): minimum and maximum over the corners tt, slow and fast and
 over the codes, samples or supply ends where the row has them (blank where the row is
 taken at tt alone), typical at tt. Rows at tt alone are so by the specification
 (mismatch, supply current, the logic and the flow, the model's drift).
 
 | figure | min | typ | max | unit | taken | from | row |
 |---|---|---|---|---|---|---|---|
-| -3 dB cut-off | 100.1 | 100.1 | 101.3 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
-| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.87 | mean 99.10, sigma 1.14 % | 101.2 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
+| -3 dB cut-off | 97.01 | 100.1 | 102.8 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal` |
+| -3 dB cut-off, 8 fixed-seed mismatch samples at tt | 97.17 | mean 99.22, sigma 1.00 % | 100.3 | kHz | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `fc_cal_mismatch` |
 | calibration time, en rise to done rise | 273.5 | 273.5 | 273.5 | us | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cal_time` |
 | supply current after calibration, ibias excluded |  | 2.248 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `supply_current` |
-| differential DC gain | -0.0103 | -0.0096 | -0.0095 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `dc_gain` |
-| THD, 200 mVpp differential at 20 kHz | -49.12 | -46.81 | -45.71 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `thd` |
-| input-referred noise, 100 Hz..200 kHz (.noise estimate) | 81.26 | 91.41 | 101.6 | uVrms | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `noise` |
+| differential DC gain | -0.0104 | -0.0096 | -0.0093 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `dc_gain` |
+| THD, 200 mVpp differential at 20 kHz | -48.34 | -46.81 | -46.08 | dB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `thd` |
+| input-referred noise, 100 Hz..200 kHz (.noise estimate) | 79.64 | 91.41 | 106.3 | uVrms | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `noise` |
 | step overshoot, codes 0 and 127 | 3.986 | 4.426..5.710 | 5.710 | % | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_overshoot` |
 | step settling to 1 %, codes 0 and 127 | 5.527 | 6.226..17.95 | 21.25 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `step_settle` |
-| replica node start-up from 0 V | 14.00 | 24.00 | 30.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `replica_startup` |
+| replica node start-up from 0 V | 15.00 | 24.00 | 30.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `replica_startup` |
 | filter output common-mode start-up from 0 V | 5.000 | 7.000 | 11.00 | us | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `filter_startup` |
-| cut-off shift from comparator offset, sigma of 20 samples |  | 0.4785 |  | % |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `offset_sigma` |
-| comparator offset, sigma of 20 samples |  | 0.6500 |  | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cmp_offset_sigma` |
+| cut-off shift from comparator offset, sigma of 20 samples (inputs at the replica's level) |  | 0.2872 |  | % |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `offset_sigma` |
+| the same at each corner | 0.2872 | 0.2872 | 0.3392 | % |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `offset_sigma_corners` |
+| comparator offset at the replica's level, sigma of 20 samples |  | 0.3892 |  | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `cmp_offset_sigma` |
 | model against transistor cut-off, codes 0, 48, 64, 127 | 0.7690 | 0.9570 | 1.251 | % | before calibration (code tied) | model (parameters from block runs) | `model_agreement` |
 | cut-off change 0..70 C, code frozen at 27 C |  | 12.61 |  | % | after calibration | model (parameters from block runs) | `drift_0_70C` |
 | largest cut-off change 0..70 C, code frozen at 0 C |  | 20.55 |  | % | after calibration | model (parameters from block runs) | `drift_cal0` |
@@ -258,15 +259,15 @@ taken at tt alone), typical at tt. Rows at tt alone are so by the specification
 | stopband: worst attenuation 1..100 MHz below the DC gain | 42.37 | 43.13 | 43.69 | dB | before calibration (code tied) | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `stopband_100meg` |
 | range flag after calibration (1: code 0 or 127) | 0 | 0 | 0 |  | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `range_flag` |
 | track mode: code after a -2.5 % bias step against a fresh search's |  | 0 |  | LSB | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_code_err` |
-| track mode: cut-off after tracking against 100 kHz |  | 0.1203 |  | % | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_fc_err` |
+| track mode: cut-off after tracking against 100 kHz |  | 0.1202 |  | % | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_fc_err` |
 | track mode: largest differential output excursion at an update, steady input |  | 50.11 |  | uV | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_disturb` |
-| track mode: 1 MHz spur at the output while sc_ref runs, against 200 mVpp |  | -139.9 |  | dBc | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_spur` |
-| track mode: added average vdd current, an update every 4 ms |  | 0.1086 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_supply` |
+| track mode: 1 MHz spur at the output while sc_ref runs, against 200 mVpp |  | -139.8 |  | dBc | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_spur` |
+| track mode: added average vdd current, an update every 4 ms |  | 0.1056 |  | uA | after calibration | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `track_supply` |
 | input window margin, low end (1.14 and 1.32 V) | 171.9 | 179.5..179.9 | 179.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_low` |
 | input window margin, high end (1.14 and 1.32 V) | 184.1 | 244.2..424.1 | 498.8 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_high` |
 | input window margin, sink at A (1.14 and 1.32 V) | 89.33 | 204.3..204.7 | 298.9 | mV |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `icm_window_sink` |
-| vdd current with en low, ibias excluded | 1.955 | 12.70 | 170.0 | nA |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `en_low_current` |
-| output impedance at 1 Hz with en low | 4.216 | 15.78 | 602.6 | MOhm |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `en_low_zout` |
+| vdd current with en low, ibias excluded | 1.953 | 12.58 | 163.8 | nA |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `en_low_current` |
+| output impedance at 1 Hz with en low | 4.216 | 15.78 | 606.5 | MOhm |  | transistors: sf_biquad and sf_replica extracted, other blocks schematic | `en_low_zout` |
 | DAC current at code 0 over code 48 | 0.5474 | 0.5486 | 0.5487 |  |  | schematic | `dac_span_low` |
 | DAC current at code 127 over code 48 | 1.733 | 1.735 | 1.737 |  |  | schematic | `dac_span_high` |
 | failed checks of the logic's self-checking bench |  | 0 |  |  |  | RTL (Verilator, Icarus) | `logic_bench` |
