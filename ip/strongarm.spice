@@ -10,22 +10,22 @@
 * latch nodes x1/x2, the NMOS cross pair M5/M6 regenerates.
 * inp > inn: M2 (on inn) conducts more, x2 rises first -> S of the NOR SR latch -> outp = 1.
 * The tail limits the current (W/L 1/3, in triode while deciding): the tail node falls until the
-* pair carries what the tail passes, so the pair's V_SG is about 0.46..0.48 V at tt, slow and
-* fast 10 ns after the strobe (nominal, the inputs at the replica's level; design runs of the
-* block), where a wide switch as the tail would leave vdd less the input level, 0.72 / 0.61 /
+* pair carries what the tail passes, so the pair's V_SG is about 0.46..0.48 V at tt, slow and fast
+* 10 ns after the strobe (nominal, the inputs at the replica's level; design runs of the block,
+* schematic), where a wide switch as the tail would leave vdd less the input level, 0.72 / 0.61 /
 * 0.92 V. The pair so integrates in moderate inversion, where gm/I is high: its gain to x1/x2
-* before M5/M6 regenerate is high, and M5/M6's mismatch enters the input divided by it. (With
-* the wide switch the pair ran in strong inversion at fast, M5/M6 decided before it had gained,
-* and the offset grew as the input level fell: the failure notes, the comparator's level.)
+* before M5/M6 regenerate is high, and M5/M6's mismatch enters the input divided by it. (With the
+* wide switch the pair ran in strong inversion at fast, M5/M6 decided before it had gained, and
+* the offset grew as the input level fell: the failure notes, the comparator's level.)
 * Offset: input pair W*L = 32 um^2 each, sigma(VT) = 2.2 mV*um/sqrt(32 um^2) = 0.39 mV each, the
-* floor; M5/M6 25 um^2 each. `offset` bench (20 fixed seeds, the inputs at the replica's level):
-* sigma 0.39 / 0.36 / 0.53 mV at tt / slow / fast. Decision (`comparator` bench, +-10 mV, clk
-* at the pin to outp, the inputs at 0.48 / 0.53 / 0.40 V): 57 / 77 / 48 ns at tt / slow / fast;
+* floor; M5/M6 25 um^2 each. `offset` bench (schematic, 20 fixed seeds, the replica's level):
+* sigma 0.39 / 0.36 / 0.53 mV at tt / slow / fast. Decision (`comparator` bench, +-10 mV, clk at
+* the pin to outp, the inputs at 0.48 / 0.53 / 0.40 V): 57 / 77 / 48 ns at tt / slow / fast;
 * 106 ns at slow with the inputs at 0.60 V, 50 ns at fast at 0.35 V: far inside the 1 us strobe.
-* The strobe's kick on vrk - vr1 (the replica's outputs) is a quarter of the wide switch's:
-* -1.6 / -3.4 mV against -7.4 / -15.6 mV at tt / fast, 20 ns after the last strobe (`cal` with
-* vr1 and vrk saved, design runs), so the loop's balance moved and C_sc was re-centred for it
-* (sc_ref's header).
+* The strobe's kick on vrk - vr1 (the replica's outputs) is a quarter of the wide switch's: -1.6 /
+* -3.4 mV against -7.4 / -15.6 mV at tt / fast, 20 ns after the last strobe (`cal` with vr1 and
+* vrk saved, sf_replica extracted, design runs), so the loop's balance moved and C_sc was
+* re-centred for it (sc_ref's header).
 .subckt strongarm vdd vss inp inn clk outp
 * --- clock inverter (ckb: low while clk is high)
 XPI ckb clk vdd vdd sg13_lv_pmos W=1u L=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ logic size (P twice N): ckb drives small gates

@@ -556,6 +556,9 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
 
 ## The comparator's level
 
+Every run of this section: sf_biquad and sf_replica extracted where the bench holds them, the
+comparator and the other undrawn blocks schematic, kit models.
+
 1. **The comparator's offset was measured at a level its inputs never see.** `offset` and
    `comparator` held inn at 0.60 V, and the locked row offset_sigma is judged at tt alone. In the
    circuit the comparator's inputs (vrk, vr1) sit at the replica's level at balance: 0.488 /
@@ -620,4 +623,8 @@ whole circuit, drawn core extracted; the CI figure at slow is code 83, 101.10 kH
    buffer. The wide-switch comparator's operating point had landed on a state. Fix: the bench
    starts the latch at 0 (`.ic`; a latch powered up settles to either state, and neither draws
    current): 12.6 / 1.95 / 164 nA at tt / slow / fast (design runs).
-
+7. **The clean-clone CI run on 9dfa463 failed the lock check**: the lock had gained rows of the
+   drawn comparator, DAC, SC resistor and bias for thetasf_core and the whole macro's limits
+   (thetasf_macro), which the project had not copied. Fix: both files copied exactly; the four
+   rows, held open or not built while those blocks are schematics, and the macro stand in
+   `signoff/pending`.
