@@ -536,7 +536,8 @@ off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pend
 
 The findings of the design review of the plan (R1..R7, held before any circuit existed), of the
 review of the first landing (R8..R13), of the review of the third landing (R14..R18), the track
-mode's (R20) and the comparator's level (R26), each with the run or test that shows its fix.
+mode's (R20), the comparator's level (R26) and the input level's frequency bound (R27), each
+with the run or test that shows its fix.
 "CI run" is the clean-clone `.ci/run` on commit d17b339 (drawn core extracted, the other blocks
 schematic, kit models); "crossings run" is `make crossings` on commit 9dfa463 and "hot-seeds run"
 `make hot-seeds` on 9dfa463, the same analog circuit and `cal` bench as the CI run.
@@ -563,6 +564,7 @@ schematic, kit models); "crossings run" is `make crossings` on commit 9dfa463 an
 | R18 | the datasheet left out when the output is valid, the drift against the calibration's own temperature, the outputs with en low and the logic's idle current | the datasheet states each, with its run; rows `drift_cal0`, `drift_cal70`, `en_low_current`, `en_low_zout`, `logic_idle_current` | `model`, `en_low`, `flow` benches; `make demo` | -20.6 % at 70 C after a calibration at 0 C, +25.4 % at 0 C after one at 70 C (model); en low: 2.0..164 nA, outputs near 0.40..0.47 V behind 4.2..606.5 MOhm; the logic 448.9 nA after done with clk running and track low (the clock gates; 1.34..1.59 uA before them) (CI run) |
 | R20 | a background recalibration on the shared DAC: trial codes move the live filter, a one-LSB up/down loop limit-cycles, the half-LSB cell follows done, en_cal's edges kick nbias and the ibias pin | trials at code + 1 and code with a dead band of one LSB; the half-LSB cell on its own line `half` (low through an update); the shared DAC kept (a trial DAC would add its mismatch to the cut-off), its excursion bounded by the bench | `track` bench at tt (whole circuit, logic acting, a -2.5 % bias step); the `logic` bench's track cases and fault `track_no_deadband`; `model`'s tracked sweeps | the tracked code 43 equals a fresh search's after a -2.5 % bias step (41 -> 42 -> 43, held), 99.88 kHz (0.120 %); 50.1 uV over three updates, -139.8 dBc spur, 0.106 uA at the 4 ms period (CI run); the model within 0.515 % over 0..70 C from each calibration (CI run); the track cases pass and `track_no_deadband` fails `spec:logic_bench` (CI run) |
 | R26 | comparator offset judged at 0.60 V; its inputs sit at 0.40..0.54 V, where sigma reached 5.3 mV (fast) | current-limiting tail; C_sc re-centred | `offset_sigma_corners`, inputs at the replica's level | 0.29 / 0.29 / 0.34 % (CI run) |
+| R27 | the datasheet gave 200 mVpp with no frequency bound | the level bound to the THD row's 20 kHz; content near and above the cut-off kept well below it (the followers slew) | datasheet's pin table, operating conditions | documents only |
 
 Second review of the plan, case 1 (no single input common mode for slow and fast): held; fixed
 by the biquad's NMOS feedback device (node A set from vss). Shown by the project's rows

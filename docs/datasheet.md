@@ -24,7 +24,7 @@ through the kit's sg13g2_buf_1 cells.
 | ibias | thetasf | input (current) | 100 nA +-20 % into the pin | bias reference, from a PMOS mirror of the chip |
 | en | both | input | CMOS | high: on and calibrate; low: power down (outputs not driven), asynchronous reset of the logic |
 | clk | both | input | CMOS, 1 MHz, 50 % | reference clock of the cut-off (sc_ref) and the logic's clock |
-| inp, inn | thetasf | input | common mode 0.40 V, 200 mVpp differential | filter input, driven through 10 kOhm per side |
+| inp, inn | thetasf | input | common mode 0.40 V, 200 mVpp differential (the THD row, at 20 kHz) | filter input, driven through 10 kOhm per side |
 | outp, outn | thetasf | output | common mode V_ICM + V_SG (0.685 V at tt: `core_dc`, extracted, the run named under Figures) | filter output, 0.5 pF + one gate per side |
 | code[6:0] | logic -> thetasf | output / input | CMOS | DAC code |
 | done | logic -> chip | output | CMOS | calibration finished: the output is valid from here on; stays high through track-mode updates |
@@ -48,6 +48,12 @@ through the kit's sg13g2_buf_1 cells.
 
 The corners judged: tt (1.2 V, 27 C, 100 nA, typical passives), slow (ss, 1.14 V, 0 C, 80 nA,
 wcs passives) and fast (ff, 1.32 V, 70 C, 120 nA, bcs passives).
+
+At 200 mVpp differential the followers slew near and above the cut-off (the sink at node A
+carries only I_F into Ca), so the THD there is worse than -40 dB and the gain falls below the
+small-signal response (design runs at 50 and 100 kHz, code held at the calibrated one, sf_biquad
+and sf_replica extracted, on the circuit before the comparator's current-limiting tail). Content
+near the cut-off and above must stay well below that level.
 
 ## Power-up, enable and clock requirements
 
