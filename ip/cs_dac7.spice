@@ -25,7 +25,8 @@
 * while sigma of the code was 2.5 % of I_F (`mirrors`, tt, 20 samples: I_F at a fixed code from
 * the DAC and bias 2.84 %, of which the pin's diode against the DAC's copy 2.77 %). With the
 * diode and copy sized for matching (below) the code's sigma is 1.24 % (the same run after), and
-* the comparator's 0.48 % (`offset` then, at 0.60 V) adds in quadrature: 1.33 %. The needed I_F runs from
+* the comparator's 0.48 % (`offset` at 0.60 V, before design review R26; 0.29 % at the replica's
+* level now) adds in quadrature: 1.33 %, kept as the sizing's bound. The needed I_F runs from
 * 0.64 to 1.53 of code 48's current (N0 = 56 cut); N0 = 56 units and I_u x 1.19 (2.13 -> 2.54
 * nA, dac bench) put those two ends (the cal runs at fs/0 C/1.32 V/bcs/120 nA and sf/70 C/1.14 V/
 * wcs/80 nA gave codes 10 and 110 at I_u 2.48 nA) about 9 sigma inside 0..127 (codes ~8 and ~106),

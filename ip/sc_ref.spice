@@ -34,9 +34,10 @@
 * The comparator with a current-limiting tail (strongarm's header) kicks the replica's outputs at
 * the strobe a quarter as hard as the wide switch did, and that kick, which grew towards fast, had
 * been part of the balance: with C_sc unchanged the loop calibrated to 96.33 / 99.72 / 93.77 kHz
-* (codes 37 / 61 / 25; `cal`, sf_biquad and sf_replica extracted, design runs), the spread of G over the corners (r3_g_spread) no
-* longer offset by it. C_sc x 1.034, centred between slow and fast: the trim 10u x 11.2u (170 fF),
-* 13.12 units in all; 100.13 / 102.81 / 97.01 kHz (codes 41 / 65 / 28; design runs).
+* (codes 37 / 61 / 25; `cal`, sf_biquad and sf_replica extracted, design runs), the spread of G
+* over the corners (r3_g_spread) no longer offset by it. C_sc x 1.034, centred between slow and
+* fast: the trim 10u x 11.2u (170 fF), 13.12 units in all; 100.13 / 102.81 / 97.01 kHz (codes
+* 41 / 65 / 28; design runs).
 * Non-overlap generator: NAND(clk, en_cal), a four-inverter delay (~80 ns at tt) and
 * cross-coupled NORs whose feedback runs through slow (long-L) inverter pairs. Each delayed clk
 * edge opens the conducting switch at once and closes the other one D ~ 40 ns later (tt), so no
